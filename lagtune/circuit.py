@@ -1,0 +1,110 @@
+"""The devices of the LNA and their nets, from the design point."""
+
+from dataclasses import dataclass, field
+
+PORTS = ("RFIN", "RFOUT", "VCC", "VSS")
+
+# Terminal order of the kit's subcircuits
+TERMINALS = {
+    "npn13G2": ("c", "b", "e", "bn"),
+    "rppd": ("1", "2", "bn"),
+    "cap_cmim": ("PLUS", "MINUS"),
+    "sg13_hv_nmos": ("d", "g", "s", "b"),
+    "sg13_hv_pmos": ("d", "g", "s", "b"),
+}
+
+
+@dataclass
+class Device:
+    name: str
+    cell: str
+    nets: dict
+    params: dict = field(default_factory=dict)
+    group: str = ""
+
+    def pins(self):
+        return [self.nets[t] for t in TERMINALS[self.cell]]
+
+
+def _um(value):
+    return f"{value:g}u"
+
+
+def _hbt(name, section, c, b, e, group):
+    return Device(name, "npn13G2", {"c": c, "b": b, "e": e, "bn": "VSS"},
+                  {"Nx": section["nx"], "le": "0.9u", "we": "0.07u"}, group)
+
+
+def _resistor(name, section, a, b, group):
+    return Device(name, "rppd", {"1": a, "2": b, "bn": "VSS"},
+                  {"w": _um(section["w"]), "l": _um(section["l"])}, group)
+
+
+def _capacitors(name, section, top, bottom, group):
+    return [Device(f"{name}_{k}", "cap_cmim", {"PLUS": top, "MINUS": bottom},
+                   {"w": _um(section["w"]), "l": _um(section["l"])}, group)
+            for k in range(1, section["pieces"] + 1)]
+
+
+def _mos(name, cell, section, d, g, s, b, group, units=1):
+    return Device(name, cell, {"d": d, "g": g, "s": s, "b": b},
+                  {"w": _um(section["w"] * units), "l": _um(section["l"]), "ng": section["ng"] * units},
+                  group)
+
+
+def devices(design):
+    d = design
+    out = []
+
+    # RF core
+    for k in range(1, d["q1"]["instances"] + 1):
+        emitter = f"e1_{k}" if "re" in d else "VSS"
+        out.append(_hbt(f"xq1_{k}", d["q1"], "mid", "base", emitter, "core"))
+        if "re" in d:
+            out.append(_resistor(f"xre_{k}", d["re"], emitter, "VSS", "core"))
+    for k in range(1, d["q2"]["instances"] + 1):
+        out.append(_hbt(f"xq2_{k}", d["q2"], "out", "vcas", "mid", "core"))
+    out.append(_resistor("xrl", d["rl"], "VCC", "out", "core"))
+    out.append(_resistor("xrf", d["rf"], "out", "fb", "core"))
+
+    # DC blocks, bottom plates (MINUS) away from the base of Q1
+    out += _capacitors("xcf", d["cf"], "base", "fb", "core")
+    out += _capacitors("xcin", d["cin"], "base", "RFIN", "core")
+    out += _capacitors("xcout", d["cout"], "out", "RFOUT", "core")
+
+    # Reference for Q1, with base-current compensation
+    out.append(_hbt("xqr", d["qr"], "vref", "qrb", "VSS", "bias"))
+    out.append(_resistor("xrbc", d["rbc"], "vref", "qrb", "bias"))
+    out.append(_resistor("xrb", d["rb"], "vref", "base", "bias"))
+    out += _capacitors("xcref", d["cref"], "vref", "VSS", "bias")
+
+    # Cascode bias, two VBE at the current density of Q2
+    out.append(_hbt("xqcas_1", d["qcas"], "vcas", "vcas", "stack", "bias"))
+    out.append(_hbt("xqcas_2", d["qcas"], "stack", "stack", "VSS", "bias"))
+    out += _capacitors("xccas", d["ccas"], "vcas", "VSS", "bias")
+
+    # PTAT core
+    mirror = d["pmirror"]
+    out.append(_mos("xp1", "sg13_hv_pmos", mirror, "vpg", "vpg", "VCC", "VCC", "ptat"))
+    out.append(_mos("xp2", "sg13_hv_pmos", mirror, "qa", "vpg", "VCC", "VCC", "ptat"))
+    out.append(_mos("xn1", "sg13_hv_nmos", d["ncascode"], "vpg", "vcas", "qbc", "VSS", "ptat"))
+    out.append(_hbt("xqa", d["qa"], "qa", "qa", "VSS", "ptat"))
+    out.append(_hbt("xqb", d["qb"], "qbc", "qa", "qbe", "ptat"))
+    out.append(_resistor("xrptat", d["rptat"], "qbe", "VSS", "ptat"))
+
+    # Mirror outputs
+    out.append(_mos("xp3", "sg13_hv_pmos", mirror, "vref", "vpg", "VCC", "VCC", "ptat",
+                    mirror["ref_units"]))
+    out.append(_mos("xp4", "sg13_hv_pmos", mirror, "vcas", "vpg", "VCC", "VCC", "ptat",
+                    mirror["cas_units"]))
+
+    # Start-up path
+    out.append(_mos("xsp", "sg13_hv_pmos", d["startup_pullup"], "su", "VSS", "VCC", "VCC", "startup"))
+    out.append(_mos("xsn", "sg13_hv_nmos", d["startup_sense"], "su", "vcas", "VSS", "VSS", "startup"))
+    if "startup_inject" in d:
+        out.append(_mos("xsi", "sg13_hv_nmos", d["startup_inject"], "vpg", "su", "VSS", "VSS", "startup"))
+    return out
+
+
+def hbts(design):
+    return [device for device in devices(design) if device.cell == "npn13G2"]
