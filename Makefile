@@ -9,7 +9,7 @@ build/netlist/lna.spice: $(DESIGN) $(LAGTUNE)
 	$(PYTHON) -m lagtune.netlist $(DESIGN) $@
 
 build/benches/op_probes.inc: $(DESIGN) $(LAGTUNE)
-	$(PYTHON) -m lagtune.probes $(DESIGN) $@
+	$(PYTHON) -m lagtune.probes $(DESIGN) build/benches
 
 build/gds/lna.gds: $(DESIGN) $(LAGTUNE) $(wildcard lagtune/klayout/*.py)
 	$(PYTHON) -m lagtune.layout $(DESIGN) $@

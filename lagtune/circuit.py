@@ -79,7 +79,8 @@ def devices(design):
     out += _capacitors("xcref", d["cref"], "vref", "VSS", "bias")
 
     # Cascode bias, two VBE at the current density of Q2
-    out.append(_hbt("xqcas_1", d["qcas"], "vcas", "vcas", "stack", "bias"))
+    out.append(_resistor("xrcas", d["rcas"], "vcas", "cas1", "bias"))
+    out.append(_hbt("xqcas_1", d["qcas"], "cas1", "cas1", "stack", "bias"))
     out.append(_hbt("xqcas_2", d["qcas"], "stack", "stack", "VSS", "bias"))
     out += _capacitors("xccas", d["ccas"], "vcas", "VSS", "bias")
 
@@ -88,8 +89,10 @@ def devices(design):
     out.append(_mos("xp1", "sg13_hv_pmos", mirror, "vpg", "vpg", "VCC", "VCC", "ptat"))
     out.append(_mos("xp2", "sg13_hv_pmos", mirror, "qa", "vpg", "VCC", "VCC", "ptat"))
     out.append(_mos("xn1", "sg13_hv_nmos", d["ncascode"], "vpg", "vcas", "qbc", "VSS", "ptat"))
-    out.append(_hbt("xqa", d["qa"], "qa", "qa", "VSS", "ptat"))
-    out.append(_hbt("xqb", d["qb"], "qbc", "qa", "qbe", "ptat"))
+    for k in range(1, d["qa"]["instances"] + 1):
+        out.append(_hbt(f"xqa_{k}", d["qa"], "qa", "qa", "VSS", "ptat"))
+    for k in range(1, d["qb"]["instances"] + 1):
+        out.append(_hbt(f"xqb_{k}", d["qb"], "qbc", "qa", "qbe", "ptat"))
     out.append(_resistor("xrptat", d["rptat"], "qbe", "VSS", "ptat"))
 
     # Mirror outputs
@@ -100,7 +103,7 @@ def devices(design):
 
     # Start-up path
     out.append(_mos("xsp", "sg13_hv_pmos", d["startup_pullup"], "su", "VSS", "VCC", "VCC", "startup"))
-    out.append(_mos("xsn", "sg13_hv_nmos", d["startup_sense"], "su", "vcas", "VSS", "VSS", "startup"))
+    out.append(_hbt("xqsense", d["qsense"], "su", "qa", "VSS", "startup"))
     if "startup_inject" in d:
         out.append(_mos("xsi", "sg13_hv_nmos", d["startup_inject"], "vpg", "su", "VSS", "VSS", "startup"))
     return out

@@ -17,9 +17,9 @@ PMOS_HV_MIN_L = 0.40
 MOS_MIN_W = 0.30
 NPN_MAX_NX = 10
 
-RESISTORS = ("rl", "rf", "rb", "rbc", "rptat")
+RESISTORS = ("rl", "rf", "rb", "rbc", "rptat", "rcas")
 CAPACITORS = ("cin", "cf", "cout", "cref", "ccas")
-HBTS = ("q1", "q2", "qr", "qa", "qb", "qcas")
+HBTS = ("q1", "q2", "qr", "qa", "qb", "qcas", "qsense")
 
 # Sections a design may leave out: no emitter resistor, or no start-up injector
 OPTIONAL = ("re", "startup_inject")
@@ -73,7 +73,8 @@ def check(data, where="design"):
         nx = _number(section, "nx", f"[{name}]", 1, integer=True)
         if nx > NPN_MAX_NX:
             raise DesignError(f"[{name}].nx = {nx} is over the model's {NPN_MAX_NX}")
-        _number(section, "instances", f"[{name}]", 1, integer=True)
+        if name in ("q1", "q2", "qa", "qb"):
+            _number(section, "instances", f"[{name}]", 1, integer=True)
 
     for name in RESISTORS + ("re",):
         if name in OPTIONAL and name not in data:
@@ -94,7 +95,7 @@ def check(data, where="design"):
             raise DesignError(f"[{name}]: a piece of {piece_pf:.2f} pF is over the PCell's {CMIM_MAX_PF} pF; split it")
 
     for name, minimum_l in (("pmirror", PMOS_HV_MIN_L), ("ncascode", NMOS_HV_MIN_L),
-                            ("startup_pullup", PMOS_HV_MIN_L), ("startup_sense", NMOS_HV_MIN_L),
+                            ("startup_pullup", PMOS_HV_MIN_L),
                             ("startup_inject", NMOS_HV_MIN_L)):
         if name in OPTIONAL and name not in data:
             continue

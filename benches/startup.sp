@@ -1,0 +1,45 @@
+* lna startup: bias after VCC ramps from zero in 1 us and in 100 us
+xdut rfin rfout vcc 0 lna
+vdd vcc 0 dc {vdd} pwl(0 0 1u {vdd})
+rin rfin 0 50
+rout rfout 0 50
+
+* $q1_ic, $core_ic and $sense_ic, generated from the design point
+.include $ROOT/build/benches/names.inc
+
+.control
+set num_threads=1
+
+* reference from the operating point
+op
+let supply = v(vcc)
+let bias = $q1_ic
+set supply_v = $&supply
+set bias_op = $&bias
+
+* 1 us ramp
+tran 5n 40u uic
+let error = abs($q1_ic/$bias_op - 1)*100
+let peak = vecmax(v(xdut.out) - v(xdut.mid))
+set error_fast = $&error
+set peak_fast = $&peak
+
+* 100 us ramp
+alter @vdd[pwl] = [ 0 0 100e-6 $supply_v ]
+tran 100n 400u uic
+let error_slow = abs($q1_ic/$bias_op - 1)*100
+let peak_slow = vecmax(v(xdut.out) - v(xdut.mid))
+let startup_pct = $sense_ic/$core_ic*100
+
+let bias_error_pct = $error_fast
+if error_slow > bias_error_pct
+  let bias_error_pct = error_slow
+end
+let vce_q2_peak_v = $peak_fast
+if peak_slow > vce_q2_peak_v
+  let vce_q2_peak_v = peak_slow
+end
+let error_fast = $error_fast
+print bias_error_pct error_fast error_slow startup_pct vce_q2_peak_v
+.endc
+.end
