@@ -1,0 +1,145 @@
+import re
+import tomllib
+from collections import Counter
+
+import pytest
+
+from conftest import CASES, DESIGN, run_module
+from lagtune import circuit, design, netlist
+
+KIT_CELLS = {"npn13G2", "rppd", "cap_cmim", "sg13_hv_nmos", "sg13_hv_pmos"}
+POINTS = [DESIGN, CASES / "lna_q1_three.toml"]
+
+
+def with_emitter_resistor(text):
+    """The committed point with an RE section and CIN split in three."""
+    text = re.sub(r"(\[cin\][^\[]*pieces = )\d+", r"\g<1>3", text)
+    return text + "\n[re]\nw = 2.0\nl = 0.5\n"
+
+
+def element_lines(body):
+    return [line for line in body.splitlines()
+            if line.strip() and not line.lstrip().startswith(("*", "."))]
+
+
+def parse(line):
+    words = line.split()
+    params = dict(word.split("=", 1) for word in words if "=" in word)
+    positional = [word for word in words if "=" not in word]
+    return positional[0], positional[-1], positional[1:-1], params
+
+
+def microns(value):
+    assert value.endswith("u"), value
+    return float(value[:-1])
+
+
+@pytest.fixture(params=["committed", "q1_three", "with_re"])
+def point_file(request, tmp_path):
+    if request.param == "with_re":
+        path = tmp_path / "lna.toml"
+        path.write_text(with_emitter_resistor(DESIGN.read_text()))
+        return path
+    return POINTS[["committed", "q1_three"].index(request.param)]
+
+
+@pytest.fixture
+def written(point_file, tmp_path):
+    output = tmp_path / "out" / "lna.spice"
+    result = run_module("lagtune.netlist", point_file, output)
+    assert result.returncode == 0, result.stderr
+    return tomllib.loads(point_file.read_text()), output.read_text()
+
+
+def foreign(body):
+    return [line for line in element_lines(body)
+            if line[0].lower() != "x" or parse(line)[1] not in KIT_CELLS]
+
+
+def multiplied(body):
+    return [line for line in body.splitlines() if re.search(r"(^|\s)m\s*=", line, re.IGNORECASE)]
+
+
+def test_only_kit_subcircuits(written):
+    _, body = written
+    assert foreign(body) == []
+
+
+def test_no_multiplier(written):
+    _, body = written
+    assert multiplied(body) == []
+
+
+@pytest.mark.parametrize("line", ["rshunt base VSS 50", "cbypass vref VSS 1p", "vbias base VSS 0.8",
+                                  "bsource mid VSS i=1m", "xq1_9 mid base VSS VSS myhbt Nx=10",
+                                  "Rfb out fb 320"])
+def test_checks_refuse_a_planted_element(design_text, line):
+    body = netlist.text(design.check(tomllib.loads(design_text)))
+    planted = body.replace(".ends lna", f"{line}\n.ends lna")
+    assert foreign(planted) == [line]
+
+
+def test_checks_refuse_a_planted_multiplier(design_text):
+    body = netlist.text(design.check(tomllib.loads(design_text)))
+    planted = body.replace(" npn13G2 ", " npn13G2 m=2 ", 1)
+    assert len(multiplied(planted)) == 1
+
+
+def test_one_subcircuit_with_the_ports(written):
+    _, body = written
+    assert re.findall(r"^\.subckt\s+(.*)$", body, re.MULTILINE) == ["lna RFIN RFOUT VCC VSS"]
+    assert re.findall(r"^\.ends\b", body, re.MULTILINE) == [".ends"]
+
+
+def test_every_device_of_the_point(written):
+    point, body = written
+    lines = [parse(line) for line in element_lines(body)]
+    names = Counter((name, cell) for name, cell, _, _ in lines)
+    assert names == Counter((device.name, device.cell) for device in circuit.devices(point))
+
+    # Q1 and Q2 emitters
+    for hbt in ("q1", "q2", "qa", "qb"):
+        instances = [(name, params) for name, cell, _, params in lines
+                     if re.fullmatch(rf"xq{hbt[1:]}_\d+", name)]
+        assert len(instances) == point[hbt]["instances"]
+        assert {params["Nx"] for _, params in instances} == {str(point[hbt]["nx"])}
+
+    # MIM pieces
+    pieces = sum(point[name]["pieces"] for name in design.CAPACITORS)
+    assert sum(cell == "cap_cmim" for _, cell, _, _ in lines) == pieces
+    for name in design.CAPACITORS:
+        drawn = [params for device, _, _, params in lines if re.fullmatch(rf"x{name}_\d+", device)]
+        assert len(drawn) == point[name]["pieces"]
+        for params in drawn:
+            assert microns(params["w"]) == point[name]["w"]
+            assert microns(params["l"]) == point[name]["l"]
+
+    # Resistors, one RE per Q1 instance
+    sizes = {name: params for name, cell, _, params in lines if cell == "rppd"}
+    for name in design.RESISTORS:
+        assert microns(sizes[f"x{name}"]["w"]) == point[name]["w"]
+        assert microns(sizes[f"x{name}"]["l"]) == point[name]["l"]
+    emitter = [name for name in sizes if name.startswith("xre_")]
+    assert len(emitter) == (point["q1"]["instances"] if "re" in point else 0)
+    assert len(sizes) == len(design.RESISTORS) + len(emitter)
+
+    # MOS
+    mos = [cell for _, cell, _, _ in lines if cell.startswith("sg13_hv_")]
+    assert len(mos) == sum(device.cell.startswith("sg13_hv_") for device in circuit.devices(point))
+    assert len(mos) >= 6
+
+
+def test_pins_follow_the_kit_order(written):
+    point, body = written
+    lines = {name: (cell, pins) for name, cell, pins, _ in map(parse, element_lines(body))}
+    for device in circuit.devices(point):
+        cell, pins = lines[device.name]
+        assert len(pins) == len(circuit.TERMINALS[cell])
+        assert pins == device.pins()
+    for k in range(1, point["q1"]["instances"] + 1):
+        assert lines[f"xq1_{k}"][1][:2] == ["mid", "base"]
+
+
+def test_text_matches_the_module(written, point_file):
+    _, body = written
+    assert body == netlist.text(design.load(point_file))
