@@ -7,6 +7,9 @@ rout rfout 0 50
 * $q1_ic, $core_ic and $sense_ic, generated from the design point
 .include $ROOT/build/benches/names.inc
 
+* Gear integration: the trapezoidal rule stalls on the self-heating HBTs at some corners.
+.option method=gear
+
 .control
 set num_threads=1
 
