@@ -1,0 +1,123 @@
+import re
+import tomllib
+
+import pytest
+
+from conftest import CASES, DESIGN, ROOT, ngspice, run_module, single_thread
+from lagtune import circuit
+
+COLLECTOR = re.compile(r"@q\.xdut\.(\w+)\.qnpn13g2\[ic\]")
+
+
+def generate(point_file, folder):
+    result = run_module("lagtune.probes", point_file, folder)
+    assert result.returncode == 0, result.stderr
+    return (folder / "op_probes.inc").read_text(), (folder / "names.inc").read_text()
+
+
+def summed(text, pattern):
+    match = re.search(pattern, text, re.MULTILINE)
+    assert match, pattern
+    return COLLECTOR.findall(match.group(1))
+
+
+def one_emitter_count(text, count):
+    return re.sub(r"(\[q1\]\s*\ninstances = )\d+", rf"\g<1>{count}", text)
+
+
+@pytest.fixture(params=[1, 2, 3, 7])
+def q1_point(request, tmp_path):
+    if request.param == 3:
+        path = CASES / "lna_q1_three.toml"
+    else:
+        path = tmp_path / "lna.toml"
+        path.write_text(one_emitter_count(DESIGN.read_text(), request.param))
+    point = tomllib.loads(path.read_text())
+    assert point["q1"]["instances"] == request.param
+    return path, point
+
+
+# K1 follows the design point
+def test_bias_sums_every_q1_instance_and_no_other(q1_point, tmp_path):
+    path, point = q1_point
+    probes, names = generate(path, tmp_path / "benches")
+    wanted = [f"xq1_{k}" for k in range(1, point["q1"]["instances"] + 1)]
+
+    assert summed(probes, r"^let bias_ma = \((.*)\)\*1000$") == wanted
+    assert summed(names, r'^set q1_ic = "\((.*)\)"$') == wanted
+    assert f"for {len(wanted)} Q1 instances" in probes.splitlines()[0]
+
+
+def test_core_current_sums_the_ptat_pair(q1_point, tmp_path):
+    path, point = q1_point
+    _, names = generate(path, tmp_path / "benches")
+    wanted = ([f"xqa_{k}" for k in range(1, point["qa"]["instances"] + 1)]
+              + [f"xqb_{k}" for k in range(1, point["qb"]["instances"] + 1)])
+    assert summed(names, r'^set core_ic = "\((.*)\)"$') == wanted
+    assert summed(names, r'^set sense_ic = "\((.*)\)"$') == ["xqsense"]
+
+
+def test_every_hbt_enters_the_greatest_vce(q1_point, tmp_path):
+    path, point = q1_point
+    probes, _ = generate(path, tmp_path / "benches")
+    hbts = [device.name[1:] for device in circuit.hbts(point)]
+    defined = re.findall(r"^let vce_(\w+) = (?:v\(|0)", probes, re.MULTILINE)
+    assert defined == hbts
+
+    compared = re.findall(r"^let vce_max_v = vce_(\w+)$", probes, re.MULTILINE)
+    assert sorted(set(compared)) == sorted(hbts)
+    q1 = re.findall(r"^let vce_q1_v = vce_(\w+)$", probes, re.MULTILINE)
+    assert sorted(set(q1)) == sorted(name for name in hbts if name.startswith("q1_"))
+
+
+# The op bench with the generated probes, on kit HBTs of three Q1 and two Q2 instances
+def run_op(folder, **params):
+    folder.mkdir(parents=True)
+    generate(CASES / "lna_q1_three.toml", folder)
+    cell = (CASES / "cascode_lna.sp").read_text()
+    for name, value in params.items():
+        cell, count = re.subn(rf"\b{name}=[\d.]+", f"{name}={value}", cell, count=1)
+        assert count == 1, name
+
+    bench = (ROOT / "benches" / "op.sp").read_text()
+    assert "$ROOT/build/benches/op_probes.inc" in bench
+    bench = bench.replace("$ROOT/build/benches/", f"{folder}/").replace("{vdd}", "3.3")
+    title, body = bench.split("\n", 1)
+    body = re.sub(r"^\.end\s*$", "", body, flags=re.MULTILINE)
+
+    # Node voltages and the Q1 current from the cell's own sources, to judge the probes by
+    check = "\n".join([".control",
+                       "let mid_v = v(xdut.mid)",
+                       "let out_v = v(xdut.out)",
+                       "let q1_ma = -(i(v.xdut.vout) + i(v.xdut.vcas))*1000",
+                       "print mid_v out_v q1_ma",
+                       ".endc",
+                       ".end"])
+    deck = "\n".join([title, ".lib cornerHBT.lib hbt_typ", ".temp 27", cell, body, check])
+    return ngspice(folder / "run", single_thread(deck))
+
+
+def test_vce_max_picks_q2(tmp_path):
+    values = run_op(tmp_path / "op", cascode_v=1.6, out_v=2.4)
+    assert values["vce_q2_v"] > values["vce_q1_v"] + 0.3
+    assert values["vce_max_v"] == values["vce_q2_v"]
+    assert values["vce_q2_v"] == pytest.approx(values["out_v"] - values["mid_v"], abs=1e-6)
+
+
+def test_vce_max_picks_q1(tmp_path):
+    values = run_op(tmp_path / "op", cascode_v=2.3, out_v=2.4)
+    assert values["vce_q1_v"] > values["vce_q2_v"] + 0.3
+    assert values["vce_max_v"] == values["vce_q1_v"]
+    assert values["vce_q1_v"] == pytest.approx(values["mid_v"], abs=1e-6)
+
+
+def test_vce_max_reaches_the_last_hbt(tmp_path):
+    values = run_op(tmp_path / "op", sense_v=2.5)
+    assert values["vce_max_v"] == pytest.approx(2.5, abs=1e-6)
+    assert values["vce_q2_v"] < 2.0
+
+
+def test_bias_is_the_collector_current_of_q1(tmp_path):
+    values = run_op(tmp_path / "op")
+    assert values["q1_ma"] > 1.0
+    assert values["bias_ma"] == pytest.approx(values["q1_ma"], rel=1e-3)
