@@ -1,0 +1,783 @@
+"""Layout of the LNA: SG13_dev PCells placed in rows and wired with gdstk."""
+
+import argparse
+import hashlib
+import json
+import math
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import gdstk
+
+from . import circuit, design
+
+GRID = 0.005
+KLAYOUT_DIR = Path(__file__).parent / "klayout"
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
+    "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0),
+    "ThickGateOx": (44, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+LABEL_DATATYPE = 25
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
+
+# Cut, spacing in arrays, enclosure by the metal below and above
+CUTS = {
+    ("Metal1", "Metal2"): ("Via1", 0.19, 0.29, 0.05, 0.05),
+    ("Metal2", "Metal3"): ("Via2", 0.19, 0.29, 0.05, 0.05),
+    ("Metal3", "Metal4"): ("Via3", 0.19, 0.29, 0.05, 0.05),
+    ("Metal4", "Metal5"): ("Via4", 0.19, 0.29, 0.05, 0.05),
+    ("Metal5", "TopMetal1"): ("TopVia1", 0.42, 0.42, 0.1, 0.42),
+}
+CONT, CONT_SPACE, CONT_ENCLOSURE = 0.16, 0.20, 0.07
+
+# Kit cell to PCell, and the PCell limits the generator refuses to pass (R5)
+PCELLS = {"npn13G2": "npn13G2", "rppd": "rppd", "cap_cmim": "cmim",
+          "sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
+RPPD_MIN = 0.5
+CMIM_MIN = 1.14
+CMIM_MAX_PF = 8.0
+CMIM_FF_PER_UM2 = 1.5
+MOS_MIN_L = {"sg13_hv_nmos": 0.45, "sg13_hv_pmos": 0.40}
+MOS_MIN_FINGER_W = 0.30
+NPN_NX = (1, 10)
+
+# Placement and routing
+DEVICE_GAP = 2.0
+GROUP_GAP = 6.0
+ROW_TO_CHANNEL = 1.5
+TRACK_SPACE = 0.6
+SPINE_SPACE = 1.0
+RING_WIDTH = 0.8
+RING_MARGIN = 3.0
+ACCESS = 0.5
+ACCESS_GAP = 0.25
+RF_NETS = ("RFIN", "base", "mid", "out", "fb", "RFOUT")
+POWER_NETS = ("VSS", "VCC")
+PORTS = circuit.PORTS
+
+
+class LayoutError(Exception):
+    pass
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 6)
+
+
+def snap_down(value):
+    return round(math.floor(value / GRID + 1e-6) * GRID, 6)
+
+
+def um(text):
+    text = str(text).strip().lower()
+    scale = {"u": 1.0, "n": 1e-3, "m": 1e3, "p": 1e-6}
+    if text and text[-1] in scale:
+        return float(text[:-1]) * scale[text[-1]]
+    return float(text) * 1e6
+
+
+# Size checks
+
+def check_sizes(devices):
+    for device in devices:
+        p = device.params
+        where = f"{device.name} ({device.cell})"
+        if device.cell not in PCELLS:
+            raise LayoutError(f"{where}: no PCell for this kit cell")
+        if device.cell == "rppd":
+            for key in ("w", "l"):
+                if um(p[key]) < RPPD_MIN - 1e-9:
+                    raise LayoutError(f"{where}: {key} = {p[key]} is under the rppd PCell minimum "
+                                      f"of {RPPD_MIN}u, which the PCell would silently widen")
+        elif device.cell == "cap_cmim":
+            w, length = um(p["w"]), um(p["l"])
+            for key, value in (("w", w), ("l", length)):
+                if value < CMIM_MIN - 1e-9:
+                    raise LayoutError(f"{where}: {key} = {p[key]} is under the cmim PCell minimum of {CMIM_MIN}u")
+            if w * length * CMIM_FF_PER_UM2 / 1000 > CMIM_MAX_PF + 1e-9:
+                raise LayoutError(f"{where}: {w * length * CMIM_FF_PER_UM2 / 1000:.2f} pF is over the "
+                                  f"cmim PCell's {CMIM_MAX_PF} pF; split it in the design point")
+        elif device.cell == "npn13G2":
+            nx = p["Nx"]
+            if not isinstance(nx, int) or not NPN_NX[0] <= nx <= NPN_NX[1]:
+                raise LayoutError(f"{where}: Nx = {nx!r} is outside the PCell's {NPN_NX[0]} to {NPN_NX[1]}")
+        else:
+            ng = p["ng"]
+            if not isinstance(ng, int) or ng < 1:
+                raise LayoutError(f"{where}: ng = {ng!r} is not a whole number of at least 1")
+            if um(p["l"]) < MOS_MIN_L[device.cell] - 1e-9:
+                raise LayoutError(f"{where}: l = {p['l']} is under the PCell Lmin of {MOS_MIN_L[device.cell]}u")
+            if um(p["w"]) / ng < MOS_MIN_FINGER_W - 1e-9:
+                raise LayoutError(f"{where}: a finger of {um(p['w']) / ng:g}u is under the PCell Wmin "
+                                  f"of {MOS_MIN_FINGER_W}u")
+
+
+# Pin pass
+
+def pcell_params(device):
+    p = device.params
+    if device.cell == "npn13G2":
+        return {"Nx": p["Nx"], "Ny": 1, "le": p["le"], "we": p["we"]}
+    if device.cell in ("rppd", "cap_cmim"):
+        return {"w": p["w"], "l": p["l"]}
+    return {"w": p["w"], "l": p["l"], "ng": p["ng"]}
+
+
+def variant_key(device):
+    params = pcell_params(device)
+    text = "_".join(f"{key}{value}" for key, value in sorted(params.items()))
+    return f"{PCELLS[device.cell]}_{text}"
+
+
+def pin_stamp():
+    return hashlib.sha256((KLAYOUT_DIR / "pins.py").read_bytes()).hexdigest()[:12]
+
+
+def klayout_env():
+    env = dict(os.environ)
+    root = env.get("PDK_ROOT", "/opt/pdk")
+    env["KLAYOUT_PATH"] = f"{root}/ihp-sg13g2/libs.tech/klayout"
+    env["PDK_ROOT"] = root
+    env["PDK"] = "ihp-sg13g2"
+    return env
+
+
+def run_klayout(script, **values):
+    command = ["klayout", "-zz", "-t", "-r", str(KLAYOUT_DIR / script)]
+    for name, value in values.items():
+        command += ["-rd", f"{name}={value}"]
+    result = subprocess.run(command, env=klayout_env(), capture_output=True, text=True)
+    if result.returncode != 0 or "Error" in result.stderr or "ERROR" in result.stdout:
+        raise LayoutError(f"klayout {script} failed:\n{result.stdout}{result.stderr}")
+    return result
+
+
+def read_pins(devices, pins_dir):
+    pins_dir = Path(pins_dir)
+    pins_dir.mkdir(parents=True, exist_ok=True)
+    stamp = pin_stamp()
+    wanted = {}
+    for device in devices:
+        key = variant_key(device)
+        wanted.setdefault(key, device)
+
+    def cached(path):
+        if not path.is_file():
+            return None
+        try:
+            record = json.loads(path.read_text())
+        except json.JSONDecodeError:
+            return None
+        return record if record.get("stamp") == stamp else None
+
+    records = {key: cached(pins_dir / f"{key}.json") for key in wanted}
+    missing = [key for key, record in records.items() if record is None]
+    if missing:
+        request = [{"pcell": PCELLS[wanted[key].cell], "params": pcell_params(wanted[key]),
+                    "stamp": stamp, "path": str((pins_dir / f"{key}.json").resolve())} for key in missing]
+        with tempfile.NamedTemporaryFile("w", suffix=".json", dir=pins_dir, delete=False) as handle:
+            json.dump(request, handle)
+        try:
+            run_klayout("pins.py", requests=handle.name)
+        finally:
+            os.unlink(handle.name)
+        for key in missing:
+            records[key] = cached(pins_dir / f"{key}.json")
+            if records[key] is None:
+                raise LayoutError(f"the pin pass wrote no record for {key}")
+    return records
+
+
+# Geometry
+
+@dataclass(frozen=True)
+class Box:
+    x0: float
+    y0: float
+    x1: float
+    y1: float
+
+    @staticmethod
+    def of(values):
+        return Box(*(snap(v) for v in values))
+
+    @property
+    def width(self):
+        return self.x1 - self.x0
+
+    @property
+    def height(self):
+        return self.y1 - self.y0
+
+    def moved(self, dx, dy):
+        return Box(snap(self.x0 + dx), snap(self.y0 + dy), snap(self.x1 + dx), snap(self.y1 + dy))
+
+    def grown(self, d):
+        return Box(snap(self.x0 - d), snap(self.y0 - d), snap(self.x1 + d), snap(self.y1 + d))
+
+    def rotated(self, turns):
+        box = self
+        for _ in range(turns % 4):
+            box = Box(-box.y1, box.x0, -box.y0, box.x1)
+        return box
+
+    def union(self, other):
+        return Box(min(self.x0, other.x0), min(self.y0, other.y0), max(self.x1, other.x1), max(self.y1, other.y1))
+
+    def contains(self, other, tolerance=1e-6):
+        return (self.x0 - tolerance <= other.x0 and self.y0 - tolerance <= other.y0
+                and other.x1 <= self.x1 + tolerance and other.y1 <= self.y1 + tolerance)
+
+
+def bound(boxes):
+    boxes = list(boxes)
+    result = boxes[0]
+    for box in boxes[1:]:
+        result = result.union(box)
+    return result
+
+
+@dataclass
+class Shape:
+    layer: str
+    box: Box
+
+
+@dataclass
+class Access:
+    """Where a terminal's wire leaves the device towards the channel."""
+    terminal: str
+    net: str
+    layer: str
+    box: Box
+
+
+@dataclass
+class End:
+    device: str
+    terminal: str
+    layer: str
+    box: Box
+
+
+@dataclass
+class Footprint:
+    """A device drawn in its own frame: PCell turned by `turns`, our shapes around it."""
+    device: circuit.Device
+    record: dict
+    turns: int
+    shapes: list = field(default_factory=list)
+    accesses: list = field(default_factory=list)
+    ends: list = field(default_factory=list)
+    pins: list = field(default_factory=list)
+    offset: tuple = (0.0, 0.0)
+
+    @property
+    def box(self):
+        pcell = Box.of(self.record["bbox"]).rotated(self.turns)
+        return bound([pcell] + [shape.box for shape in self.shapes])
+
+    def moved(self, box):
+        return box.moved(*self.offset)
+
+
+def via_array(box, cut, space, margin):
+    inner_x0, inner_x1 = box.x0 + margin, box.x1 - margin
+    inner_y0, inner_y1 = box.y0 + margin, box.y1 - margin
+    cuts = []
+    counts = []
+    for low, high in ((inner_x0, inner_x1), (inner_y0, inner_y1)):
+        count = int(math.floor((high - low + space) / (cut + space) + 1e-6))
+        if count < 1:
+            raise LayoutError(f"no room for a {cut} um cut in {box}")
+        used = count * cut + (count - 1) * space
+        counts.append((snap_down(low + (high - low - used) / 2), count))
+    (x_start, nx), (y_start, ny) = counts
+    for i in range(nx):
+        for j in range(ny):
+            x = snap(x_start + i * (cut + space))
+            y = snap(y_start + j * (cut + space))
+            cuts.append(Box(x, y, snap(x + cut), snap(y + cut)))
+    return cuts
+
+
+def stack(box, lower, upper):
+    """Pads and via arrays from metal `lower` up to metal `upper` inside `box`."""
+    shapes = []
+    first, last = METALS.index(lower), METALS.index(upper)
+    for index in range(first, last):
+        below, above = METALS[index], METALS[index + 1]
+        name, cut, space, enclosure_below, enclosure_above = CUTS[(below, above)]
+        margin = max(enclosure_below, enclosure_above)
+        shapes += [Shape(name, cut_box) for cut_box in via_array(box, cut, space, margin)]
+        shapes.append(Shape(below, box))
+        shapes.append(Shape(above, box))
+    return shapes
+
+
+def contacts(box):
+    return [Shape("Cont", cut) for cut in via_array(box, CONT, CONT_SPACE, CONT_ENCLOSURE)]
+
+
+def slots(x0, x1, count, gap, weights=None):
+    weights = weights or [1] * count
+    room = x1 - x0 - gap * (count - 1)
+    widths = [snap_down(room * weight / sum(weights)) for weight in weights]
+    result, x = [], x0
+    for width in widths:
+        result.append((snap(x), snap(x + width)))
+        x += width + gap
+    return result
+
+
+# Device access
+
+def pins_of(record, turns):
+    return [(pin["terminal"], "Metal1" if tuple(pin["layer"]) == LAYERS["Metal1"] else
+             {tuple(v): k for k, v in LAYERS.items()}[tuple(pin["layer"])],
+             Box.of(pin["box"]).rotated(turns)) for pin in record["pins"]]
+
+
+def up_access(foot, terminal, layer, pin, slot, above):
+    """A pad above or below a pin strip, joined to it on the pin's layer and stacked to Metal3."""
+    x0, x1 = slot
+    if above:
+        pad = Box(x0, snap(pin.y1 + ACCESS_GAP), x1, snap(pin.y1 + ACCESS_GAP + ACCESS))
+        strap = Box(x0, pin.y0, x1, pad.y1)
+    else:
+        pad = Box(x0, snap(pin.y0 - ACCESS_GAP - ACCESS), x1, snap(pin.y0 - ACCESS_GAP))
+        strap = Box(x0, pad.y0, x1, pin.y1)
+    foot.shapes.append(Shape(layer, strap))
+    foot.shapes += stack(pad, layer, "Metal3")
+    foot.accesses.append(Access(terminal, foot.device.nets[terminal], "Metal3", pad))
+    foot.ends.append(End(foot.device.name, terminal, layer, Box(x0, pin.y0, x1, pin.y1)))
+
+
+def side_access(foot, terminal, layer, pin, right):
+    if right:
+        pad = Box(snap(pin.x1 + ACCESS_GAP), pin.y0, snap(pin.x1 + ACCESS_GAP + ACCESS), pin.y1)
+        strap = Box(pin.x0, pin.y0, pad.x1, pin.y1)
+    else:
+        pad = Box(snap(pin.x0 - ACCESS_GAP - ACCESS), pin.y0, snap(pin.x0 - ACCESS_GAP), pin.y1)
+        strap = Box(pad.x0, pin.y0, pin.x1, pin.y1)
+    if pad.height < 0.38:
+        grow = snap((0.38 - pad.height) / 2 + GRID)
+        pad = Box(pad.x0, pad.y0 - grow, pad.x1, pad.y1 + grow)
+        foot.shapes.append(Shape(layer, pad))
+    foot.shapes.append(Shape(layer, strap))
+    foot.shapes += stack(pad, layer, "Metal3")
+    foot.accesses.append(Access(terminal, foot.device.nets[terminal], "Metal3", pad))
+    foot.ends.append(End(foot.device.name, terminal, layer, pin))
+
+
+def npn_access(foot):
+    pins = {terminal: box for terminal, _, box in pins_of(foot.record, 0)}
+    c, b, e = pins["c"], pins["b"], pins["e"]
+    x0, x1 = max(c.x0, b.x0, e.x0), min(c.x1, b.x1, e.x1)
+    gap = 0.35
+    side = max(0.38, snap_down((x1 - x0 - 2 * gap) / 4))
+    middle = snap(x1 - x0 - 2 * gap - 2 * side)
+    if middle < 0.38:
+        raise LayoutError(f"{foot.device.name}: npn13G2 strips too short for three wires")
+    (cx, ex, bx) = slots(x0, x1, 3, gap, [side, middle, side])
+    up_access(foot, "c", "Metal1", c, cx, above=True)
+    up_access(foot, "b", "Metal1", b, bx, above=False)
+    pad = Box(ex[0], snap(e.y0 + 0.1), ex[1], snap(e.y1 - 0.1))
+    foot.shapes += stack(pad, "Metal2", "Metal3")
+    foot.accesses.append(Access("e", foot.device.nets["e"], "Metal3", pad))
+    foot.ends.append(End(foot.device.name, "e", "Metal2", pad))
+
+
+def rppd_turns(record):
+    pins = [Box.of(pin["box"]) for pin in record["pins"]]
+    return 0 if min(pin.width for pin in pins) >= 1.2 else 1
+
+
+def rppd_access(foot):
+    pins = sorted(pins_of(foot.record, foot.turns), key=lambda pin: (pin[2].x0, pin[2].y0))
+    if foot.turns == 0:
+        (t1, layer1, p1), (t2, layer2, p2) = sorted(pins, key=lambda pin: pin[2].y0)
+        left, right = slots(max(p1.x0, p2.x0), min(p1.x1, p2.x1), 2, 0.4)
+        up_access(foot, t1, layer1, p1, left, above=False)
+        up_access(foot, t2, layer2, p2, right, above=True)
+    else:
+        (t1, layer1, p1), (t2, layer2, p2) = pins
+        side_access(foot, t1, layer1, p1, right=False)
+        side_access(foot, t2, layer2, p2, right=True)
+
+
+def mos_access(foot):
+    pins = pins_of(foot.record, 0)
+    strips = sorted([(t, box) for t, layer, box in pins if layer == "Metal1"], key=lambda item: item[1].x0)
+    gates = sorted([box for t, layer, box in pins if layer == "GatPoly"], key=lambda box: box.x0)
+    activ = max((Box.of(box) for box in foot.record["layers"]["Activ"]), key=lambda box: box.width * box.height)
+    pcell = Box.of(foot.record["bbox"])
+    top = max(gate.y1 for gate in gates)
+    bottom = min(gate.y0 for gate in gates)
+
+    # Source and drain strips, each to its own pad above the gates
+    for terminal, strip in strips:
+        middle = (strip.x0 + strip.x1) / 2
+        pad = Box(snap(middle - 0.19), snap(top + 0.3), snap(middle + 0.19), snap(top + 0.3 + ACCESS))
+        foot.shapes.append(Shape("Metal1", Box(strip.x0, strip.y0, strip.x1, pad.y0 + 0.1)))
+        foot.shapes += stack(pad, "Metal1", "Metal3")
+        foot.accesses.append(Access(terminal, foot.device.nets[terminal], "Metal3", pad))
+        foot.ends.append(End(foot.device.name, terminal, "Metal1", strip))
+
+    # Gate strap under the fingers, contacted left of the device
+    contact = Box(snap(pcell.x0 - 1.0), snap(bottom - 0.5), snap(pcell.x0 - 0.5), bottom)
+    strap = Box(contact.x0, contact.y0, gates[-1].x1, bottom)
+    foot.shapes.append(Shape("GatPoly", strap))
+    for gate in gates:
+        foot.ends.append(End(foot.device.name, "g", "GatPoly", Box(gate.x0, gate.y0, gate.x1, gate.y0)))
+    foot.shapes += contacts(contact)
+    foot.shapes += stack(contact, "Metal1", "Metal3")
+    foot.accesses.append(Access("g", foot.device.nets["g"], "Metal3", contact))
+    marks = [strap.grown(0.4), Box.of(foot.record["layers"]["ThickGateOx"][0])]
+
+    # Well tie of the PMOS, n+ along the right side and under the gate strap, so that
+    # no P+ diffusion of a long or many-fingered device is far from a tie (LU.a)
+    if foot.device.cell == "sg13_hv_pmos":
+        side = Box(snap(activ.x1 + 0.7), snap(strap.y0 - 0.6 - 0.78), snap(activ.x1 + 0.7 + 0.78),
+                   snap(activ.y0 + max(activ.height, 0.78)))
+        under = Box(activ.x0, side.y0, side.x1, snap(side.y0 + 0.78))
+        for tie in (side, under):
+            foot.shapes += [Shape("Activ", tie), Shape("Metal1", tie)]
+        foot.shapes += contacts(under) + contacts(Box(side.x0, snap(under.y1 + 0.13), side.x1, side.y1))
+        pad = Box(side.x0, snap(top + 0.3), side.x1, snap(top + 0.3 + ACCESS))
+        foot.shapes.append(Shape("Metal1", Box(side.x0, side.y0, side.x1, pad.y1)))
+        foot.shapes += stack(pad, "Metal1", "Metal3")
+        foot.accesses.append(Access("b", foot.device.nets["b"], "Metal3", pad))
+        well = bound([Box.of(box) for box in foot.record["layers"]["NWell"]] + [side.grown(0.7), under.grown(0.7)])
+        foot.shapes.append(Shape("NWell", well))
+        marks.append(well)
+    foot.shapes.append(Shape("ThickGateOx", bound(marks).grown(0.05)))
+
+
+def cmim_access(foot):
+    pins = {terminal: box for terminal, _, box in pins_of(foot.record, 0)}
+    top, bottom = pins["PLUS"], pins["MINUS"]
+    width = min(10.0, max(1.7, snap_down((bottom.width - 2.0) / 4)))
+    plus = Box(snap(top.x0 + 0.5), top.y0, snap(top.x0 + 0.5 + width), snap(top.y0 + 1.0))
+    minus = Box(snap(bottom.x1 - 0.5 - width), bottom.y0, snap(bottom.x1 - 0.5), snap(bottom.y0 + 1.0))
+    foot.accesses.append(Access("PLUS", foot.device.nets["PLUS"], "TopMetal1", plus))
+    foot.accesses.append(Access("MINUS", foot.device.nets["MINUS"], "Metal5", minus))
+    foot.ends.append(End(foot.device.name, "PLUS", "TopMetal1", plus))
+    foot.ends.append(End(foot.device.name, "MINUS", "Metal5", minus))
+
+
+def footprint(device, record):
+    turns = rppd_turns(record) if device.cell == "rppd" else 0
+    foot = Footprint(device, record, turns)
+    if device.cell == "npn13G2":
+        npn_access(foot)
+    elif device.cell == "rppd":
+        rppd_access(foot)
+    elif device.cell == "cap_cmim":
+        cmim_access(foot)
+    else:
+        mos_access(foot)
+    for terminal, layer, box in pins_of(record, turns):
+        foot.pins.append(End(device.name, terminal, layer, box))
+    return foot
+
+
+# Placement
+
+def rows_of(devices):
+    core = [d for d in devices if d.group == "core" or set(d.nets.values()) & set(RF_NETS)]
+    rest = [d for d in devices if d not in core]
+    chain = {net: index for index, net in enumerate(RF_NETS)}
+
+    def score(device, seen=()):
+        touched = [chain[net] for net in device.nets.values() if net in chain]
+        if touched:
+            return sum(touched) / len(touched)
+        for other in core:
+            if other is not device and other not in seen and set(other.nets.values()) & set(device.nets.values()) - set(POWER_NETS):
+                return score(other, seen + (device,))
+        return len(chain)
+
+    def split(group, order):
+        caps = [d for d in group if d.cell == "cap_cmim"]
+        others = [d for d in group if d.cell != "cap_cmim"]
+        return sorted(others, key=order), sorted(caps, key=order)
+
+    position = {d.name: index for index, d in enumerate(devices)}
+    core_order = lambda d: (score(d), position[d.name])
+    groups = ["bias", "ptat", "startup"]
+    rest_order = lambda d: (groups.index(d.group) if d.group in groups else len(groups), position[d.name])
+    return [split(core, core_order), split(rest, rest_order)]
+
+
+def place_row(feet, y_edge, facing_up):
+    x = 0.0
+    previous = None
+    for foot in feet:
+        box = foot.box
+        if previous is not None:
+            x += GROUP_GAP if previous.device.group != foot.device.group else DEVICE_GAP
+        dx = snap(x - box.x0)
+        dy = snap(y_edge - box.y1) if facing_up else snap(y_edge - box.y0)
+        foot.offset = (dx, dy)
+        x = box.x1 + dx
+        previous = foot
+
+
+# Routing
+
+@dataclass
+class Track:
+    net: str
+    box: Box
+
+
+def track_height(net):
+    if net in POWER_NETS:
+        return 2.0
+    if net in RF_NETS:
+        return 1.5
+    return 0.8
+
+
+class Plan:
+    def __init__(self, devices, records):
+        self.devices = devices
+        self.shapes = []
+        self.feet = {d.name: footprint(d, records[variant_key(d)]) for d in devices}
+        self.channels = []
+        self.labels = []
+        self._place()
+        self._route()
+        self._ring()
+        self._label()
+
+    def _place(self):
+        y = 0.0
+        self.rows = []
+        for lower, upper in rows_of(self.devices):
+            lower_feet = [self.feet[d.name] for d in lower]
+            upper_feet = [self.feet[d.name] for d in upper]
+            if not lower_feet and not upper_feet:
+                continue
+            height = max([f.box.height for f in lower_feet] or [0.0])
+            place_row(lower_feet, snap(y + height), facing_up=True)
+            channel_y0 = snap(y + height + ROW_TO_CHANNEL)
+            nets = self._channel_nets(lower_feet, upper_feet)
+            tracks, top = [], channel_y0
+            for net in nets:
+                box = Box(0.0, top, 0.0, snap(top + track_height(net)))
+                tracks.append(Track(net, box))
+                top = snap(box.y1 + TRACK_SPACE)
+            channel_y1 = snap(top - TRACK_SPACE + ROW_TO_CHANNEL)
+            place_row(upper_feet, channel_y1, facing_up=False)
+            self._center(lower_feet, upper_feet)
+            self.channels.append({"lower": lower_feet, "upper": upper_feet, "tracks": tracks})
+            upper_height = max([f.box.height for f in upper_feet] or [0.0])
+            y = snap(channel_y1 + upper_height + 2 * DEVICE_GAP)
+
+    @staticmethod
+    def _center(lower, upper):
+        widths = []
+        for feet in (lower, upper):
+            boxes = [f.moved(f.box) for f in feet]
+            widths.append((min(b.x0 for b in boxes), max(b.x1 for b in boxes)) if boxes else None)
+        if not all(widths):
+            return
+        (l0, l1), (u0, u1) = widths
+        shift = snap(((u0 + u1) - (l0 + l1)) / 2)
+        feet = lower if shift > 0 else upper
+        for foot in feet:
+            foot.offset = (snap(foot.offset[0] + abs(shift)), foot.offset[1])
+
+    @staticmethod
+    def _channel_nets(lower, upper):
+        count = {}
+        for side, feet in ((0, lower), (1, upper)):
+            for foot in feet:
+                for access in foot.accesses:
+                    below, above = count.get(access.net, (0, 0))
+                    count[access.net] = (below + (side == 0), above + (side == 1))
+        return sorted(count, key=lambda net: (count[net][1] / sum(count[net]), net not in POWER_NETS, net))
+
+    def _route(self):
+        spans = {}
+        for channel in self.channels:
+            tracks = {t.net: t for t in channel["tracks"]}
+            reach = {net: [] for net in tracks}
+            for foot in channel["lower"]:
+                for access in foot.accesses:
+                    track = tracks[access.net].box
+                    pad = foot.moved(access.box)
+                    drop = Box(pad.x0, pad.y0, pad.x1, track.y1)
+                    self.shapes.append(Shape("Metal3", drop))
+                    self.shapes += self._cuts(Box(pad.x0, track.y0, pad.x1, track.y1), "Metal3", "Metal4")
+                    reach[access.net].append((pad.x0, pad.x1))
+            for foot in channel["upper"]:
+                for access in foot.accesses:
+                    track = tracks[access.net].box
+                    stub = foot.moved(access.box)
+                    reach[access.net].append((stub.x0, stub.x1))
+                    self._land(access.layer, stub, track)
+            for net, extents in reach.items():
+                spans.setdefault(net, []).append((tracks[net], extents))
+
+        # Nets in more than one channel meet on a spine left of the rows
+        left = min(self.moved_boxes(), key=lambda b: b.x0).x0
+        x = snap(left - 2.0)
+        self.spines = {}
+        for net in sorted(n for n, s in spans.items() if len(s) > 1):
+            width = track_height(net)
+            spine = Box(snap(x - width), min(t.box.y0 for t, _ in spans[net]), x,
+                        max(t.box.y1 for t, _ in spans[net]))
+            self.spines[net] = spine
+            self.shapes.append(Shape("Metal3", spine))
+            for track, extents in spans[net]:
+                extents.append((spine.x0, spine.x1))
+                self.shapes += self._cuts(Box(spine.x0, track.box.y0, spine.x1, track.box.y1), "Metal3", "Metal4")
+            x = snap(spine.x0 - SPINE_SPACE)
+        self.spine_left = x
+
+        for net, uses in spans.items():
+            for track, extents in uses:
+                track.box = Box(min(e[0] for e in extents), track.box.y0, max(e[1] for e in extents), track.box.y1)
+                self.shapes.append(Shape("Metal4", track.box))
+
+    def _land(self, layer, stub, track):
+        if layer == "Metal5":
+            self.shapes.append(Shape("Metal5", Box(stub.x0, track.y0, stub.x1, stub.y1)))
+            self.shapes += self._cuts(Box(stub.x0, track.y0, stub.x1, track.y1), "Metal4", "Metal5")
+            return
+        middle = (track.y0 + track.y1) / 2
+        via_row = Box(snap(stub.x0 + 0.42), snap(middle - 0.21), snap(stub.x1 - 0.42), snap(middle + 0.21))
+        pad = Box(snap(stub.x0 + 0.3), min(track.y0, snap(via_row.y0 - 0.1)),
+                  snap(stub.x1 - 0.3), max(track.y1, snap(via_row.y1 + 0.1)))
+        self.shapes.append(Shape("TopMetal1", Box(stub.x0, snap(via_row.y0 - 0.42), stub.x1, stub.y1)))
+        self.shapes.append(Shape("Metal5", pad))
+        self.shapes += [Shape("TopVia1", cut) for cut in via_array(via_row.grown(0.0), 0.42, 0.42, 0.0)]
+        self.shapes += self._cuts(Box(pad.x0, track.y0, pad.x1, track.y1), "Metal4", "Metal5")
+
+    @staticmethod
+    def _cuts(box, lower, upper):
+        name, cut, space, below, above = CUTS[(lower, upper)]
+        return [Shape(name, c) for c in via_array(box, cut, space, max(below, above))]
+
+    def moved_boxes(self):
+        for foot in self.feet.values():
+            yield foot.moved(foot.box)
+
+    def _ring(self):
+        boxes = list(self.moved_boxes()) + [s.box for s in self.shapes]
+        inner = bound(boxes).grown(RING_MARGIN)
+        outer = inner.grown(RING_WIDTH)
+        sides = [Box(outer.x0, outer.y0, inner.x0, outer.y1), Box(inner.x1, outer.y0, outer.x1, outer.y1),
+                 Box(outer.x0, outer.y0, outer.x1, inner.y0), Box(outer.x0, inner.y1, outer.x1, outer.y1)]
+        for side in sides:
+            self.shapes += [Shape("Activ", side), Shape("Metal1", side), Shape("pSD", side.grown(0.1))]
+        self.shapes += contacts(sides[2]) + contacts(sides[3])
+        for side in sides[:2]:
+            self.shapes += contacts(Box(side.x0, inner.y0, side.x1, inner.y1))
+        self.ring = (inner, outer)
+
+        # Each VSS track reaches the ring on both sides
+        for channel in self.channels:
+            for track in channel["tracks"]:
+                if track.net != "VSS":
+                    continue
+                track.box = Box(outer.x0, track.box.y0, outer.x1, track.box.y1)
+                self.shapes.append(Shape("Metal4", track.box))
+                for side in sides[:2]:
+                    self.shapes += stack(Box(side.x0, track.box.y0, side.x1, track.box.y1), "Metal1", "Metal4")
+
+    def _label(self):
+        for port in PORTS:
+            for channel in self.channels:
+                track = next((t for t in channel["tracks"] if t.net == port), None)
+                if track is not None:
+                    box = track.box
+                    self.labels.append((port, "Metal4", (snap((box.x0 + box.x1) / 2), snap((box.y0 + box.y1) / 2))))
+                    break
+            else:
+                raise LayoutError(f"port {port} has no wire to be labelled on")
+
+    # Views for the tests and the assembly pass
+
+    def ends(self):
+        return [End(e.device, e.terminal, e.layer, self.feet[e.device].moved(e.box))
+                for foot in self.feet.values() for e in foot.ends]
+
+    def pins(self):
+        return [End(p.device, p.terminal, p.layer, self.feet[p.device].moved(p.box))
+                for foot in self.feet.values() for p in foot.pins]
+
+    def placements(self):
+        return [{"name": foot.device.name, "pcell": PCELLS[foot.device.cell], "params": pcell_params(foot.device),
+                 "turns": foot.turns, "x": foot.offset[0], "y": foot.offset[1]} for foot in self.feet.values()]
+
+    def all_shapes(self):
+        for foot in self.feet.values():
+            for shape in foot.shapes:
+                yield Shape(shape.layer, foot.moved(shape.box))
+        yield from self.shapes
+
+    def size(self):
+        inner, outer = self.ring
+        return outer.width, outer.height
+
+    def wiring(self):
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        cell = library.new_cell("lna")
+        for shape in self.all_shapes():
+            layer, datatype = LAYERS[shape.layer]
+            box = shape.box
+            cell.add(gdstk.rectangle((box.x0, box.y0), (box.x1, box.y1), layer=layer, datatype=datatype))
+        for text, layer, point in self.labels:
+            cell.add(gdstk.Label(text, point, layer=LAYERS[layer][0], texttype=LABEL_DATATYPE))
+        return library
+
+
+def plan(point, pins_dir="build/pins"):
+    devices = circuit.devices(point)
+    check_sizes(devices)
+    return Plan(devices, read_pins(devices, pins_dir))
+
+
+def write(layout_plan, output):
+    output = Path(output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    with tempfile.TemporaryDirectory(dir=output.parent, prefix=".lna.") as scratch:
+        scratch = Path(scratch)
+        layout_plan.wiring().write_gds(scratch / "wiring.gds")
+        (scratch / "placements.json").write_text(json.dumps(layout_plan.placements(), indent=1))
+        run_klayout("assemble.py", wiring=scratch / "wiring.gds", placements=scratch / "placements.json",
+                    output=scratch / "lna.gds")
+        shutil.move(scratch / "lna.gds", output)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m lagtune.layout")
+    parser.add_argument("design")
+    parser.add_argument("output")
+    parser.add_argument("--pins", default="build/pins", help="cache of the PCell pin shapes")
+    args = parser.parse_args(argv)
+    try:
+        layout_plan = plan(design.load(args.design), args.pins)
+        write(layout_plan, args.output)
+    except (design.DesignError, LayoutError) as error:
+        print(f"lagtune.layout: {error}", file=sys.stderr)
+        return 2
+    width, height = layout_plan.size()
+    print(f"lagtune.layout: {args.output}, {width:.1f} x {height:.1f} um")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
