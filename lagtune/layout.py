@@ -456,6 +456,8 @@ def mos_access(foot):
         foot.shapes.append(Shape("Metal1", Box(side.x0, side.y0, side.x1, pad.y1)))
         foot.shapes += stack(pad, "Metal1", "Metal3")
         foot.accesses.append(Access("b", foot.device.nets["b"], "Metal3", pad))
+        foot.pins.append(End(foot.device.name, "b", "Metal1", side))
+        foot.ends.append(End(foot.device.name, "b", "Metal1", side))
         well = bound([Box.of(box) for box in foot.record["layers"]["NWell"]] + [side.grown(0.7), under.grown(0.7)])
         foot.shapes.append(Shape("NWell", well))
         marks.append(well)

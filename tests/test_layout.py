@@ -1,0 +1,132 @@
+import tomllib
+
+import gdstk
+import pytest
+
+from conftest import DESIGN, run_module
+from lagtune import circuit, design, layout
+
+
+def dump(point):
+    lines = [f"{key} = {value!r}".replace("'", '"') for key, value in point.items() if not isinstance(value, dict)]
+    for name, section in point.items():
+        if isinstance(section, dict):
+            lines.append(f"\n[{name}]")
+            lines += [f"{key} = {value!r}" for key, value in section.items()]
+    return "\n".join(lines) + "\n"
+
+
+def point(changes=None):
+    data = tomllib.loads(DESIGN.read_text())
+    for keys, value in (changes or {}).items():
+        if len(keys) == 1:
+            data[keys[0]] = value
+        else:
+            data.setdefault(keys[0], {})[keys[1]] = value
+    return data
+
+
+def generate(tmp_path, data):
+    source = tmp_path / "lna.toml"
+    source.write_text(dump(data))
+    output = tmp_path / "gds" / "lna.gds"
+    result = run_module("lagtune.layout", source, output, "--pins", tmp_path / "pins")
+    return result, output
+
+
+@pytest.fixture(scope="session")
+def pins(tmp_path_factory):
+    return tmp_path_factory.mktemp("pins")
+
+
+# Every wire end on a pin (R2)
+
+def reaches(plan):
+    pins = {}
+    for pin in plan.pins():
+        pins.setdefault((pin.device, pin.terminal, pin.layer), []).append(pin.box)
+    for end in plan.ends():
+        boxes = pins.get((end.device, end.terminal, end.layer), [])
+        assert any(box.contains(end.box) for box in boxes), \
+            f"{end.device}.{end.terminal}: wire end {end.box} on {end.layer} lies on no pin of that layer"
+    return {(end.device, end.terminal) for end in plan.ends()}
+
+
+def wired_terminals(device):
+    # Substrate terminals are reached through the tie ring, not by a wire
+    return {terminal for terminal in circuit.TERMINALS[device.cell]
+            if terminal not in ("bn",) and not (device.cell == "sg13_hv_nmos" and terminal == "b")}
+
+
+@pytest.mark.layout
+@pytest.mark.parametrize("changes", [
+    {},
+    {("q1", "instances"): 3, ("q1", "nx"): 4, ("rf", "w"): 1.0, ("rf", "l"): 6.0,
+     ("cin", "pieces"): 3, ("cin", "w"): 30.0, ("cin", "l"): 45.0, ("rl", "w"): 0.6,
+     ("pmirror", "ng"): 3, ("pmirror", "l"): 0.4, ("ncascode", "ng"): 4},
+], ids=["design_point", "other_sizes"])
+def test_every_wire_end_lies_on_a_pin_of_its_layer(pins, changes):
+    data = point(changes)
+    plan = layout.plan(design.check(data), pins)
+    reached = reaches(plan)
+    for device in plan.devices:
+        for terminal in wired_terminals(device):
+            assert (device.name, terminal) in reached, f"{device.name}.{terminal} has no wire"
+
+
+# Sizes under a PCell minimum (R5)
+
+def test_resistor_at_049_is_refused():
+    resistor = circuit.Device("xr", "rppd", {"1": "a", "2": "b", "bn": "VSS"}, {"w": "0.49u", "l": "4u"})
+    with pytest.raises(layout.LayoutError, match="under the rppd PCell minimum"):
+        layout.check_sizes([resistor])
+
+
+def test_resistor_at_049_writes_nothing(tmp_path):
+    result, output = generate(tmp_path, point({("rb", "w"): 0.49}))
+    assert result.returncode != 0
+    assert "0.49" in result.stderr
+    assert not output.exists()
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({("cref", "w"): 1.0}, "1.0"),
+    ({("cin", "w"): 75.0, ("cin", "l"): 75.0}, "pF"),
+    ({("pmirror", "l"): 0.35}, "0.35"),
+    ({("ncascode", "l"): 0.4}, "0.4"),
+    ({("q1", "nx"): 11}, "11"),
+    ({("rptat", "l"): 0.45}, "0.45"),
+    ({("kit",): "nokit"}, "nokit"),
+], ids=["cmim_narrow", "cmim_over_8pf", "pmos_short", "nmos_short", "npn_nx_11", "rppd_short", "nokit"])
+def test_size_under_a_minimum_writes_nothing(tmp_path, changes, message):
+    result, output = generate(tmp_path, point(changes))
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not (tmp_path / "gds").exists()
+
+
+@pytest.mark.parametrize("cell, params, message", [
+    ("cap_cmim", {"w": "1.13u", "l": "10u"}, "cmim PCell minimum"),
+    ("sg13_hv_pmos", {"w": "1u", "l": "0.39u", "ng": 1}, "Lmin"),
+    ("sg13_hv_nmos", {"w": "0.5u", "l": "1u", "ng": 2}, "Wmin"),
+    ("npn13G2", {"Nx": 0, "le": "0.9u", "we": "0.07u"}, "Nx"),
+])
+def test_layout_checks_each_device(cell, params, message):
+    nets = {terminal: "n" for terminal in circuit.TERMINALS[cell]}
+    with pytest.raises(layout.LayoutError, match=message):
+        layout.check_sizes([circuit.Device("x1", cell, nets, params)])
+
+
+# The written cell
+
+@pytest.mark.layout
+def test_gds_has_top_cell_and_port_labels(tmp_path):
+    result, output = generate(tmp_path, point())
+    assert result.returncode == 0, result.stderr
+    library = gdstk.read_gds(output)
+    top = [cell for cell in library.top_level()]
+    assert [cell.name for cell in top] == ["lna"]
+    labels = {label.text: (label.layer, label.texttype) for label in top[0].labels}
+    assert set(labels) == set(circuit.PORTS)
+    assert all(texttype == layout.LABEL_DATATYPE for _, texttype in labels.values())
+    assert len(top[0].references) == len(circuit.devices(design.load(DESIGN)))
