@@ -1,8 +1,10 @@
+import json
 import os
 import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -67,6 +69,43 @@ def single_thread(deck):
     return "\n".join(out) + "\n"
 
 
-@pytest.fixture
-def design_text():
-    return DESIGN.read_text()
+# Design points as the committed one with a few keys changed
+def committed():
+    return tomllib.loads(DESIGN.read_text())
+
+
+def merged(*overlays):
+    point = committed()
+    for overlay in overlays:
+        for key, value in overlay.items():
+            if isinstance(value, dict):
+                point.setdefault(key, {}).update(value)
+            else:
+                point[key] = value
+    return point
+
+
+def case(name):
+    """A case in tests/cases holds only the keys that differ from the committed point."""
+    return merged(tomllib.loads((CASES / name).read_text()))
+
+
+def dump(point):
+    def scalar(value):
+        if isinstance(value, bool):
+            return "true" if value else "false"
+        if isinstance(value, str):
+            return json.dumps(value)
+        return repr(value)
+
+    lines = [f"{key} = {scalar(value)}" for key, value in point.items() if not isinstance(value, dict)]
+    for name, section in point.items():
+        if isinstance(section, dict):
+            lines += ["", f"[{name}]"] + [f"{key} = {scalar(value)}" for key, value in section.items()]
+    return "\n".join(lines) + "\n"
+
+
+def write_point(path, point):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(dump(point))
+    return path

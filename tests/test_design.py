@@ -2,56 +2,54 @@ import re
 
 import pytest
 
-from conftest import DESIGN, run_module
+from conftest import DESIGN, committed, dump, run_module
 from lagtune import design
 
 
-def edit(text, section, key, value):
-    """Set or, with None, remove one key of one section (None: the top) of a design point."""
-    if section is None:
-        block = re.search(r"(?s)\A.*?(?=^\[)", text, re.MULTILINE)
+def changed(section, key, value):
+    """The committed point with one key set, or removed with None; section None is the top."""
+    point = committed()
+    table = point if section is None else point[section]
+    if value is None:
+        del table[key]
     else:
-        block = re.search(rf"(?ms)^\[{section}\]\n.*?(?=^\[|\Z)", text)
-    assert block, section
-    body = block.group(0)
-    new, count = re.subn(rf"(?m)^{key} = .*\n", "" if value is None else f"{key} = {value}\n", body)
-    assert count == 1, (section, key)
-    return text[:block.start()] + new + text[block.end():]
+        table[key] = value
+    return point
 
 
-def drop_section(text, section):
-    new = re.sub(rf"(?ms)^\[{section}\]\n.*?(?=^\[|\Z)", "", text)
-    assert new != text, section
-    return new
+def dropped(section):
+    point = committed()
+    del point[section]
+    return point
 
 
-def write(tmp_path, text):
+def write(tmp_path, point):
     path = tmp_path / "lna.toml"
-    path.write_text(text)
+    path.write_text(point if isinstance(point, str) else dump(point))
     return path
 
 
 # Bad design points, each with a fragment that the message must hold
 BAD = {
-    "not_toml": (lambda text: 'kit = "ihp-sg13g2"\n[q1\ninstances = 2\n', "not TOML"),
-    "empty": (lambda text: "", "kit None"),
-    "nokit": (lambda text: edit(text, None, "kit", '"nokit"'), "'nokit'"),
-    "no_kit_key": (lambda text: edit(text, None, "kit", None), "kit None"),
-    "other_cell": (lambda text: edit(text, None, "cell", '"mixer"'), "'mixer'"),
-    "rf_width_missing": (lambda text: edit(text, "rf", "w", None), "[rf]: missing w"),
-    "qsense_missing": (lambda text: drop_section(text, "qsense"), "missing section [qsense]"),
-    "length_with_unit": (lambda text: edit(text, "rl", "l", '"3.3u"'), "[rl].l: '3.3u' is not a number"),
-    "instances_boolean": (lambda text: edit(text, "q1", "instances", "true"), "[q1].instances: True is not a number"),
-    "width_nan": (lambda text: edit(text, "rb", "w", "nan"), "[rb].w: nan is not a number"),
-    "instances_fraction": (lambda text: edit(text, "q1", "instances", "2.5"), "not a whole number"),
+    "not_toml": (lambda: 'kit = "ihp-sg13g2"\n[q1\ninstances = 2\n', "not TOML"),
+    "empty": (lambda: "", "kit None"),
+    "nokit": (lambda: changed(None, "kit", "nokit"), "'nokit'"),
+    "no_kit_key": (lambda: changed(None, "kit", None), "kit None"),
+    "other_cell": (lambda: changed(None, "cell", "mixer"), "'mixer'"),
+    "rf_width_missing": (lambda: changed("rf", "w", None), "[rf]: missing w"),
+    "qsense_missing": (lambda: dropped("qsense"), "missing section [qsense]"),
+    "length_with_unit": (lambda: changed("rl", "l", "3.3u"), "[rl].l: '3.3u' is not a number"),
+    "instances_boolean": (lambda: changed("q1", "instances", True), "[q1].instances: True is not a number"),
+    "width_nan": (lambda: changed("rb", "w", float("nan")), "[rb].w: nan is not a number"),
+    "instances_fraction": (lambda: changed("q1", "instances", 2.5), "not a whole number"),
 }
 
 
 @pytest.mark.parametrize("case", BAD)
-def test_load_refuses(tmp_path, design_text, case):
-    change, fragment = BAD[case]
+def test_load_refuses(tmp_path, case):
+    make_point, fragment = BAD[case]
     with pytest.raises(design.DesignError) as caught:
-        design.load(write(tmp_path, change(design_text)))
+        design.load(write(tmp_path, make_point()))
     assert fragment in str(caught.value)
 
 
@@ -79,9 +77,9 @@ def _expect_refusal(module, point_file, fragment, tmp_path):
 
 @pytest.mark.parametrize("module", ["lagtune.netlist", "lagtune.probes"])
 @pytest.mark.parametrize("case", ["not_toml", "nokit", "rf_width_missing", "length_with_unit"])
-def test_command_refuses(tmp_path, design_text, module, case):
-    change, fragment = BAD[case]
-    _expect_refusal(module, write(tmp_path, change(design_text)), fragment, tmp_path)
+def test_command_refuses(tmp_path, module, case):
+    make_point, fragment = BAD[case]
+    _expect_refusal(module, write(tmp_path, make_point()), fragment, tmp_path)
 
 
 @pytest.mark.parametrize("module", ["lagtune.netlist", "lagtune.probes"])
@@ -92,43 +90,49 @@ def test_command_refuses_a_missing_file(tmp_path, module):
 
 # Limits, each met exactly and missed by a step
 LIMITS = [
-    ("rf", "w", "1.0", "0.99", "at least 1.0 um"),
-    ("rb", "w", "0.5", "0.49", "[rb].w = 0.49 is under the minimum 0.5"),
-    ("rbc", "l", "0.5", "0.49", "[rbc].l = 0.49 is under the minimum 0.5"),
-    ("cin", "w", "1.14", "1.13", "[cin].w = 1.13 is under the minimum 1.14"),
-    ("q1", "nx", "10", "11", "over the model's 10"),
-    ("q2", "instances", "1", "0", "[q2].instances = 0 is under the minimum 1"),
-    ("qa", "nx", "1", "0", "[qa].nx = 0 is under the minimum 1"),
-    ("ncascode", "l", "0.45", "0.44", "[ncascode].l = 0.44 is under the minimum 0.45"),
-    ("pmirror", "l", "0.4", "0.39", "[pmirror].l = 0.39 is under the minimum 0.4"),
-    ("startup_pullup", "w", "0.3", "0.29", "[startup_pullup].w = 0.29 is under the minimum 0.3"),
-    ("cf", "pieces", "1", "0", "[cf].pieces = 0 is under the minimum 1"),
-    ("pmirror", "ref_units", "1", "0", "[pmirror].ref_units = 0 is under the minimum 1"),
+    ("rf", "w", 1.0, 0.99, "at least 1.0 um"),
+    ("rb", "w", 0.5, 0.49, "[rb].w = 0.49 is under the minimum 0.5"),
+    ("rbc", "l", 0.5, 0.49, "[rbc].l = 0.49 is under the minimum 0.5"),
+    ("cin", "w", 1.14, 1.13, "[cin].w = 1.13 is under the minimum 1.14"),
+    ("q1", "nx", 10, 11, "over the model's 10"),
+    ("q2", "instances", 1, 0, "[q2].instances = 0 is under the minimum 1"),
+    ("qa", "nx", 1, 0, "[qa].nx = 0 is under the minimum 1"),
+    ("ncascode", "l", 0.45, 0.44, "[ncascode].l = 0.44 is under the minimum 0.45"),
+    ("pmirror", "l", 0.4, 0.39, "[pmirror].l = 0.39 is under the minimum 0.4"),
+    ("startup_pullup", "w", 0.3, 0.29, "[startup_pullup].w = 0.29 is under the minimum 0.3"),
+    ("cf", "pieces", 1, 0, "[cf].pieces = 0 is under the minimum 1"),
+    ("pmirror", "ref_units", 1, 0, "[pmirror].ref_units = 0 is under the minimum 1"),
 ]
 
 
 @pytest.mark.parametrize("section, key, met, missed, fragment", LIMITS,
                          ids=[f"{row[0]}.{row[1]}" for row in LIMITS])
-def test_limit(tmp_path, design_text, section, key, met, missed, fragment):
-    design.load(write(tmp_path, edit(design_text, section, key, met)))
+def test_limit(tmp_path, section, key, met, missed, fragment):
+    design.load(write(tmp_path, changed(section, key, met)))
     with pytest.raises(design.DesignError) as caught:
-        design.load(write(tmp_path, edit(design_text, section, key, missed)))
+        design.load(write(tmp_path, changed(section, key, missed)))
     assert fragment in str(caught.value)
 
 
 # A MIM piece of 73.0 um square is 7.99 pF and one of 73.1 um is 8.02 pF
-def test_mim_piece_limit(tmp_path, design_text):
-    square = edit(edit(design_text, "cin", "w", "73.0"), "cin", "l", "73.0")
-    design.load(write(tmp_path, square))
-    over = edit(edit(design_text, "cin", "w", "73.1"), "cin", "l", "73.1")
+def test_mim_piece_limit(tmp_path):
+    point = committed()
+    point["cin"].update(w=73.0, l=73.0)
+    design.load(write(tmp_path, point))
+    point["cin"].update(w=73.1, l=73.1)
     with pytest.raises(design.DesignError, match=r"\[cin\]: a piece of 8.02 pF is over"):
-        design.load(write(tmp_path, over))
+        design.load(write(tmp_path, point))
 
 
-def test_optional_sections(tmp_path, design_text):
-    without = drop_section(design_text, "startup_inject")
-    assert "startup_inject" not in design.load(write(tmp_path, without))
-    with_re = design_text + "\n[re]\nw = 2.0\nl = 0.5\n"
-    design.load(write(tmp_path, with_re))
-    with pytest.raises(design.DesignError, match=r"\[re\].l = 0.49"):
-        design.load(write(tmp_path, with_re.replace("l = 0.5\n", "l = 0.49\n")))
+@pytest.mark.parametrize("section", design.OPTIONAL)
+def test_optional_section(tmp_path, section):
+    point = committed()
+    point.pop(section, None)
+    assert section not in design.load(write(tmp_path, point))
+
+
+def test_optional_section_is_checked_when_present(tmp_path):
+    point = committed()
+    point["re"] = {"w": 2.0, "l": 0.49}
+    with pytest.raises(design.DesignError, match=r"\[re\].l = 0.49 is under the minimum 0.5"):
+        design.load(write(tmp_path, point))

@@ -4,17 +4,21 @@ from collections import Counter
 
 import pytest
 
-from conftest import CASES, DESIGN, run_module
+from conftest import DESIGN, case, committed, run_module, write_point
 from lagtune import circuit, design, netlist
 
 KIT_CELLS = {"npn13G2", "rppd", "cap_cmim", "sg13_hv_nmos", "sg13_hv_pmos"}
-POINTS = [DESIGN, CASES / "lna_q1_three.toml"]
 
 
-def with_emitter_resistor(text):
-    """The committed point with an RE section and CIN split in three."""
-    text = re.sub(r"(\[cin\][^\[]*pieces = )\d+", r"\g<1>3", text)
-    return text + "\n[re]\nw = 2.0\nl = 0.5\n"
+def emitter_resistor_toggled():
+    """The committed point with RE taken out, or put in where it has none, and CIN in three pieces."""
+    point = committed()
+    if "re" in point:
+        del point["re"]
+    else:
+        point["re"] = {"w": 2.0, "l": 0.5}
+    point["cin"]["pieces"] = 3
+    return point
 
 
 def element_lines(body):
@@ -34,13 +38,13 @@ def microns(value):
     return float(value[:-1])
 
 
-@pytest.fixture(params=["committed", "q1_three", "with_re"])
+@pytest.fixture(params=["committed", "q1_three", "re_toggled"])
 def point_file(request, tmp_path):
-    if request.param == "with_re":
-        path = tmp_path / "lna.toml"
-        path.write_text(with_emitter_resistor(DESIGN.read_text()))
-        return path
-    return POINTS[["committed", "q1_three"].index(request.param)]
+    if request.param == "committed":
+        return DESIGN
+    if request.param == "q1_three":
+        return write_point(tmp_path / "point" / "lna.toml", case("lna_q1_three.toml"))
+    return write_point(tmp_path / "point" / "lna.toml", emitter_resistor_toggled())
 
 
 @pytest.fixture
@@ -73,14 +77,14 @@ def test_no_multiplier(written):
 @pytest.mark.parametrize("line", ["rshunt base VSS 50", "cbypass vref VSS 1p", "vbias base VSS 0.8",
                                   "bsource mid VSS i=1m", "xq1_9 mid base VSS VSS myhbt Nx=10",
                                   "Rfb out fb 320"])
-def test_checks_refuse_a_planted_element(design_text, line):
-    body = netlist.text(design.check(tomllib.loads(design_text)))
+def test_checks_refuse_a_planted_element(line):
+    body = netlist.text(design.check(committed()))
     planted = body.replace(".ends lna", f"{line}\n.ends lna")
     assert foreign(planted) == [line]
 
 
-def test_checks_refuse_a_planted_multiplier(design_text):
-    body = netlist.text(design.check(tomllib.loads(design_text)))
+def test_checks_refuse_a_planted_multiplier():
+    body = netlist.text(design.check(committed()))
     planted = body.replace(" npn13G2 ", " npn13G2 m=2 ", 1)
     assert len(multiplied(planted)) == 1
 
@@ -114,14 +118,14 @@ def test_every_device_of_the_point(written):
             assert microns(params["w"]) == point[name]["w"]
             assert microns(params["l"]) == point[name]["l"]
 
-    # Resistors, one RE per Q1 instance
+    # Resistors sized by their own section, one RE per Q1 instance
     sizes = {name: params for name, cell, _, params in lines if cell == "rppd"}
-    for name in design.RESISTORS:
-        assert microns(sizes[f"x{name}"]["w"]) == point[name]["w"]
-        assert microns(sizes[f"x{name}"]["l"]) == point[name]["l"]
+    for name, params in sizes.items():
+        section = point[re.sub(r"_\d+$", "", name[1:])]
+        assert (microns(params["w"]), microns(params["l"])) == (section["w"], section["l"]), name
+    assert {f"x{name}" for name in design.RESISTORS} <= set(sizes)
     emitter = [name for name in sizes if name.startswith("xre_")]
     assert len(emitter) == (point["q1"]["instances"] if "re" in point else 0)
-    assert len(sizes) == len(design.RESISTORS) + len(emitter)
 
     # MOS
     mos = [cell for _, cell, _, _ in lines if cell.startswith("sg13_hv_")]

@@ -1,9 +1,8 @@
 import re
-import tomllib
 
 import pytest
 
-from conftest import CASES, DESIGN, ROOT, ngspice, run_module, single_thread
+from conftest import CASES, ROOT, case, merged, ngspice, run_module, single_thread, write_point
 from lagtune import circuit
 
 COLLECTOR = re.compile(r"@q\.xdut\.(\w+)\.qnpn13g2\[ic\]")
@@ -21,20 +20,14 @@ def summed(text, pattern):
     return COLLECTOR.findall(match.group(1))
 
 
-def one_emitter_count(text, count):
-    return re.sub(r"(\[q1\]\s*\ninstances = )\d+", rf"\g<1>{count}", text)
-
-
 @pytest.fixture(params=[1, 2, 3, 7])
 def q1_point(request, tmp_path):
     if request.param == 3:
-        path = CASES / "lna_q1_three.toml"
+        point = case("lna_q1_three.toml")
     else:
-        path = tmp_path / "lna.toml"
-        path.write_text(one_emitter_count(DESIGN.read_text(), request.param))
-    point = tomllib.loads(path.read_text())
+        point = merged({"q1": {"instances": request.param}})
     assert point["q1"]["instances"] == request.param
-    return path, point
+    return write_point(tmp_path / "point" / "lna.toml", point), point
 
 
 # K1 follows the design point
@@ -71,13 +64,21 @@ def test_every_hbt_enters_the_greatest_vce(q1_point, tmp_path):
 
 
 # The op bench with the generated probes, on kit HBTs of three Q1 and two Q2 instances
-def run_op(folder, **params):
-    folder.mkdir(parents=True)
-    generate(CASES / "lna_q1_three.toml", folder)
+def run_op(folder, held=None, **params):
+    point = case("lna_q1_three.toml")
+    generate(write_point(folder / "point" / "lna.toml", point), folder)
     cell = (CASES / "cascode_lna.sp").read_text()
     for name, value in params.items():
         cell, count = re.subn(rf"\b{name}=[\d.]+", f"{name}={value}", cell, count=1)
         assert count == 1, name
+
+    # Every other net that a VCE probe reads is held by a source, at 0 V unless named
+    driven = set(re.findall(r"(?m)^v\w+ (\w+) VSS ", cell)) | {"mid", "VSS"}
+    nets = {device.nets[terminal] for device in circuit.hbts(point) for terminal in "ce"}
+    held = held or {}
+    assert set(held) <= nets - driven
+    sources = [f"vhold_{net} {net} VSS {held.get(net, 0)}" for net in sorted(nets - driven)]
+    cell = cell.replace(".ends lna", "\n".join(sources + [".ends lna"]))
 
     bench = (ROOT / "benches" / "op.sp").read_text()
     assert "$ROOT/build/benches/op_probes.inc" in bench
@@ -112,7 +113,8 @@ def test_vce_max_picks_q1(tmp_path):
 
 
 def test_vce_max_reaches_the_last_hbt(tmp_path):
-    values = run_op(tmp_path / "op", sense_v=2.5)
+    last = circuit.hbts(case("lna_q1_three.toml"))[-1]
+    values = run_op(tmp_path / "op", held={last.nets["c"]: 2.5})
     assert values["vce_max_v"] == pytest.approx(2.5, abs=1e-6)
     assert values["vce_q2_v"] < 2.0
 
