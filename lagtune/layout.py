@@ -39,9 +39,9 @@ CUTS = {
 CONT, CONT_SPACE, CONT_ENCLOSURE = 0.16, 0.20, 0.07
 
 # Kit cell to PCell, and the PCell limits the generator refuses to pass (R5)
-PCELLS = {"npn13G2": "npn13G2", "rppd": "rppd", "cap_cmim": "cmim",
+PCELLS = {"npn13G2": "npn13G2", "rppd": "rppd", "rsil": "rsil", "cap_cmim": "cmim",
           "sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
-RPPD_MIN = 0.5
+RESISTOR_MIN = {"rppd": 0.5, "rsil": 0.5}
 CMIM_MIN = 1.14
 CMIM_MAX_PF = 8.0
 CMIM_FF_PER_UM2 = 1.5
@@ -54,6 +54,7 @@ DEVICE_GAP = 2.0
 GROUP_GAP = 6.0
 ROW_TO_CHANNEL = 1.5
 TRACK_SPACE = 0.6
+TRACK_GAP = 1.0
 SPINE_SPACE = 1.0
 RING_WIDTH = 0.8
 RING_MARGIN = 3.0
@@ -92,11 +93,12 @@ def check_sizes(devices):
         where = f"{device.name} ({device.cell})"
         if device.cell not in PCELLS:
             raise LayoutError(f"{where}: no PCell for this kit cell")
-        if device.cell == "rppd":
+        if device.cell in RESISTOR_MIN:
+            minimum = RESISTOR_MIN[device.cell]
             for key in ("w", "l"):
-                if um(p[key]) < RPPD_MIN - 1e-9:
-                    raise LayoutError(f"{where}: {key} = {p[key]} is under the rppd PCell minimum "
-                                      f"of {RPPD_MIN}u, which the PCell would silently widen")
+                if um(p[key]) < minimum - 1e-9:
+                    raise LayoutError(f"{where}: {key} = {p[key]} is under the {device.cell} PCell minimum "
+                                      f"of {minimum}u, which the PCell would silently widen")
         elif device.cell == "cap_cmim":
             w, length = um(p["w"]), um(p["l"])
             for key, value in (("w", w), ("l", length)):
@@ -126,7 +128,7 @@ def pcell_params(device):
     p = device.params
     if device.cell == "npn13G2":
         return {"Nx": p["Nx"], "Ny": 1, "le": p["le"], "we": p["we"]}
-    if device.cell in ("rppd", "cap_cmim"):
+    if device.cell in ("rppd", "rsil", "cap_cmim"):
         return {"w": p["w"], "l": p["l"]}
     return {"w": p["w"], "l": p["l"], "ng": p["ng"]}
 
@@ -396,12 +398,12 @@ def npn_access(foot):
     foot.ends.append(End(foot.device.name, "e", "Metal2", pad))
 
 
-def rppd_turns(record):
+def resistor_turns(record):
     pins = [Box.of(pin["box"]) for pin in record["pins"]]
     return 0 if min(pin.width for pin in pins) >= 1.2 else 1
 
 
-def rppd_access(foot):
+def resistor_access(foot):
     pins = sorted(pins_of(foot.record, foot.turns), key=lambda pin: (pin[2].x0, pin[2].y0))
     if foot.turns == 0:
         (t1, layer1, p1), (t2, layer2, p2) = sorted(pins, key=lambda pin: pin[2].y0)
@@ -477,12 +479,12 @@ def cmim_access(foot):
 
 
 def footprint(device, record):
-    turns = rppd_turns(record) if device.cell == "rppd" else 0
+    turns = resistor_turns(record) if device.cell in RESISTOR_MIN else 0
     foot = Footprint(device, record, turns)
     if device.cell == "npn13G2":
         npn_access(foot)
-    elif device.cell == "rppd":
-        rppd_access(foot)
+    elif device.cell in RESISTOR_MIN:
+        resistor_access(foot)
     elif device.cell == "cap_cmim":
         cmim_access(foot)
     else:
@@ -494,7 +496,8 @@ def footprint(device, record):
 
 # Placement
 
-def rows_of(devices):
+def sequences(devices):
+    """Devices for the lower rows and caps for the upper rows, the RF core first in each."""
     core = [d for d in devices if d.group == "core" or set(d.nets.values()) & set(RF_NETS)]
     rest = [d for d in devices if d not in core]
     chain = {net: index for index, net in enumerate(RF_NETS)}
@@ -504,34 +507,44 @@ def rows_of(devices):
         if touched:
             return sum(touched) / len(touched)
         for other in core:
-            if other is not device and other not in seen and set(other.nets.values()) & set(device.nets.values()) - set(POWER_NETS):
+            shared = set(other.nets.values()) & set(device.nets.values()) - set(POWER_NETS)
+            if other is not device and other not in seen and shared:
                 return score(other, seen + (device,))
         return len(chain)
 
-    def split(group, order):
-        caps = [d for d in group if d.cell == "cap_cmim"]
-        others = [d for d in group if d.cell != "cap_cmim"]
-        return sorted(others, key=order), sorted(caps, key=order)
-
     position = {d.name: index for index, d in enumerate(devices)}
-    core_order = lambda d: (score(d), position[d.name])
     groups = ["bias", "ptat", "startup"]
-    rest_order = lambda d: (groups.index(d.group) if d.group in groups else len(groups), position[d.name])
-    return [split(core, core_order), split(rest, rest_order)]
+    core.sort(key=lambda d: (score(d), position[d.name]))
+    rest.sort(key=lambda d: (groups.index(d.group) if d.group in groups else len(groups), position[d.name]))
+    split = lambda group, caps: [d for d in group if (d.cell == "cap_cmim") == caps]
+    return split(core, False), split(core, True), split(rest, False), split(rest, True)
+
+
+def gap(left, right):
+    return GROUP_GAP if left.device.group != right.device.group else DEVICE_GAP
+
+
+def run_width(feet):
+    return sum(f.box.width for f in feet) + sum(gap(a, b) for a, b in zip(feet, feet[1:]))
+
+
+def take(feet, width, least):
+    count = max(least, 1 if feet else 0)
+    while count < len(feet) and run_width(feet[:count + 1]) <= width:
+        count += 1
+    return count
 
 
 def place_row(feet, y_edge, facing_up):
     x = 0.0
-    previous = None
-    for foot in feet:
+    for index, foot in enumerate(feet):
         box = foot.box
-        if previous is not None:
-            x += GROUP_GAP if previous.device.group != foot.device.group else DEVICE_GAP
+        if index:
+            x += gap(feet[index - 1], foot)
         dx = snap(x - box.x0)
         dy = snap(y_edge - box.y1) if facing_up else snap(y_edge - box.y0)
         foot.offset = (dx, dy)
         x = box.x1 + dx
-        previous = foot
 
 
 # Routing
@@ -550,108 +563,148 @@ def track_height(net):
     return 0.8
 
 
+def pack_tracks(spans, order):
+    """Nets whose spans do not overlap share a line of the channel."""
+    lines = []
+    for net in sorted(spans, key=order):
+        x0, x1 = spans[net]
+        for line in lines:
+            if all(x1 + TRACK_GAP <= a or b + TRACK_GAP <= x0 for a, b in line["spans"]):
+                break
+        else:
+            line = {"nets": [], "spans": []}
+            lines.append(line)
+        line["nets"].append(net)
+        line["spans"].append((x0, x1))
+    return [line["nets"] for line in lines]
+
+
 class Plan:
     def __init__(self, devices, records):
         self.devices = devices
-        self.shapes = []
         self.feet = {d.name: footprint(d, records[variant_key(d)]) for d in devices}
-        self.channels = []
         self.labels = []
-        self._place()
-        self._route()
+        self.sequences = [[self.feet[d.name] for d in part] for part in sequences(devices)]
+        core_lower, core_upper, rest_lower, rest_upper = self.sequences
+        narrowest = max([run_width(core_lower), run_width(core_upper)] +
+                        [f.box.width for f in rest_lower + rest_upper])
+        best = None
+        for factor in (1.0, 1.1, 1.25, 1.4, 1.6, 1.8, 2.0, 2.5, 3.0):
+            self._arrange(snap(narrowest * factor))
+            area = self._bound().width * self._bound().height
+            if best is None or area < best[0] - 1e-6:
+                best = (area, snap(narrowest * factor))
+        self.row_width = best[1]
+        self._arrange(self.row_width)
         self._ring()
         self._label()
 
-    def _place(self):
-        y = 0.0
-        self.rows = []
-        for lower, upper in rows_of(self.devices):
-            lower_feet = [self.feet[d.name] for d in lower]
-            upper_feet = [self.feet[d.name] for d in upper]
-            if not lower_feet and not upper_feet:
-                continue
-            height = max([f.box.height for f in lower_feet] or [0.0])
-            place_row(lower_feet, snap(y + height), facing_up=True)
-            channel_y0 = snap(y + height + ROW_TO_CHANNEL)
-            nets = self._channel_nets(lower_feet, upper_feet)
-            tracks, top = [], channel_y0
-            for net in nets:
-                box = Box(0.0, top, 0.0, snap(top + track_height(net)))
-                tracks.append(Track(net, box))
-                top = snap(box.y1 + TRACK_SPACE)
-            channel_y1 = snap(top - TRACK_SPACE + ROW_TO_CHANNEL)
-            place_row(upper_feet, channel_y1, facing_up=False)
-            self._center(lower_feet, upper_feet)
-            self.channels.append({"lower": lower_feet, "upper": upper_feet, "tracks": tracks})
-            upper_height = max([f.box.height for f in upper_feet] or [0.0])
-            y = snap(channel_y1 + upper_height + 2 * DEVICE_GAP)
+    def _bound(self):
+        return bound(list(self.moved_boxes()) + [s.box for s in self.shapes])
 
-    @staticmethod
-    def _center(lower, upper):
-        widths = []
-        for feet in (lower, upper):
-            boxes = [f.moved(f.box) for f in feet]
-            widths.append((min(b.x0 for b in boxes), max(b.x1 for b in boxes)) if boxes else None)
-        if not all(widths):
-            return
-        (l0, l1), (u0, u1) = widths
-        shift = snap(((u0 + u1) - (l0 + l1)) / 2)
-        feet = lower if shift > 0 else upper
-        for foot in feet:
-            foot.offset = (snap(foot.offset[0] + abs(shift)), foot.offset[1])
-
-    @staticmethod
-    def _channel_nets(lower, upper):
-        count = {}
-        for side, feet in ((0, lower), (1, upper)):
-            for foot in feet:
-                for access in foot.accesses:
-                    below, above = count.get(access.net, (0, 0))
-                    count[access.net] = (below + (side == 0), above + (side == 1))
-        return sorted(count, key=lambda net: (count[net][1] / sum(count[net]), net not in POWER_NETS, net))
-
-    def _route(self):
-        spans = {}
+    def _arrange(self, width):
+        self.shapes = []
+        self.channels = []
+        core_lower, core_upper, rest_lower, rest_upper = self.sequences
+        lower, upper = core_lower + rest_lower, core_upper + rest_upper
+        least_lower, least_upper = len(core_lower), len(core_upper)
+        while lower or upper:
+            below = take(lower, width, least_lower)
+            above = take(upper, width, least_upper)
+            self.channels.append({"lower": lower[:below], "upper": upper[:above]})
+            lower, upper = lower[below:], upper[above:]
+            least_lower = least_upper = 0
         for channel in self.channels:
-            tracks = {t.net: t for t in channel["tracks"]}
-            reach = {net: [] for net in tracks}
+            place_row(channel["lower"], 0.0, facing_up=True)
+            place_row(channel["upper"], 0.0, facing_up=False)
+        self._spines()
+        self._stack_rows()
+        self._draw()
+
+    def _spines(self):
+        """Nets in more than one channel meet on a spine beside the rows, on their nearer side."""
+        where = {}
+        for index, channel in enumerate(self.channels):
+            for foot in channel["lower"] + channel["upper"]:
+                for access in foot.accesses:
+                    box = foot.moved(access.box)
+                    where.setdefault(access.net, []).append((index, (box.x0 + box.x1) / 2))
+        boxes = list(self.moved_boxes())
+        left, right = min(b.x0 for b in boxes), max(b.x1 for b in boxes)
+        middle = (left + right) / 2
+        self.spines = {}
+        x_left, x_right = snap(left - 2.0), snap(right + 2.0)
+        for net in sorted(where):
+            if len({index for index, _ in where[net]}) < 2:
+                continue
+            width = track_height(net)
+            if sum(x for _, x in where[net]) / len(where[net]) < middle:
+                self.spines[net] = (snap(x_left - width), x_left)
+                x_left = snap(x_left - width - SPINE_SPACE)
+            else:
+                self.spines[net] = (x_right, snap(x_right + width))
+                x_right = snap(x_right + width + SPINE_SPACE)
+
+    def _stack_rows(self):
+        y = 0.0
+        for channel in self.channels:
+            lower, upper = channel["lower"], channel["upper"]
+            height = max([f.box.height for f in lower] or [0.0])
+            for foot in lower:
+                foot.offset = (foot.offset[0], snap(foot.offset[1] + y + height))
+            spans, count = {}, {}
+            for side, feet in ((0, lower), (1, upper)):
+                for foot in feet:
+                    for access in foot.accesses:
+                        box = foot.moved(access.box)
+                        x0, x1 = spans.get(access.net, (box.x0, box.x1))
+                        spans[access.net] = (min(x0, box.x0), max(x1, box.x1))
+                        below, above = count.get(access.net, (0, 0))
+                        count[access.net] = (below + (side == 0), above + (side == 1))
+            for net, (x0, x1) in spans.items():
+                if net in self.spines:
+                    s0, s1 = self.spines[net]
+                    spans[net] = (min(x0, s0), max(x1, s1))
+            # VSS runs out to the tie ring on both sides, so it takes a whole line
+            if "VSS" in spans:
+                spans["VSS"] = (-1e6, 1e6)
+
+            order = lambda net: (count[net][1] / sum(count[net]), net not in POWER_NETS, net)
+            tracks, top = [], snap(y + height + ROW_TO_CHANNEL)
+            for line in pack_tracks(spans, order):
+                line_height = max(track_height(net) for net in line)
+                for net in line:
+                    x0, x1 = spans[net]
+                    tracks.append(Track(net, Box(snap(x0), top, snap(x1), snap(top + track_height(net)))))
+                top = snap(top + line_height + TRACK_SPACE)
+            channel["tracks"] = tracks
+            upper_y = snap(top - TRACK_SPACE + ROW_TO_CHANNEL)
+            for foot in upper:
+                foot.offset = (foot.offset[0], snap(foot.offset[1] + upper_y))
+            upper_height = max([f.box.height for f in upper] or [0.0])
+            y = snap(upper_y + upper_height + 2 * DEVICE_GAP)
+
+    def _draw(self):
+        for channel in self.channels:
+            tracks = {t.net: t.box for t in channel["tracks"]}
             for foot in channel["lower"]:
                 for access in foot.accesses:
-                    track = tracks[access.net].box
+                    track = tracks[access.net]
                     pad = foot.moved(access.box)
-                    drop = Box(pad.x0, pad.y0, pad.x1, track.y1)
-                    self.shapes.append(Shape("Metal3", drop))
+                    self.shapes.append(Shape("Metal3", Box(pad.x0, pad.y0, pad.x1, track.y1)))
                     self.shapes += self._cuts(Box(pad.x0, track.y0, pad.x1, track.y1), "Metal3", "Metal4")
-                    reach[access.net].append((pad.x0, pad.x1))
             for foot in channel["upper"]:
                 for access in foot.accesses:
-                    track = tracks[access.net].box
-                    stub = foot.moved(access.box)
-                    reach[access.net].append((stub.x0, stub.x1))
-                    self._land(access.layer, stub, track)
-            for net, extents in reach.items():
-                spans.setdefault(net, []).append((tracks[net], extents))
-
-        # Nets in more than one channel meet on a spine left of the rows
-        left = min(self.moved_boxes(), key=lambda b: b.x0).x0
-        x = snap(left - 2.0)
-        self.spines = {}
-        for net in sorted(n for n, s in spans.items() if len(s) > 1):
-            width = track_height(net)
-            spine = Box(snap(x - width), min(t.box.y0 for t, _ in spans[net]), x,
-                        max(t.box.y1 for t, _ in spans[net]))
-            self.spines[net] = spine
-            self.shapes.append(Shape("Metal3", spine))
-            for track, extents in spans[net]:
-                extents.append((spine.x0, spine.x1))
-                self.shapes += self._cuts(Box(spine.x0, track.box.y0, spine.x1, track.box.y1), "Metal3", "Metal4")
-            x = snap(spine.x0 - SPINE_SPACE)
-        self.spine_left = x
-
-        for net, uses in spans.items():
-            for track, extents in uses:
-                track.box = Box(min(e[0] for e in extents), track.box.y0, max(e[1] for e in extents), track.box.y1)
-                self.shapes.append(Shape("Metal4", track.box))
+                    self._land(access.layer, foot.moved(access.box), tracks[access.net])
+            for track in channel["tracks"]:
+                if track.net != "VSS":
+                    self.shapes.append(Shape("Metal4", track.box))
+                if track.net in self.spines:
+                    x0, x1 = self.spines[track.net]
+                    self.shapes += self._cuts(Box(x0, track.box.y0, x1, track.box.y1), "Metal3", "Metal4")
+        for net, (x0, x1) in self.spines.items():
+            boxes = [t.box for c in self.channels for t in c["tracks"] if t.net == net]
+            self.shapes.append(Shape("Metal3", Box(x0, min(b.y0 for b in boxes), x1, max(b.y1 for b in boxes))))
 
     def _land(self, layer, stub, track):
         if layer == "Metal5":
