@@ -18,7 +18,7 @@ PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def pytest_configure(config):
-    config.addinivalue_line("markers", "layout: runs the KLayout layout generator, about a minute")
+    config.addinivalue_line("markers", "layout: runs the KLayout layout generator")
 
 
 def run_module(module, *args, cwd=ROOT):

@@ -1,3 +1,3 @@
-# Test case: the committed design point with three Q1 instances
+# Three Q1 instances, the rest as in design/lna.toml
 [q1]
 instances = 3
