@@ -80,13 +80,13 @@ def test_no_multiplier(written):
 def test_checks_refuse_a_planted_element(line):
     body = netlist.text(design.check(committed()))
     planted = body.replace(".ends lna", f"{line}\n.ends lna")
-    assert foreign(planted) == [line]
+    assert foreign(planted) == foreign(body) + [line]
 
 
 def test_checks_refuse_a_planted_multiplier():
     body = netlist.text(design.check(committed()))
     planted = body.replace(" npn13G2 ", " npn13G2 m=2 ", 1)
-    assert len(multiplied(planted)) == 1
+    assert len(multiplied(planted)) == len(multiplied(body)) + 1
 
 
 def test_one_subcircuit_with_the_ports(written):
