@@ -514,10 +514,22 @@ def sequences(devices):
 
     position = {d.name: index for index, d in enumerate(devices)}
     groups = ["bias", "ptat", "startup"]
-    core.sort(key=lambda d: (score(d), position[d.name]))
+    core = sorted(core, key=lambda d: (score(d), position[d.name]))
     rest.sort(key=lambda d: (groups.index(d.group) if d.group in groups else len(groups), position[d.name]))
     split = lambda group, caps: [d for d in group if (d.cell == "cap_cmim") == caps]
-    return split(core, False), split(core, True), split(rest, False), split(rest, True)
+    lower = split(core, False)
+
+    # The cascode and the load sit in the middle of the input devices, so that mid,
+    # out and fb stay short when Q1 has many instances
+    inputs = [d for d in lower if {"base", "mid"} <= set(d.nets.values())]
+    if inputs:
+        key = score(inputs[0])
+        group = [d for d in lower if score(d) == key]
+        cut = next(index for index in range(len(group) // 2, len(group) + 1)
+                   if index == len(group) or "base" in group[index].nets.values())
+        lower = ([d for d in lower if score(d) < key] + group[:cut] +
+                 [d for d in lower if score(d) > key] + group[cut:])
+    return lower, split(core, True), split(rest, False), split(rest, True)
 
 
 def gap(left, right):
@@ -669,9 +681,13 @@ class Plan:
             if "VSS" in spans:
                 spans["VSS"] = (-1e6, 1e6)
 
+            # Nets of the caps alone go above the rest, next to the caps
             order = lambda net: (count[net][1] / sum(count[net]), net not in POWER_NETS, net)
+            upper_only = {net for net in spans if count[net][0] == 0}
+            lines = (pack_tracks({n: v for n, v in spans.items() if n not in upper_only}, order) +
+                     pack_tracks({n: v for n, v in spans.items() if n in upper_only}, order))
             tracks, top = [], snap(y + height + ROW_TO_CHANNEL)
-            for line in pack_tracks(spans, order):
+            for line in lines:
                 line_height = max(track_height(net) for net in line)
                 for net in line:
                     x0, x1 = spans[net]
