@@ -8,6 +8,7 @@ PORTS = ("RFIN", "RFOUT", "VCC", "VSS")
 TERMINALS = {
     "npn13G2": ("c", "b", "e", "bn"),
     "rppd": ("1", "2", "bn"),
+    "rsil": ("1", "2", "bn"),
     "cap_cmim": ("PLUS", "MINUS"),
     "sg13_hv_nmos": ("d", "g", "s", "b"),
     "sg13_hv_pmos": ("d", "g", "s", "b"),
@@ -72,8 +73,15 @@ def devices(design):
     out += _capacitors("xcin", d["cin"], "base", "RFIN", "core")
     out += _capacitors("xcout", d["cout"], "out", "RFOUT", "core")
 
+    # Output loss below the band, where the CF feedback turns capacitive and K falls under 1
+    out.append(_resistor("xrstab", d["rstab"], "RFOUT", "VSS", "core"))
+
     # Reference for Q1, with base-current compensation
-    out.append(_hbt("xqr", d["qr"], "vref", "qrb", "VSS", "bias"))
+    reference_emitter = "er" if "rer" in d else "VSS"
+    for k in range(1, d["qr"]["instances"] + 1):
+        out.append(_hbt(f"xqr_{k}", d["qr"], "vref", "qrb", reference_emitter, "bias"))
+    if "rer" in d:
+        out.append(_resistor("xrer", d["rer"], "er", "VSS", "bias"))
     out.append(_resistor("xrbc", d["rbc"], "vref", "qrb", "bias"))
     out.append(_resistor("xrb", d["rb"], "vref", "base", "bias"))
     out += _capacitors("xcref", d["cref"], "vref", "VSS", "bias")
@@ -93,7 +101,12 @@ def devices(design):
         out.append(_hbt(f"xqa_{k}", d["qa"], "qa", "qa", "VSS", "ptat"))
     for k in range(1, d["qb"]["instances"] + 1):
         out.append(_hbt(f"xqb_{k}", d["qb"], "qbc", "qa", "qbe", "ptat"))
-    out.append(_resistor("xrptat", d["rptat"], "qbe", "VSS", "ptat"))
+    if "rptat_sil" in d:
+        out.append(_resistor("xrptat", d["rptat"], "qbe", "qbs", "ptat"))
+        out.append(Device("xrptat_sil", "rsil", {"1": "qbs", "2": "VSS", "bn": "VSS"},
+                          {"w": _um(d["rptat_sil"]["w"]), "l": _um(d["rptat_sil"]["l"])}, "ptat"))
+    else:
+        out.append(_resistor("xrptat", d["rptat"], "qbe", "VSS", "ptat"))
 
     # Mirror outputs
     out.append(_mos("xp3", "sg13_hv_pmos", mirror, "vref", "vpg", "VCC", "VCC", "ptat",

@@ -17,12 +17,12 @@ PMOS_HV_MIN_L = 0.40
 MOS_MIN_W = 0.30
 NPN_MAX_NX = 10
 
-RESISTORS = ("rl", "rf", "rb", "rbc", "rptat", "rcas")
+RESISTORS = ("rl", "rf", "rb", "rbc", "rptat", "rcas", "rstab")
 CAPACITORS = ("cin", "cf", "cout", "cref", "ccas")
 HBTS = ("q1", "q2", "qr", "qa", "qb", "qcas", "qsense")
 
 # Sections a design may leave out: no emitter resistor, or no start-up injector
-OPTIONAL = ("re", "startup_inject")
+OPTIONAL = ("re", "rer", "rptat_sil", "startup_inject")
 
 
 class DesignError(Exception):
@@ -73,10 +73,10 @@ def check(data, where="design"):
         nx = _number(section, "nx", f"[{name}]", 1, integer=True)
         if nx > NPN_MAX_NX:
             raise DesignError(f"[{name}].nx = {nx} is over the model's {NPN_MAX_NX}")
-        if name in ("q1", "q2", "qa", "qb"):
+        if name in ("q1", "q2", "qa", "qb", "qr"):
             _number(section, "instances", f"[{name}]", 1, integer=True)
 
-    for name in RESISTORS + ("re",):
+    for name in RESISTORS + ("re", "rer", "rptat_sil"):
         if name in OPTIONAL and name not in data:
             continue
         section = _section(data, name, where)
