@@ -1,20 +1,26 @@
 # lna: design point to netlist, layout and sign-off
-PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+VENV := .venv
+PYTHON := $(VENV)/bin/python
 DESIGN := design/lna.toml
 LAGTUNE := $(wildcard lagtune/*.py)
 
 all: build/netlist/lna.spice build/gds/lna.gds build/benches/op_probes.inc
 
-build/netlist/lna.spice: $(DESIGN) $(LAGTUNE)
+$(PYTHON): pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet -e .
+	touch $@
+
+build/netlist/lna.spice: $(DESIGN) $(LAGTUNE) | $(PYTHON)
 	$(PYTHON) -m lagtune.netlist $(DESIGN) $@
 
-build/benches/op_probes.inc: $(DESIGN) $(LAGTUNE)
+build/benches/op_probes.inc: $(DESIGN) $(LAGTUNE) | $(PYTHON)
 	$(PYTHON) -m lagtune.probes $(DESIGN) build/benches
 
-build/gds/lna.gds: $(DESIGN) $(LAGTUNE) $(wildcard lagtune/klayout/*.py)
+build/gds/lna.gds: $(DESIGN) $(LAGTUNE) $(wildcard lagtune/klayout/*.py) | $(PYTHON)
 	$(PYTHON) -m lagtune.layout $(DESIGN) $@
 
-test:
+test: | $(PYTHON)
 	$(PYTHON) -m pytest -q
 
 signoff: all
