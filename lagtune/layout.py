@@ -342,10 +342,12 @@ def slots(x0, x1, count, gap, weights=None):
 
 # Device access
 
+LAYER_NAMES = {number: name for name, number in LAYERS.items()}
+
+
 def pins_of(record, turns):
-    return [(pin["terminal"], "Metal1" if tuple(pin["layer"]) == LAYERS["Metal1"] else
-             {tuple(v): k for k, v in LAYERS.items()}[tuple(pin["layer"])],
-             Box.of(pin["box"]).rotated(turns)) for pin in record["pins"]]
+    return [(pin["terminal"], LAYER_NAMES[tuple(pin["layer"])], Box.of(pin["box"]).rotated(turns))
+            for pin in record["pins"]]
 
 
 def up_access(foot, terminal, layer, pin, slot, above):
@@ -733,7 +735,7 @@ class Plan:
                   snap(stub.x1 - 0.3), max(track.y1, snap(via_row.y1 + 0.1)))
         self.shapes.append(Shape("TopMetal1", Box(stub.x0, snap(via_row.y0 - 0.42), stub.x1, stub.y1)))
         self.shapes.append(Shape("Metal5", pad))
-        self.shapes += [Shape("TopVia1", cut) for cut in via_array(via_row.grown(0.0), 0.42, 0.42, 0.0)]
+        self.shapes += [Shape("TopVia1", cut) for cut in via_array(via_row, 0.42, 0.42, 0.0)]
         self.shapes += self._cuts(Box(pad.x0, track.y0, pad.x1, track.y1), "Metal4", "Metal5")
 
     @staticmethod
