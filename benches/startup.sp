@@ -4,7 +4,7 @@ vdd vcc 0 dc {vdd} pwl(0 0 1u {vdd})
 rin rfin 0 50
 rout rfout 0 50
 
-* $q1_ic, $core_ic and $sense_ic, generated from the design point
+* $core_ic and $sense_ic, generated from the design point
 .include $ROOT/build/benches/names.inc
 
 * Gear integration: the trapezoidal rule stalls on the self-heating HBTs at some corners.
@@ -13,16 +13,17 @@ rout rfout 0 50
 .control
 set num_threads=1
 
-* reference from the operating point
+* The drop across RL carries the collector current of Q2 alone at DC, so it stands for the bias.
 op
 let supply = v(vcc)
-let bias = $q1_ic
+let drop = v(vcc) - v(xdut.out)
 set supply_v = $&supply
-set bias_op = $&bias
+set drop_op = $&drop
 
 * 1 us ramp
 tran 5n 40u uic
-let error = abs($q1_ic/$bias_op - 1)*100
+let drop = v(vcc) - v(xdut.out)
+let error = abs(drop[length(drop) - 1]/$drop_op - 1)*100
 let peak = vecmax(v(xdut.out) - v(xdut.mid))
 set error_fast = $&error
 set peak_fast = $&peak
@@ -30,7 +31,8 @@ set peak_fast = $&peak
 * 100 us ramp
 alter @vdd[pwl] = [ 0 0 100e-6 $supply_v ]
 tran 100n 400u uic
-let error_slow = abs($q1_ic/$bias_op - 1)*100
+let drop = v(vcc) - v(xdut.out)
+let error_slow = abs(drop[length(drop) - 1]/$drop_op - 1)*100
 let peak_slow = vecmax(v(xdut.out) - v(xdut.mid))
 let startup_pct = $sense_ic/$core_ic*100
 

@@ -1,4 +1,4 @@
-"""Probe list of the op bench, generated from the design point (review R13)."""
+"""Probe lists of the benches, generated from the design point (review R13)."""
 
 import argparse
 import sys
@@ -17,51 +17,85 @@ def voltage(net):
     return "0" if net == "VSS" else f"v({node(net)})"
 
 
-def _collectors(devices):
-    return "( " + " + ".join(f"@q.xdut.{device.name}.qnpn13g2[ic]" for device in devices) + " )"
+def _terminal(device, terminal):
+    return f"@q.xdut.{device.name}.qnpn13g2[{terminal}]"
 
 
 def _named(hbts, prefix):
     return [device for device in hbts if device.name.startswith(prefix)]
 
 
-def names(point):
-    """Control variables that other benches expand, such as $q1_ic."""
+def _emitter_current(devices):
+    return " + ".join(f"{_terminal(device, 'ic')} + {_terminal(device, 'ib')}" for device in devices)
+
+
+def bias_current(point):
+    """Collector current of all Q1 instances, taken where it leaves through the emitter of Q2.
+
+    Extraction renumbers devices that are drawn more than once, so the Q1 instances cannot be
+    named on the extracted netlist. Q2 is drawn once and keeps its name.
+    """
+    return f"( {_emitter_current(_named(circuit.hbts(point), 'xq2_'))} )"
+
+
+def core_current(point):
+    """Both branches of the PTAT core, from the mirror output that feeds the VCAS stack.
+
+    The stack's top device and Q2's base take all of that output, and each core branch carries
+    1/cas_units of it. The PTAT devices are drawn several times and cannot be named after extraction.
+    """
     hbts = circuit.hbts(point)
-    core = _named(hbts, "xqa_") + _named(hbts, "xqb_")
+    feed = f"{_emitter_current(_named(hbts, 'xqcas_1'))} + " + " + ".join(
+        _terminal(device, "ib") for device in _named(hbts, "xq2_"))
+    return f"( 2*({feed})/{point['pmirror']['cas_units']} )"
+
+
+def names(point):
+    """Control variables that the benches expand, such as $bias_ic."""
+    sense = _named(circuit.hbts(point), "xqsense")
     return "\n".join([
         "* bench names: written by lagtune.probes from the design point, do not edit",
         ".control",
-        f"set q1_ic = \"{_collectors(_named(hbts, 'xq1_'))}\"",
-        f"set core_ic = \"{_collectors(core)}\"",
-        f"set sense_ic = \"{_collectors(_named(hbts, 'xqsense'))}\"",
+        f"set bias_ic = \"{bias_current(point)}\"",
+        f"set core_ic = \"{core_current(point)}\"",
+        f"set sense_ic = \"( {' + '.join(_terminal(device, 'ic') for device in sense)} )\"",
         ".endc",
         "",
     ])
 
 
+def _collector_emitter(point):
+    """One VCE expression for each distinct pair of collector and emitter nets.
+
+    Q1's emitter nets are alike and lose their names in extraction, so Q1 is read from its
+    collector to VSS. That is high by the few millivolts across RE, which is safe for a maximum.
+    """
+    q1_emitters = {device.nets["e"] for device in _named(circuit.hbts(point), "xq1_")}
+    pairs = {}
+    for device in circuit.hbts(point):
+        emitter = "VSS" if device.nets["e"] in q1_emitters else device.nets["e"]
+        pairs.setdefault((device.nets["c"], emitter), device.name[1:])
+    return pairs
+
+
 def text(point):
+    pairs = _collector_emitter(point)
+    lines = [f"* op probes: written by lagtune.probes for {len(pairs)} collector-emitter pairs, do not edit",
+             ".control",
+             f"let bias_ma = {bias_current(point)}*1000"]
+
+    for (collector, emitter), name in pairs.items():
+        lines.append(f"let vce_{name} = {voltage(collector)} - {voltage(emitter)}")
+
+    names = list(pairs.values())
+    lines.append(f"let vce_max_v = vce_{names[0]}")
+    for name in names[1:]:
+        lines += [f"if vce_{name} > vce_max_v", f"let vce_max_v = vce_{name}", "end"]
     hbts = circuit.hbts(point)
-    q1 = _named(hbts, "xq1_")
-    q2 = _named(hbts, "xq2_")
-    lines = [f"* op probes: written by lagtune.probes for {len(q1)} Q1 instances, do not edit", ".control"]
-    lines.append(f"let bias_ma = {_collectors(q1)}*1000")
-
-    for device in hbts:
-        lines.append(f"let vce_{device.name[1:]} = {voltage(device.nets['c'])} - {voltage(device.nets['e'])}")
-
-    def greatest(name, group):
-        lines.append(f"let {name} = vce_{group[0].name[1:]}")
-        for device in group[1:]:
-            other = f"vce_{device.name[1:]}"
-            lines.append(f"if {other} > {name}")
-            lines.append(f"let {name} = {other}")
-            lines.append("end")
-
-    greatest("vce_max_v", hbts)
-    greatest("vce_q1_v", q1)
-    greatest("vce_q2_v", q2)
-    lines += ["print bias_ma vce_max_v vce_q1_v vce_q2_v", ".endc", ""]
+    q1 = pairs[(_named(hbts, "xq1_")[0].nets["c"], "VSS")]
+    q2 = pairs[tuple(_named(hbts, "xq2_")[0].nets[t] for t in "ce")]
+    lines += [f"let vce_q1_v = vce_{q1}", f"let vce_q2_v = vce_{q2}",
+              "print bias_ma vce_max_v vce_q1_v vce_q2_v", ".endc", ""]
     return "\n".join(lines)
 
 

@@ -5,7 +5,7 @@ import pytest
 from conftest import CASES, ROOT, case, merged, ngspice, run_module, single_thread, write_point
 from lagtune import circuit
 
-COLLECTOR = re.compile(r"@q\.xdut\.(\w+)\.qnpn13g2\[ic\]")
+TERMINAL = re.compile(r"@q\.xdut\.(\w+)\.qnpn13g2\[(\w+)\]")
 
 
 def generate(point_file, folder):
@@ -14,53 +14,56 @@ def generate(point_file, folder):
     return (folder / "op_probes.inc").read_text(), (folder / "names.inc").read_text()
 
 
-def summed(text, pattern):
+def terms(text, pattern):
     match = re.search(pattern, text, re.MULTILINE)
     assert match, pattern
-    return COLLECTOR.findall(match.group(1))
+    return TERMINAL.findall(match.group(1))
 
 
-@pytest.fixture(params=[1, 2, 3, 7])
-def q1_point(request, tmp_path):
-    if request.param == 3:
+@pytest.fixture(params=[(1, 1), (2, 1), (3, 2), (7, 1)])
+def instances_point(request, tmp_path):
+    q1, q2 = request.param
+    if (q1, q2) == (3, 2):
         point = case("lna_q1_three.toml")
     else:
-        point = merged({"q1": {"instances": request.param}})
-    assert point["q1"]["instances"] == request.param
+        point = merged({"q1": {"instances": q1}, "q2": {"instances": q2}})
+    assert (point["q1"]["instances"], point["q2"]["instances"]) == (q1, q2)
     return write_point(tmp_path / "point" / "lna.toml", point), point
 
 
-# K1 follows the design point
-def test_bias_sums_every_q1_instance_and_no_other(q1_point, tmp_path):
-    path, point = q1_point
+# The bias is read where all of Q1's collector current leaves through Q2, whatever K1 is
+def test_bias_reads_every_q2_instance_and_no_other(instances_point, tmp_path):
+    path, point = instances_point
     probes, names = generate(path, tmp_path / "benches")
-    wanted = [f"xq1_{k}" for k in range(1, point["q1"]["instances"] + 1)]
+    wanted = [(f"xq2_{k}", terminal) for k in range(1, point["q2"]["instances"] + 1)
+              for terminal in ("ic", "ib")]
 
-    assert summed(probes, r"^let bias_ma = \((.*)\)\*1000$") == wanted
-    assert summed(names, r'^set q1_ic = "\((.*)\)"$') == wanted
-    assert f"for {len(wanted)} Q1 instances" in probes.splitlines()[0]
+    assert terms(probes, r"^let bias_ma = \((.*)\)\*1000$") == wanted
+    assert terms(names, r'^set bias_ic = "\((.*)\)"$') == wanted
 
 
-def test_core_current_sums_the_ptat_pair(q1_point, tmp_path):
-    path, point = q1_point
+def test_core_current_is_the_stack_feed_over_the_mirror_ratio(instances_point, tmp_path):
+    path, point = instances_point
     _, names = generate(path, tmp_path / "benches")
-    wanted = ([f"xqa_{k}" for k in range(1, point["qa"]["instances"] + 1)]
-              + [f"xqb_{k}" for k in range(1, point["qb"]["instances"] + 1)])
-    assert summed(names, r'^set core_ic = "\((.*)\)"$') == wanted
-    assert summed(names, r'^set sense_ic = "\((.*)\)"$') == ["xqsense"]
+    wanted = [("xqcas_1", "ic"), ("xqcas_1", "ib")] + [
+        (f"xq2_{k}", "ib") for k in range(1, point["q2"]["instances"] + 1)]
+    assert terms(names, r'^set core_ic = "\((.*)\)"$') == wanted
+    assert re.search(rf'^set core_ic = "\( 2\*\(.*\)/{point["pmirror"]["cas_units"]} \)"$', names, re.MULTILINE)
+    assert terms(names, r'^set sense_ic = "\((.*)\)"$') == [("xqsense", "ic")]
 
 
-def test_every_hbt_enters_the_greatest_vce(q1_point, tmp_path):
-    path, point = q1_point
+def test_every_collector_enters_the_greatest_vce(instances_point, tmp_path):
+    path, point = instances_point
     probes, _ = generate(path, tmp_path / "benches")
-    hbts = [device.name[1:] for device in circuit.hbts(point)]
-    defined = re.findall(r"^let vce_(\w+) = (?:v\(|0)", probes, re.MULTILINE)
-    assert defined == hbts
+    defined = dict(re.findall(r"^let vce_(\w+) = (.*)$", probes, re.MULTILINE))
+    compared = set(re.findall(r"^let vce_max_v = vce_(\w+)$", probes, re.MULTILINE))
+    assert compared == set(defined) - {"max_v", "q1_v", "q2_v"}
 
-    compared = re.findall(r"^let vce_max_v = vce_(\w+)$", probes, re.MULTILINE)
-    assert sorted(set(compared)) == sorted(hbts)
-    q1 = re.findall(r"^let vce_q1_v = vce_(\w+)$", probes, re.MULTILINE)
-    assert sorted(set(q1)) == sorted(name for name in hbts if name.startswith("q1_"))
+    collectors = {device.nets["c"].lower() for device in circuit.hbts(point)}
+    read = {re.match(r"v\(xdut\.(\w+)\)", expression).group(1)
+            for name, expression in defined.items() if name in compared}
+    assert read == collectors
+    assert defined["q1_1"] == "v(xdut.mid) - 0"
 
 
 # The op bench with the generated probes, on kit HBTs of three Q1 and two Q2 instances
