@@ -283,6 +283,10 @@ class Footprint:
     offset: tuple = (0.0, 0.0)
 
     @property
+    def group(self):
+        return self.device.group
+
+    @property
     def box(self):
         pcell = Box.of(self.record["bbox"]).rotated(self.turns)
         return bound([pcell] + [shape.box for shape in self.shapes])
@@ -496,6 +500,281 @@ def footprint(device, record):
     return foot
 
 
+# RF core
+
+CAP_GAP = 3.0
+STRAP = 6.0
+UNIT_GAP = 2.0
+RE_GAP = 1.5
+PAD = 2.0
+COLUMN = 3.0
+
+
+class Block:
+    """The RF core drawn as one piece: input caps under a base strap, Q1 and RE beside one another."""
+
+    group = "core"
+
+    def __init__(self, feet):
+        self.members = feet
+        self.shapes, self.accesses, self.labels = [], [], []
+        self.offset = (0.0, 0.0)
+        self.local = {}
+        self._draw()
+
+    @property
+    def box(self):
+        return bound([self._member_box(foot) for foot in self.members] + [s.box for s in self.shapes])
+
+    def _member_box(self, foot):
+        return foot.box.moved(*self.local[foot.device.name])
+
+    def moved(self, box):
+        return box.moved(*self.offset)
+
+    def settle(self):
+        for foot in self.members:
+            dx, dy = self.local[foot.device.name]
+            foot.offset = (snap(dx + self.offset[0]), snap(dy + self.offset[1]))
+
+    def placed(self, foot, dx, dy):
+        self.local[foot.device.name] = (snap(dx), snap(dy))
+
+    def pin(self, foot, terminal):
+        dx, dy = self.local[foot.device.name]
+        return next(box.moved(dx, dy) for t, _, box in pins_of(foot.record, foot.turns) if t == terminal)
+
+    def end(self, foot, terminal, layer, box):
+        dx, dy = self.local[foot.device.name]
+        foot.ends.append(End(foot.device.name, terminal, layer, box.moved(-dx, -dy)))
+
+    def _draw(self):
+        feet = self.members
+        kind = lambda foot, *nets: foot.device.cell == "cap_cmim" and \
+            (foot.device.nets["PLUS"], foot.device.nets["MINUS"]) == nets
+        inputs = [f for f in feet if kind(f, "base", "RFIN")]
+        feedback = [f for f in feet if kind(f, "base", "fb")]
+        q1 = [f for f in feet if f.device.cell == "npn13G2"]
+        emitters = {f.device.nets["e"]: f for f in q1}
+        degeneration = {}
+        for foot in feet:
+            if foot.device.cell in RESISTOR_MIN:
+                shared = set(foot.device.nets.values()) & set(emitters)
+                if shared:
+                    degeneration[emitters[shared.pop()].device.name] = foot
+        feedback_resistor = next(f for f in feet if f.device.cell in RESISTOR_MIN
+                                 and {f.device.nets["1"], f.device.nets["2"]} == {"out", "fb"})
+        feeds = [f for f in feet if f.device.cell in RESISTOR_MIN and "base" in f.device.nets.values()]
+
+        # Caps in a row, top plates joined by the base strap
+        x = 0.0
+        caps = inputs + feedback
+        for foot in caps:
+            box = foot.box
+            self.placed(foot, x - box.x0, -box.y0)
+            x = snap(x + box.width + CAP_GAP)
+        plates = {f.device.name: self.pin(f, "PLUS") for f in caps}
+        bottoms = {f.device.name: self.pin(f, "MINUS") for f in caps}
+        cap_top = max(b.y1 for b in bottoms.values())
+        plate_top = max(p.y1 for p in plates.values())
+        strap_top = snap(cap_top + STRAP)
+        strap = Box(min(p.x0 for p in plates.values()), snap(plate_top - 4.0),
+                    max(p.x1 for p in plates.values()), strap_top)
+        self.shapes.append(Shape("TopMetal1", strap))
+        for foot in caps:
+            plate = plates[foot.device.name]
+            self.end(foot, "PLUS", "TopMetal1", Box(plate.x0, strap.y0, plate.x1, plate.y1))
+
+        # RFIN joins the bottom plates of the input caps
+        for left, right in zip(inputs, inputs[1:]):
+            a, b = bottoms[left.device.name], bottoms[right.device.name]
+            bridge = Box(a.x1, snap(a.y0 + a.height / 4), b.x0, snap(a.y1 - a.height / 4))
+            self.shapes.append(Shape("Metal5", bridge))
+            self.end(left, "MINUS", "Metal5", Box(snap(a.x1 - 0.5), bridge.y0, a.x1, bridge.y1))
+            self.end(right, "MINUS", "Metal5", Box(b.x0, bridge.y0, snap(b.x0 + 0.5), bridge.y1))
+        first = bottoms[inputs[0].device.name]
+        if len(inputs) > 1:
+            second = bottoms[inputs[1].device.name]
+            spot = ((first.x1 + second.x0) / 2, (first.y0 + first.y1) / 2)
+        else:
+            spot = ((first.x0 + first.x1) / 2, (first.y0 + first.y1) / 2)
+            self.end(inputs[0], "MINUS", "Metal5", first)
+        self.labels.append(("RFIN", "Metal5", (snap(spot[0]), snap(spot[1]))))
+
+        # Q1 row, each with its RE on the left; base pads land on the strap
+        sample = q1[0]
+        q_box = sample.box
+        pins = {t: box for t, _, box in pins_of(sample.record, 0)}
+        base_pin = pins["b"]
+        dy = snap(strap_top - PAD - (base_pin.y0 - PAD))
+        re_foot = degeneration[sample.device.name]
+        re_box = Box.of(re_foot.record["bbox"]).rotated(1)
+        re_pins = {t: box for t, _, box in pins_of(re_foot.record, 1)}
+        re_dx = snap(q_box.x0 - RE_GAP - re_box.x1)
+        left_reach = snap(q_box.x0 - RE_GAP - re_box.width - 0.75)
+        pitch = snap(q_box.x1 - left_reach + UNIT_GAP)
+        base_column = Box(1.0, snap(cap_top + 1.0), snap(1.0 + COLUMN), strap_top)
+        vss_x0 = snap(base_column.x1 + UNIT_GAP)
+        start = snap(vss_x0 + COLUMN + UNIT_GAP - left_reach)
+        row_bottom = snap(dy + q_box.y0)
+        row_top = snap(row_bottom + re_box.height)
+        plane_y0 = snap(dy + base_pin.y0 + 1.0)
+        tm1_y0 = snap(dy + base_pin.y0 + 3.0)
+        risers = []
+        for index, foot in enumerate(q1):
+            ox = snap(start + index * pitch)
+            self.placed(foot, ox, dy)
+            resistor = degeneration[foot.device.name]
+            resistor.turns = 1
+            self.placed(resistor, ox + re_dx, row_bottom - re_box.y0)
+            b, c, e = (self.pin(foot, t) for t in "bce")
+            near_terminal = next(t for t in ("1", "2") if resistor.device.nets[t] == foot.device.nets["e"])
+            far_terminal = "2" if near_terminal == "1" else "1"
+            resistor.turns = 1 if near_terminal == "1" else 3
+            resistor.pins = [End(resistor.device.name, t, layer, box) for t, layer, box in pins_of(resistor.record, resistor.turns)]
+            self.placed(resistor, ox + re_dx, row_bottom - re_box.y0)
+            near_box, far_box = self.pin(resistor, near_terminal), self.pin(resistor, far_terminal)
+
+            # Base down to the strap
+            pad = Box(b.x0, snap(b.y0 - PAD), b.x1, b.y0)
+            self.shapes.append(Shape("Metal1", Box(b.x0, pad.y0, b.x1, b.y1)))
+            self.shapes += stack(pad, "Metal1", "TopMetal1")
+            self.end(foot, "b", "Metal1", b)
+
+            # Emitter across to its RE
+            plate = Box(near_box.x0, near_box.y0, snap(near_box.x1 + 0.6), near_box.y1)
+            self.shapes += stack(plate, "Metal1", "Metal2")
+            self.shapes.append(Shape("Metal2", Box(plate.x0, e.y0, e.x1, e.y1)))
+            self.shapes.append(Shape("Metal2", Box(plate.x0, snap(e.y0 - 1.0), snap(ox - 1.6), snap(e.y1 + 1.0))))
+            self.end(foot, "e", "Metal2", e)
+            self.end(resistor, near_terminal, "Metal1", near_box)
+
+            # RE to the ground planes
+            bar = Box(snap(far_box.x0 - 0.75), far_box.y0, far_box.x1, far_box.y1)
+            self.shapes.append(Shape("Metal1", bar))
+            self.shapes += stack(Box(bar.x0, plane_y0, bar.x1, bar.y1), "Metal1", "Metal4")
+            self.shapes += cut_array(Box(bar.x0, plane_y0, snap(bar.x0 + 4.0), row_top), "Metal4", "Metal5")
+            self.shapes += cut_array(Box(bar.x0, tm1_y0, snap(bar.x0 + 4.0), row_top), "Metal5", "TopMetal1")
+            self.end(resistor, far_terminal, "Metal1", far_box)
+
+            # Collector up to the mid strap
+            risers.append(c)
+            self.end(foot, "c", "Metal1", c)
+        row_x1 = snap(start + (len(q1) - 1) * pitch + q_box.x1)
+
+        # Ground planes over the row
+        plane = Box(vss_x0, plane_y0, snap(row_x1 + 0.5), row_top)
+        self.shapes += [Shape("Metal4", plane), Shape("Metal5", plane),
+                        Shape("TopMetal1", Box(vss_x0, tm1_y0, plane.x1, row_top))]
+        vss_column = Box(vss_x0, tm1_y0, snap(vss_x0 + COLUMN), row_top)
+        self.shapes += stack(vss_column, "Metal3", "TopMetal1")
+        self.labels.append(("VSS", "TopMetal1", (snap((vss_x0 + plane.x1) / 2), snap((tm1_y0 + row_top) / 2))))
+
+        # Mid strap above the row
+        mid = Box(snap(risers[0].x0), snap(row_top + 1.0), snap(risers[-1].x1), snap(row_top + 5.0))
+        self.shapes += stack(mid, "Metal2", "Metal3")
+        for c in risers:
+            self.shapes.append(Shape("Metal1", Box(c.x0, c.y0, c.x1, snap(c.y1 + PAD))))
+            self.shapes += stack(Box(c.x0, c.y1, c.x1, snap(c.y1 + PAD)), "Metal1", "Metal2")
+            self.shapes += stack(Box(c.x0, c.y1, c.x1, mid.y0), "Metal2", "Metal3")
+
+        # Feedback resistor right of the row, fb down to the CF bottom plate
+        foot = feedback_resistor
+        foot.turns = 2 if resistor_turns(foot.record) == 0 else 1
+        foot.pins = [End(foot.device.name, t, layer, box) for t, layer, box in pins_of(foot.record, foot.turns)]
+        box = Box.of(foot.record["bbox"]).rotated(foot.turns)
+        fx = snap(max(row_x1 + 4.0 + PAD, bottoms[feedback[0].device.name].x0 + 2.0 + PAD) - box.x0)
+        fy = snap(cap_top + 3.0 + PAD - box.y0)
+        self.placed(foot, fx, fy)
+        pads = {}
+        for terminal in ("1", "2"):
+            pin = self.pin(foot, terminal)
+            if foot.turns == 2:
+                below = pin.y0 < fy + (box.y0 + box.y1) / 2
+                pad = Box(pin.x0, snap(pin.y0 - PAD), pin.x1, pin.y0) if below else Box(pin.x0, pin.y1, pin.x1, snap(pin.y1 + PAD))
+                self.shapes.append(Shape("Metal1", bound([pad, pin])))
+            else:
+                middle = (pin.y0 + pin.y1) / 2
+                span = max(pin.height, PAD)
+                left = pin.x0 < fx + (box.x0 + box.x1) / 2
+                pad = Box(snap(pin.x0 - PAD), snap(middle - span / 2), pin.x0, snap(middle + span / 2)) if left \
+                    else Box(pin.x1, snap(middle - span / 2), snap(pin.x1 + PAD), snap(middle + span / 2))
+                self.shapes += [Shape("Metal1", pad), Shape("Metal1", Box(min(pad.x0, pin.x0), pin.y0, max(pad.x1, pin.x1), pin.y1))]
+            pads[foot.device.nets[terminal]] = pad
+            self.end(foot, terminal, "Metal1", pin)
+        fb = pads["fb"]
+        self.shapes += stack(fb, "Metal1", "Metal5")
+        cf = bottoms[feedback[0].device.name]
+        if cf.x0 + 0.5 <= fb.x0 and fb.x1 <= cf.x1 - 0.5:
+            self.shapes.append(Shape("Metal5", Box(fb.x0, snap(cf.y1 - 0.6), fb.x1, fb.y1)))
+            self.end(feedback[0], "MINUS", "Metal5", Box(fb.x0, snap(cf.y1 - 0.6), fb.x1, cf.y1))
+        else:
+            landing = Box(snap(cf.x1 - 3.0), snap(cf.y1 - 0.6), snap(cf.x1 - 0.5), snap(cf.y1 + 2.5))
+            self.shapes += [Shape("Metal5", landing), Shape("Metal5", Box(landing.x0, snap(cf.y1 + 0.5), fb.x1, landing.y1)),
+                            Shape("Metal5", Box(fb.x0, snap(cf.y1 + 0.5), fb.x1, fb.y1))]
+            self.end(feedback[0], "MINUS", "Metal5", Box(landing.x0, landing.y0, landing.x1, cf.y1))
+        out = pads["out"]
+        self.shapes += stack(out, "Metal1", "Metal3")
+
+        # Base feed resistor beside the base column, so that the feed joins the strap there
+        self.shapes += stack(base_column, "Metal3", "TopMetal1")
+        leaving = []
+        for foot in feeds:
+            base_terminal = next(t for t in ("1", "2") if foot.device.nets[t] == "base")
+            other = "2" if base_terminal == "1" else "1"
+            foot.turns = 1 if base_terminal == "1" else 3
+            foot.pins = [End(foot.device.name, t, layer, box) for t, layer, box in pins_of(foot.record, foot.turns)]
+            box = Box.of(foot.record["bbox"]).rotated(foot.turns)
+            middle = (base_column.y0 + base_column.y1) / 2
+            self.placed(foot, base_column.x0 - UNIT_GAP - box.x1, middle - (box.y0 + box.y1) / 2)
+            near, far = self.pin(foot, base_terminal), self.pin(foot, other)
+            self.shapes.append(Shape("Metal1", Box(near.x0, near.y0, base_column.x1, near.y1)))
+            self.shapes += stack(base_column, "Metal1", "Metal3")
+            pad = Box(snap(far.x0 - PAD), snap(middle - PAD / 2), far.x0, snap(middle + PAD / 2))
+            self.shapes += [Shape("Metal1", Box(pad.x0, far.y0, far.x1, far.y1))] + stack(pad, "Metal1", "Metal3")
+            self.end(foot, base_terminal, "Metal1", near)
+            self.end(foot, other, "Metal1", far)
+            leaving.append((foot.device.nets[other], pad.x0, pad.x1, pad.y0))
+
+        # Nets that leave the block, on Metal3 up to its top edge
+        top = snap(max(mid.y1, out.y1, row_top) + 1.0)
+        for net, x0, x1, y0 in [("base", base_column.x0, base_column.x1, base_column.y0),
+                                ("VSS", vss_column.x0, vss_column.x1, vss_column.y0),
+                                ("mid", mid.x0, snap(mid.x0 + COLUMN), mid.y0),
+                                ("out", out.x0, out.x1, out.y0)] + leaving:
+            self.shapes.append(Shape("Metal3", Box(x0, y0, x1, top)))
+            self.accesses.append(Access(net, net, "Metal3", Box(x0, snap(top - ACCESS), x1, top)))
+
+
+def cut_array(box, lower, upper):
+    name, cut, space, below, above = CUTS[(lower, upper)]
+    return [Shape(name, c) for c in via_array(box, cut, space, max(below, above))]
+
+
+def bare(device, record):
+    foot = Footprint(device, record, 0)
+    foot.pins = [End(device.name, t, layer, box) for t, layer, box in pins_of(record, 0)]
+    return foot
+
+
+def block_devices(devices):
+    q1 = [d for d in devices if d.cell == "npn13G2" and d.nets["b"] == "base"]
+    emitters = {d.nets["e"] for d in q1} - {"VSS"}
+    chosen = {d.name for d in q1}
+    for device in devices:
+        if device.cell == "cap_cmim" and device.nets["PLUS"] == "base":
+            chosen.add(device.name)
+        elif device.cell in RESISTOR_MIN:
+            ends = {device.nets["1"], device.nets["2"]}
+            if ends & emitters or ends == {"out", "fb"} or "base" in ends:
+                chosen.add(device.name)
+    degenerated = {n for d in devices if d.name in chosen and d.cell in RESISTOR_MIN
+                   for n in (d.nets["1"], d.nets["2"])}
+    if not q1 or len(emitters) < len(q1) or not emitters <= degenerated:
+        raise LayoutError("the RF core needs one emitter resistor for each Q1 instance")
+    return chosen
+
+
 # Placement
 
 def sequences(devices):
@@ -535,7 +814,7 @@ def sequences(devices):
 
 
 def gap(left, right):
-    return GROUP_GAP if left.device.group != right.device.group else DEVICE_GAP
+    return GROUP_GAP if left.group != right.group else DEVICE_GAP
 
 
 def run_width(feet):
@@ -596,9 +875,13 @@ def pack_tracks(spans, order):
 class Plan:
     def __init__(self, devices, records):
         self.devices = devices
-        self.feet = {d.name: footprint(d, records[variant_key(d)]) for d in devices}
+        members = block_devices(devices)
+        self.feet = {d.name: (bare if d.name in members else footprint)(d, records[variant_key(d)]) for d in devices}
+        self.block = Block([self.feet[d.name] for d in devices if d.name in members])
         self.labels = []
-        self.sequences = [[self.feet[d.name] for d in part] for part in sequences(devices)]
+        self.sequences = [[self.feet[d.name] for d in part]
+                          for part in sequences([d for d in devices if d.name not in members])]
+        self.sequences[0].insert(0, self.block)
         core_lower, core_upper, rest_lower, rest_upper = self.sequences
         narrowest = max([run_width(core_lower), run_width(core_upper)] +
                         [f.box.width for f in rest_lower + rest_upper])
@@ -631,8 +914,11 @@ class Plan:
         for channel in self.channels:
             place_row(channel["lower"], 0.0, facing_up=True)
             place_row(channel["upper"], 0.0, facing_up=False)
+        self.block.settle()
         self._spines()
         self._stack_rows()
+        self.block.settle()
+        self.shapes += [Shape(shape.layer, self.block.moved(shape.box)) for shape in self.block.shapes]
         self._draw()
 
     def _spines(self):
@@ -710,7 +996,7 @@ class Plan:
                     track = tracks[access.net]
                     pad = foot.moved(access.box)
                     self.shapes.append(Shape("Metal3", Box(pad.x0, pad.y0, pad.x1, track.y1)))
-                    self.shapes += self._cuts(Box(pad.x0, track.y0, pad.x1, track.y1), "Metal3", "Metal4")
+                    self.shapes += cut_array(Box(pad.x0, track.y0, pad.x1, track.y1), "Metal3", "Metal4")
             for foot in channel["upper"]:
                 for access in foot.accesses:
                     self._land(access.layer, foot.moved(access.box), tracks[access.net])
@@ -719,7 +1005,7 @@ class Plan:
                     self.shapes.append(Shape("Metal4", track.box))
                 if track.net in self.spines:
                     x0, x1 = self.spines[track.net]
-                    self.shapes += self._cuts(Box(x0, track.box.y0, x1, track.box.y1), "Metal3", "Metal4")
+                    self.shapes += cut_array(Box(x0, track.box.y0, x1, track.box.y1), "Metal3", "Metal4")
         for net, (x0, x1) in self.spines.items():
             boxes = [t.box for c in self.channels for t in c["tracks"] if t.net == net]
             self.shapes.append(Shape("Metal3", Box(x0, min(b.y0 for b in boxes), x1, max(b.y1 for b in boxes))))
@@ -727,7 +1013,7 @@ class Plan:
     def _land(self, layer, stub, track):
         if layer == "Metal5":
             self.shapes.append(Shape("Metal5", Box(stub.x0, track.y0, stub.x1, stub.y1)))
-            self.shapes += self._cuts(Box(stub.x0, track.y0, stub.x1, track.y1), "Metal4", "Metal5")
+            self.shapes += cut_array(Box(stub.x0, track.y0, stub.x1, track.y1), "Metal4", "Metal5")
             return
         middle = (track.y0 + track.y1) / 2
         via_row = Box(snap(stub.x0 + 0.42), snap(middle - 0.21), snap(stub.x1 - 0.42), snap(middle + 0.21))
@@ -736,12 +1022,7 @@ class Plan:
         self.shapes.append(Shape("TopMetal1", Box(stub.x0, snap(via_row.y0 - 0.42), stub.x1, stub.y1)))
         self.shapes.append(Shape("Metal5", pad))
         self.shapes += [Shape("TopVia1", cut) for cut in via_array(via_row, 0.42, 0.42, 0.0)]
-        self.shapes += self._cuts(Box(pad.x0, track.y0, pad.x1, track.y1), "Metal4", "Metal5")
-
-    @staticmethod
-    def _cuts(box, lower, upper):
-        name, cut, space, below, above = CUTS[(lower, upper)]
-        return [Shape(name, c) for c in via_array(box, cut, space, max(below, above))]
+        self.shapes += cut_array(Box(pad.x0, track.y0, pad.x1, track.y1), "Metal4", "Metal5")
 
     def moved_boxes(self):
         for foot in self.feet.values():
@@ -771,7 +1052,11 @@ class Plan:
                     self.shapes += stack(Box(side.x0, track.box.y0, side.x1, track.box.y1), "Metal1", "Metal4")
 
     def _label(self):
+        for port, layer, (x, y) in self.block.labels:
+            self.labels.append((port, layer, (snap(x + self.block.offset[0]), snap(y + self.block.offset[1]))))
         for port in PORTS:
+            if any(label[0] == port for label in self.labels):
+                continue
             for channel in self.channels:
                 track = next((t for t in channel["tracks"] if t.net == port), None)
                 if track is not None:

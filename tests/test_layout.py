@@ -4,7 +4,7 @@ import gdstk
 import pytest
 
 from conftest import DESIGN, run_module
-from lagtune import circuit, design, layout
+from lagtune import circuit, design, layout, resistance
 
 
 def dump(point):
@@ -130,3 +130,13 @@ def test_gds_has_top_cell_and_port_labels(tmp_path):
     assert set(labels) == set(circuit.PORTS)
     assert all(texttype == layout.LABEL_DATATYPE for _, texttype in labels.values())
     assert len(top[0].references) == len(circuit.devices(design.load(DESIGN)))
+
+
+# Effective resistance over the extracted wires
+
+def test_effective_resistance_of_parallel_paths():
+    network = resistance.Network([("a", "b", 2.0), ("b", "c", 2.0), ("a", "c", 4.0), ("c", "d", 1.0)])
+    assert network.between(["a"], ["c"]) == pytest.approx(2.0)
+    assert network.between(["a"], ["d"]) == pytest.approx(3.0)
+    assert network.between(["a", "b"], ["c"]) == pytest.approx(4.0 / 3.0)
+    assert network.between(["a"], ["x"]) == float("inf")
