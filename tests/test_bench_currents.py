@@ -27,6 +27,7 @@ def schematic_op(tmp_path_factory):
         "vdd vcc 0 3.3",
         "rin rfin 0 50",
         "rout rfout 0 50",
+        "ikick vcc xdut.vref dc 0",
         ".control",
         "op",
         f"let bias_read = {probes.bias_current(point)}",
@@ -34,6 +35,15 @@ def schematic_op(tmp_path_factory):
         f"let core_read = {probes.core_current(point)}",
         f"let core_direct = {direct_sum(core)}",
         "print bias_read bias_direct core_read core_direct",
+        "let drop_full = v(vcc) - v(xdut.out)",
+        "let bias_full = bias_direct",
+        "alter ikick dc 30u",
+        "op",
+        f"let drop_low = v(vcc) - v(xdut.out)",
+        f"let bias_low = {direct_sum(q1)}",
+        "let drop_ratio = drop_low/op1.drop_full",
+        "let bias_ratio = bias_low/op1.bias_full",
+        "print drop_ratio bias_ratio",
         ".endc",
         ".end",
     ])
@@ -53,3 +63,9 @@ def test_core_from_the_stack_feed_is_within_3_percent(schematic_op):
 
 def test_core_read_would_catch_a_missing_factor_of_two(schematic_op):
     assert abs(schematic_op["core_read"] / 2 / schematic_op["core_direct"] - 1) > 0.3
+
+
+# The startup and restart benches read the bias as the drop across RL
+def test_rl_drop_follows_the_bias(schematic_op):
+    assert abs(schematic_op["bias_ratio"] - 1) > 0.005
+    assert schematic_op["drop_ratio"] == pytest.approx(schematic_op["bias_ratio"], rel=2e-3)
