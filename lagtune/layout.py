@@ -620,7 +620,7 @@ class Block:
         row_top = snap(row_bottom + re_box.height)
         plane_y0 = snap(dy + base_pin.y0 + 1.0)
         tm1_y0 = snap(dy + base_pin.y0 + 3.0)
-        risers = []
+        risers, base_pads = [], []
         for index, foot in enumerate(q1):
             ox = snap(start + index * pitch)
             self.placed(foot, ox, dy)
@@ -640,6 +640,7 @@ class Block:
             self.shapes.append(Shape("Metal1", Box(b.x0, pad.y0, b.x1, b.y1)))
             self.shapes += stack(pad, "Metal1", "TopMetal1")
             self.end(foot, "b", "Metal1", b)
+            base_pads.append(pad)
 
             # Emitter across to its RE
             plate = Box(near_box.x0, near_box.y0, snap(near_box.x1 + 0.6), near_box.y1)
@@ -661,6 +662,12 @@ class Block:
             risers.append(c)
             self.end(foot, "c", "Metal1", c)
         row_x1 = snap(start + (len(q1) - 1) * pitch + q_box.x1)
+
+        # Magic ties every Q1 base pin to one point of the base net, which is the RB head
+        # unless the net has a label. Label the strap at the middle base pad, so that the
+        # head's contact resistance stays on the RB side and out of the input.
+        middle = base_pads[len(base_pads) // 2]
+        self.labels.append(("base", "TopMetal1", (snap((middle.x0 + middle.x1) / 2), snap((middle.y0 + middle.y1) / 2))))
 
         # Ground planes over the row
         plane = Box(vss_x0, plane_y0, snap(row_x1 + 0.5), row_top)

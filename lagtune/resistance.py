@@ -6,9 +6,10 @@ from dataclasses import dataclass
 
 import numpy
 
-# Budgets in ohm
+# Budgets in ohm. The feed row is in series with the bias resistor, not with the input;
+# most of it is the contact bar of the resistor's narrow head.
 BUDGETS = {"base": 3.0, "rfin": 2.0, "emitter": 1.0, "degeneration": 1.0,
-           "mid": 2.0, "out": 2.0, "fb": 2.0, "rfout": 2.0}
+           "mid": 2.0, "out": 2.0, "fb": 2.0, "rfout": 2.0, "feed": 10.0}
 
 
 @dataclass
@@ -108,6 +109,8 @@ def measure(path):
     for q in q1:
         rows.append((f"base {q.name} to CIN top", network.between([q.nodes[1]], [c.nodes[0] for c in cin]), "base"))
     rows.append(("RFIN to CIN bottom", network.between(["RFIN"], [c.nodes[1] for c in cin]), "rfin"))
+    for feed in [e for e in resistors if "base" in {net(n) for n in e.nodes[:2]}]:
+        rows.append((f"{feed.name} head to CIN top", network.between([end(feed, "base")], [c.nodes[0] for c in cin]), "feed"))
     for q in q1:
         reached = network.reach(q.nodes[2])
         re = next(e for e in resistors if set(e.nodes[:2]) & reached)

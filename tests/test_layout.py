@@ -120,14 +120,15 @@ def test_layout_checks_each_device(cell, params, message):
 # The written cell
 
 @pytest.mark.layout
-def test_gds_has_top_cell_and_port_labels(tmp_path):
+def test_gds_has_top_cell_and_labels_on_ports_and_nets(tmp_path):
     result, output = generate(tmp_path, point())
     assert result.returncode == 0, result.stderr
     library = gdstk.read_gds(output)
     top = [cell for cell in library.top_level()]
     assert [cell.name for cell in top] == ["lna"]
     labels = {label.text: (label.layer, label.texttype) for label in top[0].labels}
-    assert set(labels) == set(circuit.PORTS)
+    nets = {net for device in circuit.devices(design.load(DESIGN)) for net in device.nets.values()}
+    assert set(circuit.PORTS) <= set(labels) <= nets
     assert all(texttype == layout.LABEL_DATATYPE for _, texttype in labels.values())
     assert len(top[0].references) == len(circuit.devices(design.load(DESIGN)))
 
