@@ -508,6 +508,7 @@ UNIT_GAP = 2.0
 RE_GAP = 1.5
 PAD = 2.0
 COLUMN = 3.0
+LANDING = 4.0
 
 
 class Block:
@@ -548,13 +549,30 @@ class Block:
         dx, dy = self.local[foot.device.name]
         foot.ends.append(End(foot.device.name, terminal, layer, box.moved(-dx, -dy)))
 
+    def put(self, foot, turns, terminal, x, y):
+        """Place a member turned by `turns` with the pin of `terminal` centred on x and starting at y."""
+        foot.turns = turns
+        foot.pins = [End(foot.device.name, t, layer, box) for t, layer, box in pins_of(foot.record, turns)]
+        pin = next(box for t, _, box in pins_of(foot.record, turns) if t == terminal)
+        self.placed(foot, x - (pin.x0 + pin.x1) / 2, y - pin.y0)
+
+    def landing(self, foot, terminal, pad, layer):
+        pin = self.pin(foot, terminal)
+        if pad.y0 >= pin.y1:
+            join = Box(pin.x0, pin.y0, pin.x1, snap(pad.y0 + 0.5))
+        else:
+            join = Box(pin.x0, snap(pad.y1 - 0.5), pin.x1, pin.y1)
+        self.shapes.append(Shape("Metal1", join))
+        self.shapes += stack(pad, "Metal1", layer)
+        self.end(foot, terminal, "Metal1", pin)
+
     def _draw(self):
         feet = self.members
         kind = lambda foot, *nets: foot.device.cell == "cap_cmim" and \
             (foot.device.nets["PLUS"], foot.device.nets["MINUS"]) == nets
         inputs = [f for f in feet if kind(f, "base", "RFIN")]
         feedback = [f for f in feet if kind(f, "base", "fb")]
-        q1 = [f for f in feet if f.device.cell == "npn13G2"]
+        q1 = [f for f in feet if f.device.cell == "npn13G2" and f.device.nets["b"] == "base"]
         emitters = {f.device.nets["e"]: f for f in q1}
         degeneration = {}
         for foot in feet:
@@ -565,16 +583,23 @@ class Block:
         feedback_resistor = next(f for f in feet if f.device.cell in RESISTOR_MIN
                                  and {f.device.nets["1"], f.device.nets["2"]} == {"out", "fb"})
         feeds = [f for f in feet if f.device.cell in RESISTOR_MIN and "base" in f.device.nets.values()]
+        cascodes = [f for f in feet if f.device.cell == "npn13G2" and f not in q1]
+        collector = cascodes[0].device.nets["c"]
+        outputs = [f for f in feet if f.device.cell == "cap_cmim" and f.device.nets["PLUS"] == collector]
+        load = next(f for f in feet if f.device.cell in RESISTOR_MIN and f is not feedback_resistor
+                    and collector in f.device.nets.values())
+        stabiliser = next(f for f in feet if f.device.cell in RESISTOR_MIN
+                          and outputs[0].device.nets["MINUS"] in f.device.nets.values())
 
-        # Caps in a row, top plates joined by the base strap
+        # Caps in a row, the top plates of CIN and CF joined by the base strap
         x = 0.0
         caps = inputs + feedback
-        for foot in caps:
+        for foot in caps + outputs:
             box = foot.box
             self.placed(foot, x - box.x0, -box.y0)
             x = snap(x + box.width + CAP_GAP)
         plates = {f.device.name: self.pin(f, "PLUS") for f in caps}
-        bottoms = {f.device.name: self.pin(f, "MINUS") for f in caps}
+        bottoms = {f.device.name: self.pin(f, "MINUS") for f in caps + outputs}
         cap_top = max(b.y1 for b in bottoms.values())
         plate_top = max(p.y1 for p in plates.values())
         strap_top = snap(cap_top + STRAP)
@@ -685,47 +710,97 @@ class Block:
             self.shapes += stack(Box(c.x0, c.y1, c.x1, snap(c.y1 + PAD)), "Metal1", "Metal2")
             self.shapes += stack(Box(c.x0, c.y1, c.x1, mid.y0), "Metal2", "Metal3")
 
-        # Feedback resistor right of the row, fb down to the CF bottom plate
-        foot = feedback_resistor
-        foot.turns = 2 if resistor_turns(foot.record) == 0 else 1
-        foot.pins = [End(foot.device.name, t, layer, box) for t, layer, box in pins_of(foot.record, foot.turns)]
-        box = Box.of(foot.record["bbox"]).rotated(foot.turns)
-        fx = snap(max(row_x1 + 4.0 + PAD, bottoms[feedback[0].device.name].x0 + 2.0 + PAD) - box.x0)
-        fy = snap(cap_top + 3.0 + PAD - box.y0)
-        self.placed(foot, fx, fy)
-        pads = {}
-        for terminal in ("1", "2"):
-            pin = self.pin(foot, terminal)
-            if foot.turns == 2:
-                below = pin.y0 < fy + (box.y0 + box.y1) / 2
-                pad = Box(pin.x0, snap(pin.y0 - PAD), pin.x1, pin.y0) if below else Box(pin.x0, pin.y1, pin.x1, snap(pin.y1 + PAD))
-                self.shapes.append(Shape("Metal1", bound([pad, pin])))
-            else:
-                middle = (pin.y0 + pin.y1) / 2
-                span = max(pin.height, PAD)
-                left = pin.x0 < fx + (box.x0 + box.x1) / 2
-                pad = Box(snap(pin.x0 - PAD), snap(middle - span / 2), pin.x0, snap(middle + span / 2)) if left \
-                    else Box(pin.x1, snap(middle - span / 2), snap(pin.x1 + PAD), snap(middle + span / 2))
-                self.shapes += [Shape("Metal1", pad), Shape("Metal1", Box(min(pad.x0, pin.x0), pin.y0, max(pad.x1, pin.x1), pin.y1))]
-            pads[foot.device.nets[terminal]] = pad
-            self.end(foot, terminal, "Metal1", pin)
-        fb = pads["fb"]
-        self.shapes += stack(fb, "Metal1", "Metal5")
+        leaving = []
+
+        # Output stage right of the row: RF over the CF bottom plate, then Q2, RL and RSTAB
+        # over COUT, out on a TopMetal1 strap above the base strap
         cf = bottoms[feedback[0].device.name]
-        if cf.x0 + 0.5 <= fb.x0 and fb.x1 <= cf.x1 - 0.5:
-            self.shapes.append(Shape("Metal5", Box(fb.x0, snap(cf.y1 - 0.6), fb.x1, fb.y1)))
-            self.end(feedback[0], "MINUS", "Metal5", Box(fb.x0, snap(cf.y1 - 0.6), fb.x1, cf.y1))
-        else:
-            landing = Box(snap(cf.x1 - 3.0), snap(cf.y1 - 0.6), snap(cf.x1 - 0.5), snap(cf.y1 + 2.5))
-            self.shapes += [Shape("Metal5", landing), Shape("Metal5", Box(landing.x0, snap(cf.y1 + 0.5), fb.x1, landing.y1)),
-                            Shape("Metal5", Box(fb.x0, snap(cf.y1 + 0.5), fb.x1, fb.y1))]
-            self.end(feedback[0], "MINUS", "Metal5", Box(landing.x0, landing.y0, landing.x1, cf.y1))
-        out = pads["out"]
-        self.shapes += stack(out, "Metal1", "Metal3")
+        out_plate = self.pin(outputs[0], "PLUS")
+        out_net = outputs[0].device.nets["PLUS"]
+        rf_x = snap(max(row_x1 + 4.0 + LANDING / 2, cf.x0 + 1.0 + LANDING / 2))
+        if rf_x + LANDING / 2 > cf.x1 - 1.0:
+            raise LayoutError("no room for RF over the CF bottom plate right of the Q1 row")
+        fb_pad = Box(snap(rf_x - LANDING / 2), snap(cf.y1 + 0.3), snap(rf_x + LANDING / 2), snap(cf.y1 + 0.3 + LANDING))
+        self.shapes += stack(fb_pad, "Metal1", "Metal5")
+        self.shapes.append(Shape("Metal5", Box(fb_pad.x0, snap(cf.y1 - 0.6), fb_pad.x1, fb_pad.y0)))
+        self.end(feedback[0], "MINUS", "Metal5", Box(fb_pad.x0, snap(cf.y1 - 0.6), fb_pad.x1, cf.y1))
+        rf = feedback_resistor
+        fb_terminal = next(t for t in ("1", "2") if rf.device.nets[t] == "fb")
+        out_terminal = "2" if fb_terminal == "1" else "1"
+        self.put(rf, 2 if fb_terminal == "2" else 0, fb_terminal, rf_x, snap(fb_pad.y1 - 0.3))
+        pin = self.pin(rf, fb_terminal)
+        self.shapes.append(Shape("Metal1", Box(pin.x0, fb_pad.y1 - 0.3, pin.x1, pin.y1)))
+        self.end(rf, fb_terminal, "Metal1", pin)
+
+        out_y0 = snap(max(strap_top + 2.0, self.pin(rf, out_terminal).y1 + 0.5))
+        out_pad = Box(fb_pad.x0, out_y0, fb_pad.x1, snap(out_y0 + LANDING))
+        self.landing(rf, out_terminal, out_pad, "TopMetal1")
+
+        # Q2 on the out strap, its emitter across to a mid column
+        column = Box(snap(out_pad.x1 + 1.0), 0.0, snap(out_pad.x1 + 1.0 + COLUMN), 0.0)
+        x = snap(column.x1 + 1.0)
+        emitters = []
+        for foot in cascodes:
+            box = Box.of(foot.record["bbox"]).rotated(2)
+            collector = next(b for t, _, b in pins_of(foot.record, 2) if t == "c")
+            self.put(foot, 2, "c", x - box.x0 + (collector.x0 + collector.x1) / 2, snap(out_y0 + PAD))
+            c, b, e = (self.pin(foot, t) for t in "cbe")
+            pad = Box(c.x0, out_y0, c.x1, c.y0)
+            self.shapes += [Shape("Metal1", Box(c.x0, pad.y0, c.x1, c.y1))] + stack(pad, "Metal1", "TopMetal1")
+            self.end(foot, "c", "Metal1", c)
+            self.end(foot, "e", "Metal2", e)
+            emitters.append(e)
+            base_pad = Box(snap(b.x1 - COLUMN), snap(b.y1 + ACCESS_GAP), b.x1, snap(b.y1 + ACCESS_GAP + PAD))
+            self.shapes += [Shape("Metal1", Box(base_pad.x0, b.y0, base_pad.x1, base_pad.y1))] + stack(base_pad, "Metal1", "Metal3")
+            self.end(foot, "b", "Metal1", Box(base_pad.x0, b.y0, base_pad.x1, b.y1))
+            leaving.append((foot.device.nets["b"], base_pad.x0, base_pad.x1, base_pad.y0))
+            x = snap(x + box.width + UNIT_GAP)
+        e = emitters[0]
+        self.shapes.append(Shape("Metal2", Box(column.x0, e.y0, max(f.x1 for f in emitters), e.y1)))
+        column = Box(column.x0, e.y0, column.x1, mid.y1)
+        self.shapes += stack(column, "Metal2", "Metal3")
+        self.shapes += [Shape(layer, Box(mid.x1, mid.y0, column.x1, mid.y1)) for layer in ("Metal2", "Metal3")]
+
+        # RL from the out strap up to VCC
+        load_x = snap(x + LANDING / 2)
+        load_out = next(t for t in ("1", "2") if load.device.nets[t] == out_net)
+        load_far = "2" if load_out == "1" else "1"
+        self.put(load, 2 if load_out == "2" else 0, load_out, load_x, snap(out_y0 + LANDING + 0.5))
+        load_pad = Box(snap(load_x - LANDING / 2), out_y0, snap(load_x + LANDING / 2), snap(out_y0 + LANDING))
+        self.landing(load, load_out, load_pad, "TopMetal1")
+        far = self.pin(load, load_far)
+        supply_pad = Box(snap(load_x - COLUMN / 2), snap(far.y1 + 0.5), snap(load_x + COLUMN / 2), snap(far.y1 + 0.5 + PAD))
+        self.landing(load, load_far, supply_pad, "Metal3")
+        leaving.append((load.device.nets[load_far], supply_pad.x0, supply_pad.x1, supply_pad.y0))
+
+        # Out strap, down onto the COUT top plate
+        drop = Box(out_plate.x0, snap(out_plate.y1 - STRAP), snap(min(out_plate.x1, out_plate.x0 + 4 * STRAP)), out_y0)
+        strap_out = Box(out_pad.x0, out_y0, max(load_pad.x1, drop.x1), out_pad.y1)
+        self.shapes += [Shape("TopMetal1", strap_out), Shape("TopMetal1", drop)]
+        self.end(outputs[0], "PLUS", "TopMetal1", Box(drop.x0, drop.y0, drop.x1, out_plate.y1))
+
+        # RSTAB from the COUT bottom plate, where RFOUT is labelled, up to VSS
+        cout = bottoms[outputs[0].device.name]
+        stab_x = snap(max(load_pad.x1 + 1.0 + LANDING / 2, cout.x0 + 1.0 + LANDING / 2))
+        rfout_pad = Box(snap(stab_x - LANDING / 2), snap(cout.y1 + 0.3), snap(stab_x + LANDING / 2), snap(cout.y1 + 0.3 + LANDING))
+        self.shapes += stack(rfout_pad, "Metal1", "Metal5")
+        self.shapes.append(Shape("Metal5", Box(rfout_pad.x0, snap(cout.y1 - 0.6), rfout_pad.x1, rfout_pad.y0)))
+        self.end(outputs[0], "MINUS", "Metal5", Box(rfout_pad.x0, snap(cout.y1 - 0.6), rfout_pad.x1, cout.y1))
+        rfout = outputs[0].device.nets["MINUS"]
+        stab_near = next(t for t in ("1", "2") if stabiliser.device.nets[t] == rfout)
+        stab_far = "2" if stab_near == "1" else "1"
+        self.put(stabiliser, 2 if stab_near == "2" else 0, stab_near, stab_x, snap(rfout_pad.y1 - 0.3))
+        pin = self.pin(stabiliser, stab_near)
+        self.shapes.append(Shape("Metal1", Box(pin.x0, rfout_pad.y1 - 0.3, pin.x1, pin.y1)))
+        self.end(stabiliser, stab_near, "Metal1", pin)
+        far = self.pin(stabiliser, stab_far)
+        ground_pad = Box(snap(stab_x - COLUMN / 2), snap(far.y1 + 0.5), snap(stab_x + COLUMN / 2), snap(far.y1 + 0.5 + PAD))
+        self.landing(stabiliser, stab_far, ground_pad, "Metal3")
+        leaving.append((stabiliser.device.nets[stab_far], ground_pad.x0, ground_pad.x1, ground_pad.y0))
+        self.labels.append((rfout, "Metal5", (snap(stab_x), snap((rfout_pad.y0 + rfout_pad.y1) / 2))))
 
         # Base feed resistor beside the base column, so that the feed joins the strap there
         self.shapes += stack(base_column, "Metal3", "TopMetal1")
-        leaving = []
         for foot in feeds:
             base_terminal = next(t for t in ("1", "2") if foot.device.nets[t] == "base")
             other = "2" if base_terminal == "1" else "1"
@@ -744,11 +819,9 @@ class Block:
             leaving.append((foot.device.nets[other], pad.x0, pad.x1, pad.y0))
 
         # Nets that leave the block, on Metal3 up to its top edge
-        top = snap(max(mid.y1, out.y1, row_top) + 1.0)
+        top = snap(max(s.box.y1 for s in self.shapes) + 1.0)
         for net, x0, x1, y0 in [("base", base_column.x0, base_column.x1, base_column.y0),
-                                ("VSS", vss_column.x0, vss_column.x1, vss_column.y0),
-                                ("mid", mid.x0, snap(mid.x0 + COLUMN), mid.y0),
-                                ("out", out.x0, out.x1, out.y0)] + leaving:
+                                ("VSS", vss_column.x0, vss_column.x1, vss_column.y0)] + leaving:
             self.shapes.append(Shape("Metal3", Box(x0, y0, x1, top)))
             self.accesses.append(Access(net, net, "Metal3", Box(x0, snap(top - ACCESS), x1, top)))
 
@@ -768,12 +841,19 @@ def block_devices(devices):
     q1 = [d for d in devices if d.cell == "npn13G2" and d.nets["b"] == "base"]
     emitters = {d.nets["e"] for d in q1} - {"VSS"}
     chosen = {d.name for d in q1}
+    collectors = {d.nets["c"] for d in q1}
+    q2 = [d for d in devices if d.cell == "npn13G2" and d.nets["e"] in collectors]
+    if not q2:
+        raise LayoutError("the RF core needs a cascode on the Q1 collectors")
+    chosen |= {d.name for d in q2}
+    out = q2[0].nets["c"]
+    outputs = {d.nets["MINUS"] for d in devices if d.cell == "cap_cmim" and d.nets["PLUS"] == out}
     for device in devices:
-        if device.cell == "cap_cmim" and device.nets["PLUS"] == "base":
+        if device.cell == "cap_cmim" and device.nets["PLUS"] in ("base", out):
             chosen.add(device.name)
         elif device.cell in RESISTOR_MIN:
             ends = {device.nets["1"], device.nets["2"]}
-            if ends & emitters or ends == {"out", "fb"} or "base" in ends:
+            if ends & emitters or out in ends or "base" in ends or ends & outputs:
                 chosen.add(device.name)
     degenerated = {n for d in devices if d.name in chosen and d.cell in RESISTOR_MIN
                    for n in (d.nets["1"], d.nets["2"])}
