@@ -510,6 +510,9 @@ PAD = 2.0
 COLUMN = 3.0
 LANDING = 4.0
 
+# Magic's side-wall halo is 8 um; out metal keeps this far from base metal
+HALO = 9.0
+
 
 class Block:
     """The RF core drawn as one piece: input caps under a base strap, Q1 and RE beside one another."""
@@ -596,6 +599,9 @@ class Block:
         caps = inputs + feedback
         for foot in caps + outputs:
             box = foot.box
+            if foot is outputs[0]:
+                inset = next(b for t, _, b in pins_of(foot.record, 0) if t == "PLUS").x0 - box.x0
+                x = max(x, snap(self.pin(caps[-1], "PLUS").x1 + HALO - inset))
             self.placed(foot, x - box.x0, -box.y0)
             x = snap(x + box.width + CAP_GAP)
         plates = {f.device.name: self.pin(f, "PLUS") for f in caps}
@@ -603,12 +609,7 @@ class Block:
         cap_top = max(b.y1 for b in bottoms.values())
         plate_top = max(p.y1 for p in plates.values())
         strap_top = snap(cap_top + STRAP)
-        strap = Box(min(p.x0 for p in plates.values()), snap(plate_top - 4.0),
-                    max(p.x1 for p in plates.values()), strap_top)
-        self.shapes.append(Shape("TopMetal1", strap))
-        for foot in caps:
-            plate = plates[foot.device.name]
-            self.end(foot, "PLUS", "TopMetal1", Box(plate.x0, strap.y0, plate.x1, plate.y1))
+        strap_y0 = snap(plate_top - 4.0)
 
         # RFIN joins the bottom plates of the input caps
         for left, right in zip(inputs, inputs[1:]):
@@ -688,6 +689,15 @@ class Block:
             self.end(foot, "c", "Metal1", c)
         row_x1 = snap(start + (len(q1) - 1) * pitch + q_box.x1)
 
+        # Base strap from the first plate to the last base pad, and far enough onto the last plate to join it
+        last = plates[caps[-1].device.name]
+        strap = Box(min(p.x0 for p in plates.values()), strap_y0,
+                    min(last.x1, max(snap(base_pads[-1].x1 + 1.0), snap(last.x0 + 2 * STRAP))), strap_top)
+        self.shapes.append(Shape("TopMetal1", strap))
+        for foot in caps:
+            plate = plates[foot.device.name]
+            self.end(foot, "PLUS", "TopMetal1", Box(plate.x0, strap.y0, min(plate.x1, strap.x1), plate.y1))
+
         # Magic ties every Q1 base pin to one point of the base net, which is the RB head
         # unless the net has a label. Label the strap at the middle base pad, so that the
         # head's contact resistance stays on the RB side and out of the input.
@@ -717,7 +727,7 @@ class Block:
         cf = bottoms[feedback[0].device.name]
         out_plate = self.pin(outputs[0], "PLUS")
         out_net = outputs[0].device.nets["PLUS"]
-        rf_x = snap(max(row_x1 + 4.0 + LANDING / 2, cf.x0 + 1.0 + LANDING / 2))
+        rf_x = snap(max(row_x1 + 4.0, strap.x1 + 4.0, cf.x0 + 1.0) + LANDING / 2)
         if rf_x + LANDING / 2 > cf.x1 - 1.0:
             raise LayoutError("no room for RF over the CF bottom plate right of the Q1 row")
         fb_pad = Box(snap(rf_x - LANDING / 2), snap(cf.y1 + 0.3), snap(rf_x + LANDING / 2), snap(cf.y1 + 0.3 + LANDING))
@@ -732,7 +742,7 @@ class Block:
         self.shapes.append(Shape("Metal1", Box(pin.x0, fb_pad.y1 - 0.3, pin.x1, pin.y1)))
         self.end(rf, fb_terminal, "Metal1", pin)
 
-        out_y0 = snap(max(strap_top + 2.0, self.pin(rf, out_terminal).y1 + 0.5))
+        out_y0 = snap(max(strap_top + HALO, self.pin(rf, out_terminal).y1 + 0.5))
         out_pad = Box(fb_pad.x0, out_y0, fb_pad.x1, snap(out_y0 + LANDING))
         self.landing(rf, out_terminal, out_pad, "TopMetal1")
 
