@@ -503,15 +503,20 @@ def footprint(device, record):
 # RF core
 
 CAP_GAP = 3.0
-STRAP = 6.0
+STRAP = 4.0
 UNIT_GAP = 2.0
 RE_GAP = 1.5
 PAD = 2.0
 COLUMN = 3.0
 LANDING = 4.0
 
-# Magic's side-wall halo is 8 um; out metal keeps this far from base metal
+# Magic's side-wall halo is 8 um. Out metal and the TopMetal1 ground plane keep this far
+# from base metal, and the Metal4 and Metal5 planes PLANE_CLEAR above the base strap,
+# since every fF from base to ground costs S11 at the top of the band.
 HALO = 9.0
+PLANE_CLEAR = 3.0
+SLOT = 1.0
+DROP = 16.0
 
 
 class Block:
@@ -519,8 +524,9 @@ class Block:
 
     group = "core"
 
-    def __init__(self, feet):
+    def __init__(self, feet, outside=()):
         self.members = feet
+        self.outside = set(outside)
         self.shapes, self.accesses, self.labels = [], [], []
         self.offset = (0.0, 0.0)
         self.local = {}
@@ -644,8 +650,8 @@ class Block:
         start = snap(vss_x0 + COLUMN + UNIT_GAP - left_reach)
         row_bottom = snap(dy + q_box.y0)
         row_top = snap(row_bottom + re_box.height)
-        plane_y0 = snap(dy + base_pin.y0 + 1.0)
-        tm1_y0 = snap(dy + base_pin.y0 + 3.0)
+        plane_y0 = snap(strap_top + PLANE_CLEAR)
+        tm1_y0 = snap(strap_top + HALO)
         risers, base_pads = [], []
         for index, foot in enumerate(q1):
             ox = snap(start + index * pitch)
@@ -704,10 +710,13 @@ class Block:
         middle = base_pads[len(base_pads) // 2]
         self.labels.append(("base", "TopMetal1", (snap((middle.x0 + middle.x1) / 2), snap((middle.y0 + middle.y1) / 2))))
 
-        # Ground planes over the row
+        # Ground planes over the row, Metal4 slotted over the mid risers
         plane = Box(vss_x0, plane_y0, snap(row_x1 + 0.5), row_top)
-        self.shapes += [Shape("Metal4", plane), Shape("Metal5", plane),
-                        Shape("TopMetal1", Box(vss_x0, tm1_y0, plane.x1, row_top))]
+        self.shapes += [Shape("Metal5", plane), Shape("TopMetal1", Box(vss_x0, tm1_y0, plane.x1, row_top))]
+        x = plane.x0
+        for c in risers:
+            self.shapes.append(Shape("Metal4", Box(x, plane.y0, snap(c.x0 - SLOT), plane.y1)))
+            x = snap(c.x1 + SLOT)
         vss_column = Box(vss_x0, tm1_y0, snap(vss_x0 + COLUMN), row_top)
         self.shapes += stack(vss_column, "Metal3", "TopMetal1")
         self.labels.append(("VSS", "TopMetal1", (snap((vss_x0 + plane.x1) / 2), snap((tm1_y0 + row_top) / 2))))
@@ -784,7 +793,7 @@ class Block:
         leaving.append((load.device.nets[load_far], supply_pad.x0, supply_pad.x1, supply_pad.y0))
 
         # Out strap, down onto the COUT top plate
-        drop = Box(out_plate.x0, snap(out_plate.y1 - STRAP), snap(min(out_plate.x1, out_plate.x0 + 4 * STRAP)), out_y0)
+        drop = Box(out_plate.x0, snap(out_plate.y1 - STRAP), snap(min(out_plate.x1, out_plate.x0 + DROP)), out_y0)
         strap_out = Box(out_pad.x0, out_y0, max(load_pad.x1, drop.x1), out_pad.y1)
         self.shapes += [Shape("TopMetal1", strap_out), Shape("TopMetal1", drop)]
         self.end(outputs[0], "PLUS", "TopMetal1", Box(drop.x0, drop.y0, drop.x1, out_plate.y1))
@@ -830,8 +839,10 @@ class Block:
 
         # Nets that leave the block, on Metal3 up to its top edge
         top = snap(max(s.box.y1 for s in self.shapes) + 1.0)
-        for net, x0, x1, y0 in [("base", base_column.x0, base_column.x1, base_column.y0),
-                                ("VSS", vss_column.x0, vss_column.x1, vss_column.y0)] + leaving:
+        # Base stays inside unless a device outside the block needs it
+        if "base" in self.outside:
+            leaving.append(("base", base_column.x0, base_column.x1, base_column.y0))
+        for net, x0, x1, y0 in [("VSS", vss_column.x0, vss_column.x1, vss_column.y0)] + leaving:
             self.shapes.append(Shape("Metal3", Box(x0, y0, x1, top)))
             self.accesses.append(Access(net, net, "Metal3", Box(x0, snap(top - ACCESS), x1, top)))
 
@@ -974,7 +985,8 @@ class Plan:
         self.devices = devices
         members = block_devices(devices)
         self.feet = {d.name: (bare if d.name in members else footprint)(d, records[variant_key(d)]) for d in devices}
-        self.block = Block([self.feet[d.name] for d in devices if d.name in members])
+        outside = {net for d in devices if d.name not in members for net in d.nets.values()}
+        self.block = Block([self.feet[d.name] for d in devices if d.name in members], outside)
         self.labels = []
         self.sequences = [[self.feet[d.name] for d in part]
                           for part in sequences([d for d in devices if d.name not in members])]
