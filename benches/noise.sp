@@ -6,6 +6,8 @@ rsource source rfin 50 noisy=0
 rload rfout 0 50 noisy=0
 
 .control
+* A failed operating point falls back to a transient with the supplies ramped over 20 us, a power-up.
+optran 1 1 1 100n 100u 20u
 set num_threads=1
 noise v(rfout) vsource lin 61 1e9 4e9
 setplot noise1

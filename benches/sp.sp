@@ -5,6 +5,8 @@ vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 
 .control
+* A failed operating point falls back to a transient with the supplies ramped over 20 us, a power-up.
+optran 1 1 1 100n 100u 20u
 set num_threads=1
 
 * band, 50 MHz steps so that 2.45 GHz is a point
