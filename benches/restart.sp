@@ -21,7 +21,7 @@ let drop = v(vcc) - v(xdut.out)
 set drop_op = $&drop
 
 * without uic, so that the held nodes start from a consistent state
-tran 5n 40u
+tran 5n 40u 0 20n
 let held = v(xdut.out)[0]
 set held_out = $&held
 let drop = v(vcc) - v(xdut.out)

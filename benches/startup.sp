@@ -20,8 +20,8 @@ let drop = v(vcc) - v(xdut.out)
 set supply_v = $&supply
 set drop_op = $&drop
 
-* 1 us ramp
-tran 5n 40u uic
+* 1 us ramp, steps of at most 20 ns, which the turn-on edge needs on the extracted netlist
+tran 5n 40u 0 20n uic
 let drop = v(vcc) - v(xdut.out)
 let error = abs(drop[length(drop) - 1]/$drop_op - 1)*100
 let peak = vecmax(v(xdut.out) - v(xdut.mid))
@@ -30,7 +30,7 @@ set peak_fast = $&peak
 
 * 100 us ramp
 alter @vdd[pwl] = [ 0 0 100e-6 $supply_v ]
-tran 100n 400u uic
+tran 50n 400u 0 20n uic
 let drop = v(vcc) - v(xdut.out)
 let error_slow = abs(drop[length(drop) - 1]/$drop_op - 1)*100
 let peak_slow = vecmax(v(xdut.out) - v(xdut.mid))
