@@ -20,8 +20,8 @@ let drop = v(vcc) - v(xdut.out)
 set supply_v = $&supply
 set drop_op = $&drop
 
-* 1 us ramp, steps of at most 20 ns, which the turn-on edge needs on the extracted netlist
-tran 5n 40u 0 20n uic
+* 1 us ramp, steps of at most 2 ns, which the turn-on edge needs on the extracted netlist
+tran 1n 40u 0 2n uic
 let drop = v(vcc) - v(xdut.out)
 let error = abs(drop[length(drop) - 1]/$drop_op - 1)*100
 let peak = vecmax(v(xdut.out) - v(xdut.mid))
