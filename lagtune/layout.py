@@ -145,7 +145,9 @@ def pin_stamp():
 
 def klayout_env():
     env = dict(os.environ)
-    root = env.get("PDK_ROOT", "/opt/pdk")
+    root = env.get("PDK_ROOT")
+    if not root or not os.path.isdir(f"{root}/ihp-sg13g2"):
+        raise LayoutError(f"PDK_ROOT ({root}) holds no ihp-sg13g2 kit")
     env["KLAYOUT_PATH"] = f"{root}/ihp-sg13g2/libs.tech/klayout"
     env["PDK_ROOT"] = root
     env["PDK"] = "ihp-sg13g2"

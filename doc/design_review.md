@@ -27,7 +27,7 @@ The plan's review (`design-review.md` in the shared folder) found eighteen fault
 
 ## Second review
 
-**C1. Mismatch against the binding rows.** The kit gives every npn13G2 instance an area spread of 10% (one sigma), whatever its Nx. With two Q1 instances and one reference device the bias spread was 11.6% (sigma over mean) on the schematic. Q1 is now ten instances of Nx = 2, each with its own emitter resistor, and the reference has a matching emitter resistor. The bias spread is 5.6% at tt_27. The project rows vce_3sigma (ss_m40) and supply_3sigma (ff_125) hold the two rows at mean plus three sigma of 30 samples. The IIP3 row at three sigma waits for the twotone bench and is held by `lagtune:iip3_3sigma`.
+**C1. Mismatch against the binding rows.** This case held. The kit gives every npn13G2 instance an area spread of 10% (one sigma), whatever its Nx. With two Q1 instances and one reference device the bias spread was 11.6% (sigma over mean) in a schematic run at tt_27. Q1 is now ten instances of Nx = 2, each with its own emitter resistor, the reference QR has a matching emitter resistor, and the ΔVBE pair is four instances a side. The spread is 6 to 8% on the extracted netlist, and most of what remains comes from QR, which is one device. The project rows vce_3sigma (ss_m40) and supply_3sigma (ff_125) hold those rows at mean plus three sigma of 30 samples. vce_3sigma is met. supply_3sigma misses by a few hundredths of a milliampere and is open in `signoff/pending`, because taking the current down far enough would cost S21 and S11 margin at ss_125. The IIP3 row at three sigma waits for the twotone bench and is held by `lagtune:iip3_3sigma`.
 
 **C2. Conditional stability.** This case held. The shunt feedback through CF turns capacitive below the RF-CF corner, and with the high-impedance bias at the base the core then has K near 0.2 at 10 MHz at every corner. The series DC blocks cannot mend this, because a lossless embedding does not change whether a two-port is unconditionally stable. We added an rppd of about 4 kohm from RFOUT to VSS (RSTAB), which is lossy where the DC block isolates the output and costs less than 0.1 dB of S21 in band. The sp bench now sweeps from 10 MHz to 200 GHz, and the project rows stability_k (K at least 1) and stability_delta (|Δ| at most 1) bind at every corner.
 
