@@ -34,7 +34,34 @@ Only a last line of SIGNOFF PASS from `signoff run signoff/lna.toml` is signed o
 
 ## Results
 
-RESULTS
+The figures below come from `.ci/run` on commit f5c7ce1, restricted to two cores (`taskset -c 0,1`), on the extracted netlist with `parasitics = "rc"`. `signoff run signoff/lna.toml` took 995 s there and the whole CI run 1086 s. The same figures are in `spec/table.md` and `spec/values.csv` after any run.
+
+| row | limit | tt_27 | worst | at |
+|---|---|---|---|---|
+| s21 | at least 12 dB | 13.76 | 12.49 | ss_125 |
+| nf | at most 3.5 dB | 2.23 | 3.15 | ss_125 |
+| s11 | at most -10 dB | -15.3 | -10.8 | ss_125 |
+| iip3 | at least -8 dBm | not measured | not measured | no twotone bench yet |
+| supply | at most 10 mA | 6.41 | 8.32 | ff_125 |
+| vce | at most 1.5 V | 0.99 | 1.09 | ss_m40 |
+
+The project's own rows in `signoff/lna.toml` came out as follows in the same run.
+
+| row | limit | worst | at |
+|---|---|---|---|
+| startup, bias after a 1 us and a 100 us ramp | at most 2% | 0.0007% | tt_m40 |
+| startup_current | at most 1% | 0.53% | ss_m40 |
+| restart, bias after a held state | at most 2% | 0.0005% | ff_m40 |
+| stability_k, K from 10 MHz to 200 GHz | at least 1 | 1.06 | ff_m40 |
+| stability_delta | at most 1 | 0.975 | ss_m40 |
+| vce_3sigma | at most 1.5 V | 1.23 V | ss_m40 |
+| supply_3sigma | at most 10 mA | 10.03 mA | ff_125, open |
+
+DRC, LVS and extraction pass, and each planted fault fails its check. The run ends in SIGNOFF OPEN, which is not a sign-off. The rows behind that are the missing twotone bench and supply_3sigma, listed with their reasons in `signoff/pending` together with the stretch rows and the parts of the plan that are not built yet.
+
+The startup bench also prints vce_q2_peak_v. Q2 sees about 3.3 V for the first microseconds of a ramp, before the cascode bias is up. Its base is then near ground, so the junction that must hold is collector to base (vbc_max of 5.1 V in the model), not the open-base collector-emitter rating.
+
+The schematic and the layout differ in one planned way. The emitter strap and ground return of each Q1 instance add about 2.8 ohm in the extracted netlist, so RE is drawn 2.8 ohm short and the schematic alone runs about 10% hotter than the layout.
 
 ## Files
 
