@@ -1,6 +1,8 @@
 """Reading and checking the design point."""
 
+import argparse
 import math
+import sys
 import tomllib
 from pathlib import Path
 
@@ -112,3 +114,18 @@ def check(data, where="design"):
 
 def capacitance_pf(section):
     return section["w"] * section["l"] * CMIM_FF_PER_UM2 / 1000 * section["pieces"]
+
+
+def command(module, target, write, argv=None):
+    """Command line of a generator: read the design point, then write to target or write nothing."""
+    parser = argparse.ArgumentParser(prog=f"python -m {module}")
+    parser.add_argument("design")
+    parser.add_argument(target)
+    args = parser.parse_args(argv)
+    try:
+        point = load(args.design)
+    except DesignError as error:
+        print(f"{module}: {error}", file=sys.stderr)
+        return 2
+    write(point, Path(getattr(args, target)))
+    return 0

@@ -1,8 +1,6 @@
 """Schematic netlist of the LNA from the design point."""
 
-import argparse
 import sys
-from pathlib import Path
 
 from . import circuit, design
 
@@ -17,20 +15,13 @@ def text(point):
     return "\n".join(lines)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m lagtune.netlist")
-    parser.add_argument("design")
-    parser.add_argument("output")
-    args = parser.parse_args(argv)
-    try:
-        body = text(design.load(args.design))
-    except design.DesignError as error:
-        print(f"lagtune.netlist: {error}", file=sys.stderr)
-        return 2
-    output = Path(args.output)
+def write(point, output):
     output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(body)
-    return 0
+    output.write_text(text(point))
+
+
+def main(argv=None):
+    return design.command("lagtune.netlist", "output", write, argv)
 
 
 if __name__ == "__main__":

@@ -1,8 +1,6 @@
 """Probe lists of the benches, generated from the design point (review R13)."""
 
-import argparse
 import sys
-from pathlib import Path
 
 from . import circuit, design
 
@@ -99,21 +97,14 @@ def text(point):
     return "\n".join(lines)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m lagtune.probes")
-    parser.add_argument("design")
-    parser.add_argument("folder")
-    args = parser.parse_args(argv)
-    try:
-        point = design.load(args.design)
-    except design.DesignError as error:
-        print(f"lagtune.probes: {error}", file=sys.stderr)
-        return 2
-    folder = Path(args.folder)
+def write(point, folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "op_probes.inc").write_text(text(point))
     (folder / "names.inc").write_text(names(point))
-    return 0
+
+
+def main(argv=None):
+    return design.command("lagtune.probes", "folder", write, argv)
 
 
 if __name__ == "__main__":
