@@ -1,14 +1,15 @@
 * lna startup: bias after VCC ramps from zero in 1 us and in 100 us
 xdut rfin rfout vcc 0 lna
-vdd vcc 0 dc {vdd} pwl(0 0 1u {vdd})
+vdd vcc 0 dc {vdd} pwl(0 0 1u {vdd} 39u {vdd})
 rin rfin 0 50
 rout rfout 0 50
 
 * $core_ic and $sense_ic, generated from the design point
 .include $ROOT/build/benches/names.inc
 
-* Gear integration: the trapezoidal rule stalls on the self-heating HBTs at some corners.
-.option method=gear
+* Gear integration and a looser reltol: on the extracted netlist the self-heating HBTs stall
+* the transient at one corner or another with the trapezoidal rule or with reltol at 1e-4.
+.option method=gear reltol=1e-3
 
 .control
 set num_threads=1
@@ -28,8 +29,9 @@ let peak = vecmax(v(xdut.out) - v(xdut.mid))
 set error_fast = $&error
 set peak_fast = $&peak
 
-* 100 us ramp
-alter @vdd[pwl] = [ 0 0 100e-6 $supply_v ]
+* 100 us ramp. The last source point, 1 us before the end, keeps the final step from
+* shrinking below the minimum as it lands on the stop time.
+alter @vdd[pwl] = [ 0 0 100e-6 $supply_v 399e-6 $supply_v ]
 tran 50n 400u 0 20n uic
 let drop = v(vcc) - v(xdut.out)
 let error_slow = abs(drop[length(drop) - 1]/$drop_op - 1)*100
