@@ -34,7 +34,7 @@ Only a last line of SIGNOFF PASS from `signoff run signoff/lna.toml` is signed o
 
 ## Results
 
-The figures below come from `.ci/run` on commit f5c7ce1, restricted to two cores (`taskset -c 0,1`), on the extracted netlist with `parasitics = "rc"`. `signoff run signoff/lna.toml` took 995 s there and the whole CI run 1086 s. The same figures are in `spec/table.md` and `spec/values.csv` after any run.
+The figures below come from `.ci/run` on commit 31d4cf2, on the extracted netlist with `parasitics = "rc"`. The same figures are in `spec/table.md` and `spec/values.csv` after any run. On eight cores `signoff run signoff/lna.toml` took 294 s and the whole CI run 395 s. The last run restricted to two cores (`taskset -c 0,1`) was on commit f5c7ce1, with the same design point and a startup bench that took larger steps. There signoff took 995 s and the whole CI run 1086 s.
 
 | row | limit | tt_27 | worst | at |
 |---|---|---|---|---|
@@ -49,15 +49,15 @@ The project's own rows in `signoff/lna.toml` came out as follows in the same run
 
 | row | limit | worst | at |
 |---|---|---|---|
-| startup, bias after a 1 us and a 100 us ramp | at most 2% | 0.0007% | tt_m40 |
+| startup, bias after a held state | at most 2% | 0.0005% | ff_m40 |
+| startup_ramp, bias after a 1 us and a 100 us ramp | at most 2% | 0.005% | ff_m40 |
 | startup_current | at most 1% | 0.53% | ss_m40 |
-| restart, bias after a held state | at most 2% | 0.0005% | ff_m40 |
 | stability_k, K from 10 MHz to 200 GHz | at least 1 | 1.06 | ff_m40 |
 | stability_delta | at most 1 | 0.975 | ss_m40 |
 | vce_3sigma | at most 1.5 V | 1.23 V | ss_m40 |
 | supply_3sigma | at most 10 mA | 10.03 mA | ff_125, open |
 
-DRC, LVS and extraction pass, and each planted fault fails its check. The run ends in SIGNOFF OPEN, which is not a sign-off. The rows behind that are the missing twotone bench and supply_3sigma, listed with their reasons in `signoff/pending` together with the stretch rows and the parts of the plan that are not built yet.
+DRC, LVS, extraction and the lock comparison pass, and the planted faults bc_short, metal_spacing and startup_removed fail their checks. The run ends in SIGNOFF OPEN, which is not a sign-off. The rows behind that are the missing twotone bench and supply_3sigma, listed with their reasons in `signoff/pending` together with the stretch rows, a ramp fault that cannot catch reliably, and the parts of the plan that are not built yet.
 
 The startup bench also prints vce_q2_peak_v. Q2 sees about 3.3 V for the first microseconds of a ramp, before the cascode bias is up. Its base is then near ground, so the junction that must hold is collector to base (vbc_max of 5.1 V in the model), not the open-base collector-emitter rating.
 

@@ -12,7 +12,7 @@ The plan's review (`design-review.md` in the shared folder) found eighteen fault
 | R4 | the noise source was not at 290 K | `benches/noise.sp` uses a noiseless source and load. `tests/test_noise_method.py` runs that deck on a series resistor at -40, 27 and 125 C. |
 | R5 | the rppd PCell clamps a halved RF silently | `lagtune.design` and `lagtune.layout` refuse any size under a PCell minimum, and RF must be at least 1.0 um wide. `tests/test_layout.py` refuses a resistor at 0.49 um. |
 | R6 | the two-tone window sat beside the tones | held by `lna:spec:iip3` until the twotone bench exists. |
-| R7 | power-up was never simulated | `benches/startup.sp` (1 us and 100 us ramps) and `benches/restart.sp` (held state, see C3) with the rows startup, startup_current and restart. The faults startup_removed and startup_removed_ramp take the injector out. |
+| R7 | power-up was never simulated | `benches/startup.sp` (1 us and 100 us ramps) with the rows startup_ramp and startup_current, and `benches/restart.sp` (held state, see C3) with the row startup. The fault startup_removed takes the injector out and must fail the row startup. |
 | R8 | the noise budget did not close at 1 GHz | `benches/noise.sp` prints nf_1g_db and nf_4g_db at every corner. The hand estimate is held by `lagtune:estimate`. |
 | R9 | the IIP3 margin was about zero | held by `lna:spec:iip3`. |
 | R10 | the current ceiling left 0.2 mA at fast 125 C | the supply row on the extracted netlist at ff_125 with the real bias cell, and the supply_3sigma row. |
@@ -31,4 +31,4 @@ The plan's review (`design-review.md` in the shared folder) found eighteen fault
 
 **C2. Conditional stability.** This case held. The shunt feedback through CF turns capacitive below the RF-CF corner, and with the high-impedance bias at the base the core then has K near 0.2 at 10 MHz at every corner. The series DC blocks cannot mend this, because a lossless embedding does not change whether a two-port is unconditionally stable. We added an rppd of about 4 kohm from RFOUT to VSS (RSTAB), which is lossy where the DC block isolates the output and costs less than 0.1 dB of S21 in band. The sp bench now sweeps from 10 MHz to 200 GHz, and the project rows stability_k (K at least 1) and stability_delta (|Δ| at most 1) bind at every corner.
 
-**C3. A start-up that the ramp itself provides.** The ramp did not start our core on its own. With the injector taken out, a schematic run at tt_27 left the bias 100% low after both ramps. The held state of the case is real all the same, so `benches/restart.sp` starts with VCC up, the mirror gate at VCC and every HBT base at zero, and requires the bias to come back within 2%. The fault startup_removed is judged on that row, and startup_removed_ramp on the ramp row.
+**C3. A start-up that the ramp itself provides.** The ramp did not start our core on its own at 27 C. With the injector taken out, a schematic run at tt_27 left the bias 100% low after both ramps. At the 125 C corners, though, the core then starts from leakage some tens to hundreds of microseconds into a ramp, and ngspice stops on that turn-on edge in some runs. The ramp row therefore cannot catch a missing injector reliably. As the case suggests, `benches/restart.sp` starts with VCC up, the mirror gate at VCC and every HBT base at zero, and requires the bias to come back within 2%. That is the row startup, and the fault startup_removed is judged on it. The ramps keep their own row, startup_ramp. The ramp fault is listed in `signoff/pending` as `lagtune:fault:startup_removed_ramp`.
