@@ -36,8 +36,8 @@ def _hbt(name, section, c, b, e, group):
                   {"Nx": section["nx"], "le": "0.9u", "we": "0.07u"}, group)
 
 
-def _resistor(name, section, a, b, group):
-    return Device(name, "rppd", {"1": a, "2": b, "bn": "VSS"},
+def _resistor(name, section, a, b, group, cell="rppd"):
+    return Device(name, cell, {"1": a, "2": b, "bn": "VSS"},
                   {"w": _um(section["w"]), "l": _um(section["l"])}, group)
 
 
@@ -103,8 +103,7 @@ def devices(design):
         out.append(_hbt(f"xqb_{k}", d["qb"], "qbc", "qa", "qbe", "ptat"))
     if "rptat_sil" in d:
         out.append(_resistor("xrptat", d["rptat"], "qbe", "qbs", "ptat"))
-        out.append(Device("xrptat_sil", "rsil", {"1": "qbs", "2": "VSS", "bn": "VSS"},
-                          {"w": _um(d["rptat_sil"]["w"]), "l": _um(d["rptat_sil"]["l"])}, "ptat"))
+        out.append(_resistor("xrptat_sil", d["rptat_sil"], "qbs", "VSS", "ptat", cell="rsil"))
     else:
         out.append(_resistor("xrptat", d["rptat"], "qbe", "VSS", "ptat"))
 

@@ -112,10 +112,6 @@ def check(data, where="design"):
     return data
 
 
-def capacitance_pf(section):
-    return section["w"] * section["l"] * CMIM_FF_PER_UM2 / 1000 * section["pieces"]
-
-
 def command(module, target, write, argv=None):
     """Command line of a generator: read the design point, then write to target or write nothing."""
     parser = argparse.ArgumentParser(prog=f"python -m {module}")
