@@ -7,9 +7,9 @@ rout rfout 0 50
 * $core_ic and $sense_ic, generated from the design point
 .include $ROOT/build/benches/names.inc
 
-* Gear integration and a looser reltol: on the extracted netlist the self-heating HBTs stall
-* the transient at one corner or another with the trapezoidal rule or with reltol at 1e-4.
-.option method=gear reltol=1e-3
+* Gear integration, a looser reltol and a tighter truncation-error factor: on the extracted netlist
+* the self-heating HBTs stall the transient at one corner or another without all three.
+.option method=gear reltol=1e-3 trtol=1
 
 .control
 set num_threads=1
