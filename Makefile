@@ -26,7 +26,18 @@ test: | $(PYTHON)
 signoff: all
 	signoff run signoff/lna.toml
 
+# Crossed corners, outside CI. The report is written even when a run fails, and the
+# status of both steps decides the target's.
+CROSSING_BENCHES := op sp noise
+
+crossings: all
+	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --samples 0 --out build/crossings; \
+	status=$$?; \
+	$(PYTHON) -m lagtune.crossings signoff/crossings.toml build/crossings/spec/values.csv doc/crossings.md \
+		--benches $(CROSSING_BENCHES) || exit $$?; \
+	exit $$status
+
 clean:
 	rm -rf build
 
-.PHONY: all test signoff clean
+.PHONY: all test signoff crossings clean

@@ -1,0 +1,317 @@
+"""Report of the crossings study from the values that signoff sim wrote."""
+
+import argparse
+import csv
+import math
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+SPECIFICATION = "specification"
+PROJECT = "project"
+CROSSING = "crossing"
+SUPPLY = "supply"
+
+KINDS = {
+    SPECIFICATION: "specification",
+    PROJECT: "project corner",
+    CROSSING: "crossing",
+    SUPPLY: "supply case",
+}
+
+
+class ReportError(Exception):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    kind: str
+    process: str
+    hbt: str
+    res: str
+    cap: str
+    vdd: float
+    temp: float
+
+
+@dataclass
+class Row:
+    name: str
+    figure: str
+    minimum: float | None
+    maximum: float | None
+    unit: str
+    stretch: bool
+    values: dict = field(default_factory=dict)
+
+    def margin(self, value):
+        margins = []
+        if self.minimum is not None:
+            margins.append(value - self.minimum)
+        if self.maximum is not None:
+            margins.append(self.maximum - value)
+        return min(margins)
+
+    def limit(self):
+        parts = []
+        if self.minimum is not None:
+            parts.append(f"at least {self.minimum:g}")
+        if self.maximum is not None:
+            parts.append(f"at most {self.maximum:g}")
+        return " and ".join(parts) + (f" {self.unit}" if self.unit else "")
+
+
+# Configuration
+def _read_toml(path):
+    if not path.is_file():
+        raise ReportError(f"{path}: no such configuration")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise ReportError(f"{path}: not TOML: {error}") from None
+
+
+def _chain(path, root, seen=()):
+    """The configuration and every file it includes, included files first."""
+    if path in seen:
+        raise ReportError(f"{path}: includes itself")
+    data = _read_toml(path)
+    include = data.get("include", [])
+    if isinstance(include, str):
+        include = [include]
+    files = []
+    for name in include:
+        files += _chain(root / name, root, seen + (path,))
+    return files + [(path, data)]
+
+
+def _corner(table, kind, where):
+    try:
+        name = table["name"]
+        vdd = float(table["vdd"])
+        temp = float(table["temp"])
+    except (KeyError, TypeError, ValueError):
+        raise ReportError(f"{where}: a corner without a name, vdd and temp: {table}") from None
+    return Corner(name, kind, table.get("process", "tt"), table.get("hbt", "typ"),
+                  table.get("res", "typ"), table.get("cap", "typ"), vdd, temp)
+
+
+def read_configuration(path, benches, root=None):
+    """Corners by kind, and the nominal rows whose figures the given benches print."""
+    path = Path(path)
+    root = Path(root) if root else path.resolve().parent.parent
+    files = _chain(path.resolve(), root)
+
+    corners = []
+    rows = []
+    for number, (name, data) in enumerate(files):
+        own = number == len(files) - 1
+        if own:
+            kind = CROSSING
+        elif name.name.endswith(".limits.toml"):
+            kind = SPECIFICATION
+        else:
+            kind = PROJECT
+        for table in data.get("corner", []):
+            corners.append(_corner(table, kind, name))
+        for table in data.get("spec", []):
+            bench = str(table.get("figure", "")).split(".")[0]
+            if bench not in benches or "samples" in table or "corners" in table:
+                continue
+            if "min" not in table and "max" not in table:
+                continue
+            rows.append(Row(table["name"], table["figure"], table.get("min"), table.get("max"),
+                            table.get("unit", ""), bool(table.get("stretch", False))))
+
+    names = [corner.name for corner in corners]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise ReportError(f"{path}: corners defined twice: {', '.join(repeated)}")
+    if not any(corner.kind == CROSSING for corner in corners):
+        raise ReportError(f"{path}: lists no corner of its own")
+    if not any(corner.kind == SPECIFICATION for corner in corners):
+        raise ReportError(f"{path}: includes no specification corners (*.limits.toml)")
+    if not rows:
+        raise ReportError(f"{path}: no nominal row is printed by {', '.join(benches)}")
+
+    # A crossing at a supply that no specification corner has is printed and binds nothing.
+    supplies = {corner.vdd for corner in corners if corner.kind == SPECIFICATION}
+    for corner in corners:
+        if corner.kind == CROSSING and corner.vdd not in supplies:
+            corner.kind = SUPPLY
+    return corners, rows
+
+
+# Values
+def read_values(path, corners, rows):
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path}: no table of values; run signoff sim first")
+    by_name = {row.name: row for row in rows}
+    known = {corner.name for corner in corners}
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if not reader.fieldnames or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
+            raise ReportError(f"{path}: not signoff's table of values (header {reader.fieldnames})")
+        count = 0
+        for line, entry in enumerate(reader, start=2):
+            if None in entry or any(entry[key] is None for key in ("row", "where", "value")):
+                raise ReportError(f"{path}:{line}: wrong number of fields")
+            row = by_name.get(entry["row"])
+            if row is None:
+                continue
+            where = entry["where"]
+            if where not in known:
+                raise ReportError(f"{path}:{line}: {where!r} is not a corner of the configuration")
+            if entry["netlist"] != "layout":
+                raise ReportError(f"{path}:{line}: {row.name} at {where} is from the "
+                                  f"{entry['netlist'] or 'unnamed'} netlist, not the extracted one")
+            if where in row.values:
+                raise ReportError(f"{path}:{line}: {row.name} at {where} is given twice")
+            text = entry["value"].strip()
+            if not text:
+                row.values[where] = None
+                continue
+            try:
+                value = float(text)
+            except ValueError:
+                raise ReportError(f"{path}:{line}: {row.name} at {where}: {text!r} is not a number") from None
+            row.values[where] = value if math.isfinite(value) else None
+            count += 1
+    if count == 0:
+        raise ReportError(f"{path}: no value of any row that the study reads")
+
+
+# Judgement
+def _worst(row, corners):
+    """The value of least margin and its corner, the first of equals; None where no corner has a value."""
+    best = None
+    for corner in corners:
+        value = row.values.get(corner.name)
+        if value is None:
+            continue
+        if best is None or row.margin(value) < row.margin(best[0]):
+            best = (value, corner.name)
+    return best
+
+
+def findings(corners, rows):
+    """Misses of binding rows, missing values, and crossings worse than every sign-off corner."""
+    signed = [corner for corner in corners if corner.kind in (SPECIFICATION, PROJECT)]
+    found = []
+    for row in rows:
+        for corner in corners:
+            value = row.values.get(corner.name)
+            if value is None:
+                found.append(f"{row.name} has no value at {corner.name}")
+                continue
+            if row.stretch or corner.kind == SUPPLY:
+                continue
+            if row.margin(value) < 0:
+                found.append(f"{row.name} misses at {corner.name}: {value:.4g} against {row.limit()}")
+
+        if row.stretch:
+            continue
+        reference = _worst(row, signed)
+        for corner in corners:
+            value = row.values.get(corner.name)
+            if corner.kind != CROSSING or value is None or reference is None:
+                continue
+            if row.margin(value) < row.margin(reference[0]):
+                found.append(f"{row.name} at {corner.name} ({value:.4g}) is worse than every sign-off corner "
+                             f"({reference[0]:.4g} at {reference[1]}); keep the crossing as a corner")
+    return found
+
+
+# Report
+def _cell(value):
+    return "no value" if value is None else f"{value:.4g}"
+
+
+def _listed(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def _run_name(root):
+    try:
+        described = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=root,
+                                   capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "a tree outside git"
+    if described.endswith("-dirty"):
+        return f"commit {described[:-6]} with uncommitted changes"
+    return f"commit {described}"
+
+
+def text(corners, rows, found, run, benches, values_path):
+    lines = [f"<!-- Written by lagtune.crossings from {values_path}; make crossings writes it again. -->",
+             "# Crossings of lna", "",
+             "The specification's corners move the MOS, HBT, resistor and MIM models together. "
+             "The crossings below move them apart, within the kit's corners, and change the supply by 10% "
+             "at the extreme corners. A crossing that is worse than every sign-off corner for a binding row "
+             "must be kept as a project corner in `signoff/lna.toml`.", "",
+             f"The figures come from `make crossings` on {run}, which ran `signoff sim` with the "
+             f"{_listed(benches)} benches on the extracted netlist at every corner.", "",
+             "The supply cases are printed and bind nothing, because the specification fixes VCC at "
+             f"{', '.join(sorted({f'{c.vdd:g}' for c in corners if c.kind == SPECIFICATION}))} V.", "",
+             "## Cases", ""]
+
+    header = ["case", "kind", "MOS", "HBT", "res", "cap", "T (C)", "VCC (V)"] + [row.name for row in rows]
+    lines.append("| " + " | ".join(header) + " |")
+    lines.append("|" + "---|" * len(header))
+    for corner in corners:
+        cells = [corner.name, KINDS[corner.kind], corner.process, corner.hbt, corner.res, corner.cap,
+                 f"{corner.temp:g}", f"{corner.vdd:g}"]
+        cells += [_cell(row.values.get(corner.name)) for row in rows]
+        lines.append("| " + " | ".join(cells) + " |")
+
+    lines += ["", "## Worst case of each row", "",
+              "| row | limit | specification | sign-off corners | crossings | supply cases |",
+              "|---|---|---|---|---|---|"]
+    for row in rows:
+        cells = [row.name + (" (stretch)" if row.stretch else ""), row.limit()]
+        for kinds in ((SPECIFICATION,), (SPECIFICATION, PROJECT), (CROSSING,), (SUPPLY,)):
+            worst = _worst(row, [corner for corner in corners if corner.kind in kinds])
+            cells.append("no value" if worst is None else f"{worst[0]:.4g} at {worst[1]}")
+        lines.append("| " + " | ".join(cells) + " |")
+
+    lines += ["", "## Findings", ""]
+    lines += [f"- {item}" for item in found] or ["None. Every binding row holds at every crossing, "
+                                                 "and no crossing is worse than the sign-off corners."]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m lagtune.crossings")
+    parser.add_argument("configuration", help="signoff/crossings.toml")
+    parser.add_argument("values", help="values.csv that signoff sim wrote for it")
+    parser.add_argument("report", help="the Markdown report to write")
+    parser.add_argument("--benches", nargs="+", default=["op", "sp", "noise"], help="the benches that were run")
+    args = parser.parse_args(argv)
+    benches = args.benches
+
+    try:
+        corners, rows = read_configuration(args.configuration, benches)
+        read_values(args.values, corners, rows)
+    except ReportError as error:
+        print(f"lagtune.crossings: {error}", file=sys.stderr)
+        return 2
+
+    found = findings(corners, rows)
+    root = Path(args.configuration).resolve().parent.parent
+    report = Path(args.report)
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text(text(corners, rows, found, _run_name(root), benches, args.values))
+    for item in found:
+        print(f"lagtune.crossings: {item}", file=sys.stderr)
+    print(f"lagtune.crossings: {len(found)} findings; report in {report}")
+    return 1 if found else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -72,5 +72,5 @@ The schematic and the layout differ in one planned way. The emitter strap and gr
 | `benches/` | ngspice decks that signoff runs on the extracted netlist: op, sp, noise, startup, restart |
 | `signoff/lna.toml` | the sign-off configuration, which includes the specification `signoff/lna.limits.toml` |
 | `signoff/pending` | every row not yet met and every part not yet built |
-| `doc/design_review.md` | how each finding of the plan's review is answered |
+| `doc/design_review.rst` | how each finding of the plan's review is answered |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
