@@ -158,7 +158,14 @@ def run_klayout(script, **values):
     command = ["klayout", "-zz", "-t", "-r", str(KLAYOUT_DIR / script)]
     for name, value in values.items():
         command += ["-rd", f"{name}={value}"]
-    result = subprocess.run(command, env=klayout_env(), capture_output=True, text=True)
+
+    # The kit's PCell library writes preprocessed modules under fixed names in the temporary
+    # folder and deletes them after loading, so KLayout runs side by side (the fault builds)
+    # race on them. Each run gets a temporary folder of its own.
+    env = klayout_env()
+    with tempfile.TemporaryDirectory(prefix="lagtune-klayout-") as private:
+        env["TMPDIR"] = private
+        result = subprocess.run(command, env=env, capture_output=True, text=True)
     if result.returncode != 0 or "Error" in result.stderr or "ERROR" in result.stdout:
         raise LayoutError(f"klayout {script} failed:\n{result.stdout}{result.stderr}")
     return result
