@@ -32,14 +32,29 @@ make test
 
 Only a last line of SIGNOFF PASS from `signoff run signoff/lna.toml` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and it is not a sign-off.
 
+`make crossings` runs the study of crossed corners described below. It is not part of CI.
+
+## Corners
+
+The specification's nine corners move the MOS, HBT, resistor and MIM models together. `signoff/lna.toml` adds two project corners where the models move apart, taken from the crossings study, and CI judges every row at all eleven.
+
+| corner | MOS | HBT | res, cap | T (C) | kept because |
+|---|---|---|---|---|---|
+| slow_fast_125 | ss | wcs | bcs | 125 | it gives the least S21 and the highest NF of all cases |
+| fast_slow_m40 | ff | bcs | wcs | -40 | it gives the least K and the greatest \|Δ\|, and the most gain at a low current, where IIP3 is expected to be least |
+
+The study runs outside CI. `make crossings` runs `signoff sim` with the op, sp and noise benches at every corner of `signoff/crossings.toml`, which includes `signoff/lna.toml` and adds the crossings and the supply cases. `lagtune.crossings` then writes `doc/crossings.md` from signoff's table of values. The crossings are slow transistors against fast passives and the reverse, and slow HBT against fast MOS and the reverse, each at -40, 27 and 125 C, and the MOS corners sf and fs at -40 and 125 C. The report lists every miss of a binding row, every missing value, and every crossing that is worse for a binding row than all the sign-off corners, and the target fails on any of them. The run recorded in `doc/crossings.md` found none.
+
+The supply is not a range of the specification, which holds VCC at 3.3 V. The supply cases at 3.0 and 3.6 V, at ss_m40, ss_125 and ff_125, are therefore printed and bind nothing. In the recorded run they held every row. The highest VCE was 1.39 V, at ss_m40 with 3.6 V.
+
 ## Results
 
-The figures below come from `.ci/run` on commit 31d4cf2, on the extracted netlist with `parasitics = "rc"`. The same figures are in `spec/table.md` and `spec/values.csv` after any run. On eight cores `signoff run signoff/lna.toml` took 294 s and the whole CI run 395 s. The last run restricted to two cores (`taskset -c 0,1`) was on commit f5c7ce1, with the same design point and a startup bench that took larger steps. There signoff took 995 s and the whole CI run 1086 s.
+The figures below come from `.ci/run` on a clean clone of commit 5f565aa, restricted to two cores with `taskset -c 0,1`, on the extracted netlist with `parasitics = "rc"`. There `signoff run signoff/lna.toml` took 568 s and the whole CI run 640 s. After any run the same figures are in `build/signoff/lna/spec/table.md` and `values.csv` beside it.
 
 | row | limit | tt_27 | worst | at |
 |---|---|---|---|---|
-| s21 | at least 12 dB | 13.76 | 12.49 | ss_125 |
-| nf | at most 3.5 dB | 2.23 | 3.15 | ss_125 |
+| s21 | at least 12 dB | 13.76 | 12.41 | slow_fast_125 |
+| nf | at most 3.5 dB | 2.23 | 3.25 | slow_fast_125 |
 | s11 | at most -10 dB | -15.3 | -10.8 | ss_125 |
 | iip3 | at least -8 dBm | not measured | not measured | no twotone bench yet |
 | supply | at most 10 mA | 6.41 | 8.32 | ff_125 |
@@ -51,9 +66,9 @@ The project's own rows in `signoff/lna.toml` came out as follows in the same run
 |---|---|---|---|
 | startup, bias after a held state | at most 2% | 0.0005% | ff_m40 |
 | startup_ramp, bias after a 1 us and a 100 us ramp | at most 2% | 0.005% | ff_m40 |
-| startup_current | at most 1% | 0.53% | ss_m40 |
-| stability_k, K from 10 MHz to 200 GHz | at least 1 | 1.06 | ff_m40 |
-| stability_delta | at most 1 | 0.975 | ss_m40 |
+| startup_current | at most 1% | 0.61% | fast_slow_m40 |
+| stability_k, K from 10 MHz to 200 GHz | at least 1 | 1.026 | fast_slow_m40 |
+| stability_delta | at most 1 | 0.976 | fast_slow_m40 |
 | vce_3sigma | at most 1.5 V | 1.23 V | ss_m40 |
 | supply_3sigma | at most 10 mA | 10.03 mA | ff_125, open |
 
@@ -68,9 +83,11 @@ The schematic and the layout differ in one planned way. The emitter strap and gr
 | path | what it holds |
 |---|---|
 | `design/lna.toml` | the design point |
-| `lagtune/` | the design-point reader, circuit, netlist writer, probe lists and layout generator |
+| `lagtune/` | the design-point reader, circuit, netlist writer, probe lists, layout generator and crossings report |
 | `benches/` | ngspice decks that signoff runs on the extracted netlist: op, sp, noise, startup, restart |
 | `signoff/lna.toml` | the sign-off configuration, which includes the specification `signoff/lna.limits.toml` |
+| `signoff/crossings.toml` | the crossings study, run by `make crossings` |
+| `doc/crossings.md` | the report of the last crossings run, written by `lagtune.crossings` |
 | `signoff/pending` | every row not yet met and every part not yet built |
 | `doc/design_review.rst` | how each finding of the plan's review is answered |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
