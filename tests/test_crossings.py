@@ -102,24 +102,23 @@ def test_stretch_row_binds_nothing(study):
 
 
 # Worst cases, with the values in both orders
-@pytest.mark.parametrize("spec_gain, project_gain, worst", [(12.5, 12.4, "slow_fast_125"),
-                                                            (12.4, 12.5, "ss_125")])
-def test_worst_signoff_corner(study, spec_gain, project_gain, worst):
-    set_value(study, "gain", "ss_125", spec_gain)
-    set_value(study, "gain", "slow_fast_125", project_gain)
+@pytest.mark.parametrize("row, spec_value, project_value, worst", [
+    ("gain", 12.5, 12.4, "slow_fast_125"),
+    ("gain", 12.4, 12.5, "ss_125"),
+    ("match", -10.8, -10.9, "ss_125"),
+    ("match", -10.9, -10.8, "slow_fast_125"),
+])
+def test_worst_signoff_corner(study, row, spec_value, project_value, worst):
+    set_value(study, row, "ss_125", spec_value)
+    set_value(study, row, "slow_fast_125", project_value)
     status, report = run(study)
     assert status == 0
-    assert f"| gain | at least 12 dB | {min(spec_gain, 12.5):g} at " in report.read_text()
-    assert f"| 12.4 at {worst} |" in report.read_text()
 
-
-@pytest.mark.parametrize("spec_match, project_match, worst", [(-10.8, -10.9, "ss_125"),
-                                                              (-10.9, -10.8, "slow_fast_125")])
-def test_worst_signoff_corner_of_a_maximum(study, spec_match, project_match, worst):
-    set_value(study, "match", "ss_125", spec_match)
-    set_value(study, "match", "slow_fast_125", project_match)
-    _, report = run(study)
-    assert f"| -10.8 at {worst} |" in report.read_text()
+    line = next(line for line in report.read_text().splitlines() if line.startswith(f"| {row} |"))
+    cells = [cell.strip() for cell in line.strip("|").split("|")]
+    assert cells[2] == f"{spec_value:g} at ss_125"
+    worst_value = spec_value if worst == "ss_125" else project_value
+    assert cells[3] == f"{worst_value:g} at {worst}"
 
 
 def test_crossing_worse_than_every_signoff_corner(study):
