@@ -293,20 +293,19 @@ def main(argv=None):
     parser.add_argument("report", help="the Markdown report to write")
     parser.add_argument("--benches", nargs="+", default=["op", "sp", "noise"], help="the benches that were run")
     args = parser.parse_args(argv)
-    benches = args.benches
+    root = Path(args.configuration).resolve().parent.parent
 
     try:
-        corners, rows = read_configuration(args.configuration, benches)
+        corners, rows = read_configuration(args.configuration, args.benches, root)
         read_values(args.values, corners, rows)
     except ReportError as error:
         print(f"lagtune.crossings: {error}", file=sys.stderr)
         return 2
 
     found = findings(corners, rows)
-    root = Path(args.configuration).resolve().parent.parent
     report = Path(args.report)
     report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(text(corners, rows, found, _run_name(root), benches, args.values))
+    report.write_text(text(corners, rows, found, _run_name(root), args.benches, args.values))
     for item in found:
         print(f"lagtune.crossings: {item}", file=sys.stderr)
     print(f"lagtune.crossings: {len(found)} findings; report in {report}")
