@@ -20,8 +20,9 @@ op
 let drop = v(vcc) - v(xdut.out)
 set drop_op = $&drop
 
-* without uic, so that the held nodes start from a consistent state
-tran 5n 40u 0 20n
+* Without uic, so that the held nodes start from a consistent state. The stop time is 0.3 ns
+* past a round time for the reason given in benches/startup.sp.
+tran 5n 40.0003u 0 20n
 let held = v(xdut.out)[0]
 set held_out = $&held
 let drop = v(vcc) - v(xdut.out)

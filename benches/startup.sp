@@ -1,6 +1,6 @@
 * lna startup: bias after VCC ramps from zero in 1 us and in 100 us
 xdut rfin rfout vcc 0 lna
-vdd vcc 0 dc {vdd} pwl(0 0 1u {vdd} 39u {vdd})
+vdd vcc 0 dc {vdd} pwl(0 0 1u {vdd})
 rin rfin 0 50
 rout rfout 0 50
 
@@ -10,6 +10,11 @@ rout rfout 0 50
 * Gear integration, a looser reltol and a tighter truncation-error factor: on the extracted netlist
 * the self-heating HBTs stall the transient at one corner or another without all three.
 .option method=gear reltol=1e-3 trtol=1
+
+* Each run stops 0.3 ns past a round time. Once the core has settled, the steps are the largest
+* step or its halvings and eighths, and they land on a round stop time up to rounding. When they
+* land a rounding error short, ngspice takes a step of about 1e-16 s to reach it and cannot solve
+* that step at the sense HBT.
 
 .control
 set num_threads=1
@@ -22,17 +27,16 @@ set supply_v = $&supply
 set drop_op = $&drop
 
 * 1 us ramp, steps of at most 2 ns, which the turn-on edge needs on the extracted netlist
-tran 1n 40u 0 2n uic
+tran 1n 40.0003u 0 2n uic
 let drop = v(vcc) - v(xdut.out)
 let error = abs(drop[length(drop) - 1]/$drop_op - 1)*100
 let peak = vecmax(v(xdut.out) - v(xdut.mid))
 set error_fast = $&error
 set peak_fast = $&peak
 
-* 100 us ramp. The last source point, 1 us before the end, keeps the final step from
-* shrinking below the minimum as it lands on the stop time.
-alter @vdd[pwl] = [ 0 0 100e-6 $supply_v 399e-6 $supply_v ]
-tran 50n 400u 0 20n uic
+* 100 us ramp
+alter @vdd[pwl] = [ 0 0 100e-6 $supply_v ]
+tran 50n 400.0003u 0 20n uic
 let drop = v(vcc) - v(xdut.out)
 let error_slow = abs(drop[length(drop) - 1]/$drop_op - 1)*100
 let peak_slow = vecmax(v(xdut.out) - v(xdut.mid))
