@@ -37,7 +37,12 @@ crossings: all
 		--benches $(CROSSING_BENCHES) || exit $$?; \
 	exit $$status
 
+# Start-up study on perturbed design points, outside CI. Each point is built and simulated
+# in its own copy of the tracked files, and the report is written even when a run misses.
+study: | $(PYTHON)
+	$(PYTHON) -m lagtune.study build/study doc/startup_study.md
+
 clean:
 	rm -rf build
 
-.PHONY: all test signoff crossings clean
+.PHONY: all test signoff crossings study clean
