@@ -5,6 +5,7 @@ Design review answers
 The plan's review (``design-review.md`` in the shared folder) found R1 to R18 in a first round and R19 to R24 in a second.
 Each row below names the test or run in this repository that answers it, or the row of ``signoff/pending`` that holds it until its part is built.
 Another review of the plan added three cases, C1 to C3, which follow the tables in their own section.
+Two more cases, C4 and C5, came from a random draw of sizes and from a note of the sign-off run.
 
 First round, R1 to R18
 ----------------------
@@ -82,6 +83,7 @@ First round, R1 to R18
      - ``lagtune.circuit`` puts the bottom plate (MINUS) of CIN on RFIN and that of CF on the RF side.
        The cell is extracted with ``parasitics = "rc"``.
        The emitter degeneration is drawn as rppd per Q1 instance, since signoff gives npn13G2 wiring no resistance.
+       ``lagtune.wiring`` estimates the wiring that extraction leaves out (case C5).
 
 Second round, R19 to R24
 ------------------------
@@ -127,7 +129,7 @@ Second round, R19 to R24
        and ``lagtune.crossings`` writes the report ``doc/crossings.md`` from signoff's table ``values.csv``.
        The project writes no runner of its own.
 
-Review cases C1 to C3
+Review cases C1 to C5
 ---------------------
 
 **C1. Mismatch against the binding rows.**
@@ -157,3 +159,22 @@ As the case suggests, ``benches/restart.sp`` starts with VCC up, the mirror gate
 That is the row ``startup``, and the fault ``startup_removed`` is judged on it.
 The ramps keep their own row, ``startup_ramp``.
 The ramp fault is listed in ``signoff/pending`` as ``lagtune:fault:startup_removed_ramp``.
+
+**C4. A start-up bench that stops on a nearby design point.**
+This case held, and it was numerical.
+With CREF at half length the startup bench stopped at tt_m40 with "Timestep too small" at the sense HBT, and the same stop came back on the unchanged design point at tt_27, in the project's CI and in our own runs.
+In our failing CI run on 66de33a the last accepted point lay 1.4e-16 s short of the source point at 399 us, because settled steps of 20 ns and their eighths add up to a round breakpoint time within rounding.
+ngspice then takes a step of that length and cannot solve it at the sense HBT, which sits in deep saturation outside the model card's range.
+A source point placed 1e-16 s after a settled point reproduced the stop on the design point, also with the sense HBT's self-heating off, with 100 fF on the sense node, with reltol 1e-4 and with the trapezoidal rule, and 1e-15 s or more did not.
+The startup and restart benches now stop 0.3 ns past a round time, and no tolerance changed.
+The start-up study in ``doc/startup_study.md`` runs both benches at every corner on the design point and on 18 points with one size at 0.5 or 1.5 times, the half-length CREF among them.
+The runs and the commit are in the README under Start-up benches.
+
+**C5. HBT wiring that the extraction leaves out.**
+This case held, with a margin.
+signoff notes that Magic extracts no resistance in the wires to an npn13G2, so the base and collector of each Q1 instance and of Q2 are one node each.
+That stays open in ``signoff/pending`` as ``lagtune:pex:hbt_wiring``.
+``lagtune.wiring`` computes the drawn straps and cuts from the layout plan with the sheet and cut resistances of the SG13G2 Process Specification, sections 2.13 and 2.14, and reruns the sp and noise benches with them added.
+NF moves by at most 0.04 dB, S21 by 0.013 dB and S11 by 0.18 dB, and every row stays met.
+``tests/test_wiring.py`` checks the estimate against a strap and a via array worked by hand.
+The figures are in ``doc/wiring.md``.

@@ -34,6 +34,8 @@ Only a last line of SIGNOFF PASS from `signoff run signoff/lna.toml` is signed o
 
 `make crossings` runs the study of crossed corners described below. It is not part of CI.
 
+`make study` runs the start-up study, and `python -m lagtune.wiring doc/wiring.md` the estimate of the wiring that extraction leaves out, both described below. Neither is part of CI.
+
 ## Corners
 
 The specification's nine corners move the MOS, HBT, resistor and MIM models together. `signoff/lna.toml` adds two project corners where the models move apart, taken from the crossings study, and CI judges every row at all eleven.
@@ -78,16 +80,46 @@ The startup bench also prints vce_q2_peak_v. Q2 sees about 3.3 V for the first m
 
 The schematic and the layout differ in one planned way. The emitter strap and ground return of each Q1 instance add about 2.8 ohm in the extracted netlist, so RE is drawn 2.8 ohm short and the schematic alone runs about 10% hotter than the layout.
 
+
+## Start-up benches
+
+The start-up benches used to stop now and then with "Timestep too small" at the sense HBT xqsense, at a stop time or at the last source point, and the rows startup_ramp and startup_current then had no value. It stopped the project's CI on 145ee6a at tt_27, one of our own CI runs on 66de33a at the same corner, and the second of three trial runs of the study script on an unchanged commit. We traced it to the stop time. Once the core has settled, ngspice takes steps of the largest size or its halvings and eighths. With a largest step of 20 ns or 2 ns these steps add up to a round stop time, and rounding leaves the last point either on it or just short of it. In our failing CI run on 66de33a the last point was 1.4e-16 s short of the source point at 399 us, and ngspice could not solve the step of that length at xqsense, nor any shorter one.
+
+We showed the mechanism with a source point placed just after a settled point of the tt_27 run, on netlists that signoff had extracted from the layout of 145ee6a.
+
+| change to the run | landing step | result |
+|---|---|---|
+| none | 1e-16 s | stops at xqsense |
+| xqsense without self-heating, 100 fF on its collector, reltol 1e-4, or the trapezoidal rule | 1e-16 s | stops at xqsense in each case |
+| none | 1e-15 s to 1e-10 s | completes |
+
+The sense node and the thermal node of the sense HBT are therefore not the cause, and the fault was numerical. xqsense is the device that gives up because it sits in deep saturation once the core runs, with 6.6 mV across it at tt_27, far below the 0.4 V at which the model card's range starts, and its collector current is the small difference of two transport currents of about 15 uA. Each run now stops 0.3 ns past a round time, which no sum of the settled steps can reach, and the extra source points before the stop times are gone. No tolerance changed. On the netlist of that failing run both ramps then completed in 50 s. The start-up study in `doc/startup_study.md` ran these decks on the design point and on 18 perturbed points.
+
+## Wiring outside the extraction
+
+signoff notes that Magic extracts no resistance in the wires to an npn13G2. The base and collector of every Q1 instance and of Q2 are therefore one node each in the extracted netlist, and this stays open in `signoff/pending` as `lagtune:pex:hbt_wiring`, a row that starts with 'tool:'. The emitter straps are extracted, with about 2.1 ohm from each Q1 emitter to its RE.
+
+`lagtune.wiring` stands in for the missing part. It takes the straps and via arrays that the layout generator drew between each terminal and the node where extraction starts, and computes their resistance from the sheet and cut resistances of the SG13G2 Process Specification, sections 2.13 and 2.14. Its bench variant adds them in series to signoff's extracted netlist and runs the sp and noise benches again. The Q1 collectors see 6.8 to 14 ohm each at 27 C, because the mid strap carries the current of all ten instances, the Q1 bases 1.7 to 2.1 ohm, and the Q2 base 18 ohm. `doc/wiring.md` has the figure for each terminal and the runs.
+
+| corner | S21 shift (dB) | NF shift (dB) | S11 shift (dB) |
+|---|---|---|---|
+| tt_27 | +0.008 | +0.025 | +0.147 |
+| slow_fast_125, the worst corner for S21 and NF | +0.013 | +0.036 | +0.183 |
+| ss_125, the worst corner for S11 | +0.013 | +0.038 | +0.119 |
+
+NF moves by less than 0.04 dB at every corner, so the design point stands. S11 moves the most, and at ss_125 it comes to -10.67 dB against the -10 dB limit. The resistor at the Q2 base overstates its share, because the extracted netlist already puts that base at the mirror drain, 62.7 ohm of wire from CCAS.
 ## Files
 
 | path | what it holds |
 |---|---|
 | `design/lna.toml` | the design point |
-| `lagtune/` | the design-point reader, circuit, netlist writer, probe lists, layout generator and crossings report |
+| `lagtune/` | the design-point reader, circuit, netlist writer, probe lists, layout generator, crossings report, start-up study and wiring estimate |
 | `benches/` | ngspice decks that signoff runs on the extracted netlist: op, sp, noise, startup, restart |
 | `signoff/lna.toml` | the sign-off configuration, which includes the specification `signoff/lna.limits.toml` |
 | `signoff/crossings.toml` | the crossings study, run by `make crossings` |
 | `doc/crossings.md` | the report of the last crossings run, written by `lagtune.crossings` |
+| `doc/startup_study.md` | the report of the last start-up study, written by `lagtune.study` |
+| `doc/wiring.md` | the wiring estimate and its shift of S21, NF and S11, written by `lagtune.wiring` |
 | `signoff/pending` | every row not yet met and every part not yet built |
 | `doc/design_review.rst` | how each finding of the plan's review is answered |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
