@@ -51,7 +51,7 @@ The supply is not a range of the specification, which holds VCC at 3.3 V. The su
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 5f565aa, restricted to two cores with `taskset -c 0,1`, on the extracted netlist with `parasitics = "rc"`. There `signoff run signoff/lna.toml` took 568 s and the whole CI run 640 s. After any run the same figures are in `build/signoff/lna/spec/table.md` and `values.csv` beside it.
+The figures below come from `.ci/run` on a clean clone of commit c757a90, restricted to two cores with `taskset -c 0,1`, on the extracted netlist with `parasitics = "rc"`. There `signoff run signoff/lna.toml` took 605 s and the whole CI run 695 s, while the start-up study ran on the other cores. The rows that do not depend on the start-up benches came out as in the earlier run of 5f565aa that the pending list cites. After any run the same figures are in `build/signoff/lna/spec/table.md` and `values.csv` beside it.
 
 | row | limit | tt_27 | worst | at |
 |---|---|---|---|---|
@@ -67,7 +67,7 @@ The project's own rows in `signoff/lna.toml` came out as follows in the same run
 | row | limit | worst | at |
 |---|---|---|---|
 | startup, bias after a held state | at most 2% | 0.0005% | ff_m40 |
-| startup_ramp, bias after a 1 us and a 100 us ramp | at most 2% | 0.005% | ff_m40 |
+| startup_ramp, bias after a 1 us and a 100 us ramp | at most 2% | 0.0007% | tt_m40 |
 | startup_current | at most 1% | 0.61% | fast_slow_m40 |
 | stability_k, K from 10 MHz to 200 GHz | at least 1 | 1.026 | fast_slow_m40 |
 | stability_delta | at most 1 | 0.976 | fast_slow_m40 |
@@ -93,7 +93,7 @@ We showed the mechanism with a source point placed just after a settled point of
 | xqsense without self-heating, 100 fF on its collector, reltol 1e-4, or the trapezoidal rule | 1e-16 s | stops at xqsense in each case |
 | none | 1e-15 s to 1e-10 s | completes |
 
-The sense node and the thermal node of the sense HBT are therefore not the cause, and the fault was numerical. xqsense is the device that gives up because it sits in deep saturation once the core runs, with 6.6 mV across it at tt_27, far below the 0.4 V at which the model card's range starts, and its collector current is the small difference of two transport currents of about 15 uA. Each run now stops 0.3 ns past a round time, which no sum of the settled steps can reach, and the extra source points before the stop times are gone. No tolerance changed. On the netlist of that failing run both ramps then completed in 50 s. The start-up study in `doc/startup_study.md` ran these decks on the design point and on 18 perturbed points.
+The sense node and the thermal node of the sense HBT are therefore not the cause, and the fault was numerical. xqsense is the device that gives up because it sits in deep saturation once the core runs, with 6.6 mV across it at tt_27, far below the 0.4 V at which the model card's range starts, and its collector current is the small difference of two transport currents of about 15 uA. Each run now stops 0.3 ns past a round time. Settled steps that start from a round time cannot add up to that, and steps that start elsewhere come within a rounding error of it only by chance. The extra source points before the stop times are gone. No tolerance changed. On the netlist of that failing run both ramps then completed in 50 s. The start-up study in `doc/startup_study.md` ran these decks on the design point and on 18 perturbed points.
 
 ## Wiring outside the extraction
 
