@@ -57,7 +57,7 @@ The Q1 instances are listed from left to right, and the base label sits on the p
 
 ## Shift of S21, NF and S11
 
-At each corner the sp and noise benches that `signoff sim signoff/lna.toml sp noise --samples 0 --out build/wiring/signoff` wrote ran twice, once on signoff's extracted netlist and once with the resistors above added. The runs are in build/wiring/runs, on commit 145ee6a with uncommitted changes. S21 is taken at 2.45 GHz, and NF and S11 are the largest in the band, as the benches print them.
+At each corner the sp and noise benches that `signoff sim signoff/lna.toml sp noise --samples 0 --out build/wiring/signoff` wrote ran twice, once on signoff's extracted netlist and once with the resistors above added. The runs are in build/wiring/runs, on commit c311895. S21 is taken at 2.45 GHz, and NF and S11 are the largest in the band, as the benches print them.
 
 | corner | T (C) | row | extracted (dB) | with wiring (dB) | shift (dB) |
 |---|---|---|---|---|---|
