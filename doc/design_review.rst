@@ -176,5 +176,5 @@ signoff notes that Magic extracts no resistance in the wires to an npn13G2, so t
 That stays open in ``signoff/pending`` as ``lagtune:pex:hbt_wiring``.
 ``lagtune.wiring`` computes the drawn straps and cuts from the layout plan with the sheet and cut resistances of the SG13G2 Process Specification, sections 2.13 and 2.14, and reruns the sp and noise benches with them added.
 NF moves by at most 0.04 dB, S21 by 0.013 dB and S11 by 0.18 dB, and every row stays met.
-``tests/test_wiring.py`` checks the estimate against a strap and a via array worked by hand.
+``tests/test_wiring.py`` checks the estimate against a strap and a via array whose figures the test works out in its comments.
 The figures are in ``doc/wiring.md``.

@@ -12,7 +12,7 @@ def core(tmp_path_factory):
     return wiring.Wiring(layout.plan(design.load(DESIGN), pins))
 
 
-# Straps and via arrays against figures worked by hand
+# Straps and via arrays against figures worked out in the comments
 
 def test_strap_of_five_squares():
     strap = Strap("Metal2", length=10.0, width=2.0)
