@@ -438,6 +438,8 @@ def study_point(point, source, out_dir, design_text, corners, rows, processes):
 
 
 # Report
+# The name is taken when the tracked files are copied, because the tree may move on
+# during the hour that the study takes.
 def _run_name(root):
     try:
         described = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=root,
@@ -552,6 +554,7 @@ def main(argv=None):
     source = out_dir / "source"
     try:
         prepare(ROOT, args.points)
+        run_name = _run_name(ROOT)
         snapshot(ROOT, source)
         points, corners, rows, design_text = prepare(source, args.points)
     except StudyError as error:
@@ -591,7 +594,7 @@ def main(argv=None):
     runs = [run for _, done in results for run in done]
     report = Path(args.report)
     report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(text(command, _run_name(ROOT), corners, rows, outcomes, runs, design_text))
+    report.write_text(text(command, run_name, corners, rows, outcomes, runs, design_text))
 
     misses = [run for run in runs if not run.gave_value]
     for run in misses:

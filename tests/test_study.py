@@ -56,6 +56,15 @@ def test_clean_values_give_every_run(project, tmp_path, monkeypatch):
         == study.edit(DESIGN.read_text(), "cref.l", 1.5)
 
 
+def test_report_names_the_commit_that_was_copied(project, tmp_path, monkeypatch):
+    names = iter(["commit copied", "commit later"])
+    monkeypatch.setattr(study, "_run_name", lambda root: next(names))
+    fake_simulation(monkeypatch, "values.csv")
+    status, report = run(tmp_path, "design")
+    assert status == 0
+    assert "on commit copied," in report.read_text()
+
+
 # Refusals
 @pytest.mark.parametrize("name, message", [
     ("cref.w", "'cref.w' is not a size of the study"),
