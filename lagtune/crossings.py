@@ -3,11 +3,12 @@
 import argparse
 import csv
 import math
-import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from . import revision
 
 SPECIFICATION = "specification"
 PROJECT = "project"
@@ -237,17 +238,6 @@ def _listed(names):
     return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
-def _run_name(root):
-    try:
-        described = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=root,
-                                   capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "a tree outside git"
-    if described.endswith("-dirty"):
-        return f"commit {described[:-6]} with uncommitted changes"
-    return f"commit {described}"
-
-
 def text(corners, rows, found, run, benches, values_path):
     lines = [f"<!-- Written by lagtune.crossings from {values_path}; make crossings writes it again. -->",
              "# Crossings of lna", "",
@@ -305,7 +295,7 @@ def main(argv=None):
     found = findings(corners, rows)
     report = Path(args.report)
     report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(text(corners, rows, found, _run_name(root), args.benches, args.values))
+    report.write_text(text(corners, rows, found, revision.name(root), args.benches, args.values))
     for item in found:
         print(f"lagtune.crossings: {item}", file=sys.stderr)
     print(f"lagtune.crossings: {len(found)} findings; report in {report}")

@@ -17,6 +17,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import revision
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGURATION = "signoff/lna.toml"
 DESIGN = "design/lna.toml"
@@ -438,19 +440,6 @@ def study_point(point, source, out_dir, design_text, corners, rows, processes):
 
 
 # Report
-# The name is taken when the tracked files are copied, because the tree may move on
-# during the hour that the study takes.
-def _run_name(root):
-    try:
-        described = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=root,
-                                   capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "a tree outside git"
-    if described.endswith("-dirty"):
-        return f"commit {described[:-6]} with uncommitted changes to tracked files"
-    return f"commit {described}"
-
-
 def _cell(runs, rows):
     if any(run.stop for run in runs):
         return "stopped"
@@ -554,7 +543,9 @@ def main(argv=None):
     source = out_dir / "source"
     try:
         prepare(ROOT, args.points)
-        run_name = _run_name(ROOT)
+        # The commit is named when the files are copied, since the tree may move on
+        # during the hour that the study takes.
+        run_name = revision.name(ROOT)
         snapshot(ROOT, source)
         points, corners, rows, design_text = prepare(source, args.points)
     except StudyError as error:

@@ -10,7 +10,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import design, layout, resistance
+from . import design, layout, resistance, revision
 
 # SG13G2 Process Specification Rev. 1.2 (libs.doc/doc/SG13G2_os_process_spec.pdf), section 2.13
 # "Resistances, Line Width Deltas, Temperature Coefficients": target sheet resistance in ohm
@@ -538,17 +538,6 @@ def run_all(prepared, jobs):
 ROWS = (("S21", "sp", "s21_db"), ("NF", "noise", "nf_db"), ("S11", "sp", "s11_db"))
 
 
-def _run_name(root):
-    try:
-        described = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=root,
-                                   capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "a tree outside git"
-    if described.endswith("-dirty"):
-        return f"commit {described[:-6]} with uncommitted changes"
-    return f"commit {described}"
-
-
 def extracted_figures(path, wiring):
     """Ohm from each Q1 emitter to its RE, and from the Q2 base to CCAS, in the extracted netlist."""
     try:
@@ -665,7 +654,7 @@ def main(argv=None):
         return 2
 
     command = " ".join(["python -m lagtune.wiring"] + (sys.argv[1:] if argv is None else list(argv)))
-    text, shifts = report(wiring, runs, ohms_at, figures, command, _run_name(Path.cwd()), args.runs)
+    text, shifts = report(wiring, runs, ohms_at, figures, command, revision.name(Path.cwd()), args.runs)
     output = Path(args.report)
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(text)

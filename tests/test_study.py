@@ -58,7 +58,7 @@ def test_clean_values_give_every_run(project, tmp_path, monkeypatch):
 
 def test_report_names_the_commit_that_was_copied(project, tmp_path, monkeypatch):
     names = iter(["commit copied", "commit later"])
-    monkeypatch.setattr(study, "_run_name", lambda root: next(names))
+    monkeypatch.setattr(study.revision, "name", lambda root: next(names))
     fake_simulation(monkeypatch, "values.csv")
     status, report = run(tmp_path, "design")
     assert status == 0
