@@ -168,6 +168,7 @@ ngspice then takes a step of that length and cannot solve it at the sense HBT, w
 A source point placed 1e-16 s after a settled point reproduced the stop on the design point, also with the sense HBT's self-heating off, with 100 fF on the sense node, with reltol 1e-4 and with the trapezoidal rule, and 1e-15 s or more did not.
 The startup and restart benches now stop 0.3 ns past a round time, and no tolerance changed.
 The start-up study in ``doc/startup_study.md`` runs both benches at every corner on the design point and on 18 points with one size at 0.5 or 1.5 times, the half-length CREF among them.
+All 418 of its runs gave a value.
 The runs and the commit are in the README under Start-up benches.
 
 **C5. HBT wiring that the extraction leaves out.**

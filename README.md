@@ -93,7 +93,7 @@ We showed the mechanism with a source point placed just after a settled point of
 | xqsense without self-heating, 100 fF on its collector, reltol 1e-4, or the trapezoidal rule | 1e-16 s | stops at xqsense in each case |
 | none | 1e-15 s to 1e-10 s | completes |
 
-The sense node and the thermal node of the sense HBT are therefore not the cause, and the fault was numerical. xqsense is the device that gives up because it sits in deep saturation once the core runs, with 6.6 mV across it at tt_27, far below the 0.4 V at which the model card's range starts, and its collector current is the small difference of two transport currents of about 15 uA. Each run now stops 0.3 ns past a round time. Settled steps that start from a round time cannot add up to that, and steps that start elsewhere come within a rounding error of it only by chance. The extra source points before the stop times are gone. No tolerance changed. On the netlist of that failing run both ramps then completed in 50 s. The start-up study in `doc/startup_study.md` ran these decks on the design point and on 18 perturbed points.
+The sense node and the thermal node of the sense HBT are therefore not the cause, and the fault was numerical. xqsense is the device that gives up because it sits in deep saturation once the core runs, with 6.6 mV across it at tt_27, far below the 0.4 V at which the model card's range starts, and its collector current is the small difference of two transport currents of about 15 uA. Each run now stops 0.3 ns past a round time. Settled steps that start from a round time cannot add up to that, and steps that start elsewhere come within a rounding error of it only by chance. The extra source points before the stop times are gone. No tolerance changed. On the netlist of that failing run both ramps then completed in 50 s. `make study` runs both benches with these decks at every corner, on the design point and on 18 points that each scale one bias or start-up size by 0.5 or 1.5. In the run recorded in `doc/startup_study.md`, on 920a270, all 418 runs gave a value. The study also shows where the start-up path has its margin. With the pull-up at half its length, startup_current comes to 1.03%, 1.05% and 1.21% at tt_m40, ss_m40 and fast_slow_m40, against 1%, so the pull-up must not be made much shorter than its 80 um.
 
 ## Wiring outside the extraction
 
