@@ -4,11 +4,10 @@ import argparse
 import csv
 import math
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import revision
+from . import configuration, revision
 
 SPECIFICATION = "specification"
 PROJECT = "project"
@@ -67,29 +66,6 @@ class Row:
 
 
 # Configuration
-def _read_toml(path):
-    if not path.is_file():
-        raise ReportError(f"{path}: no such configuration")
-    try:
-        return tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise ReportError(f"{path}: not TOML: {error}") from None
-
-
-def _chain(path, root, seen=()):
-    """The configuration and every file it includes, included files first."""
-    if path in seen:
-        raise ReportError(f"{path}: includes itself")
-    data = _read_toml(path)
-    include = data.get("include", [])
-    if isinstance(include, str):
-        include = [include]
-    files = []
-    for name in include:
-        files += _chain(root / name, root, seen + (path,))
-    return files + [(path, data)]
-
-
 def _corner(table, kind, where):
     try:
         name = table["name"]
@@ -105,7 +81,10 @@ def read_configuration(path, benches, root=None):
     """Corners by kind, and the nominal rows whose figures the given benches print."""
     path = Path(path)
     root = Path(root) if root else path.resolve().parent.parent
-    files = _chain(path.resolve(), root)
+    try:
+        files = configuration.chain(path.resolve(), root)
+    except configuration.ConfigurationError as error:
+        raise ReportError(str(error)) from None
 
     corners = []
     rows = []

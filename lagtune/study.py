@@ -17,7 +17,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import revision
+from . import configuration, revision
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGURATION = "signoff/lna.toml"
@@ -200,27 +200,15 @@ def edit(text, size, factor):
 
 
 # Configuration
-def _chain(path, root, seen=()):
-    if path in seen:
-        raise StudyError(f"{path}: includes itself")
-    if not path.is_file():
-        raise StudyError(f"{path}: no such configuration")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise StudyError(f"{path}: not TOML: {error}") from None
-    include = data.get("include", [])
-    files = []
-    for name in [include] if isinstance(include, str) else include:
-        files += _chain(root / name, root, seen + (path,))
-    return files + [(path, data)]
-
-
 def read_configuration(root):
     """The corners in the order of the configuration, and the bench and limit of each row."""
     corners = []
     rows = {}
-    for path, data in _chain(root / CONFIGURATION, root):
+    try:
+        files = configuration.chain(root / CONFIGURATION, root)
+    except configuration.ConfigurationError as error:
+        raise StudyError(str(error)) from None
+    for path, data in files:
         for table in data.get("corner", []):
             corners.append(Corner(table["name"], path.name.endswith(".limits.toml")))
         for table in data.get("spec", []):
