@@ -42,7 +42,11 @@ crossings: all
 study: | $(PYTHON)
 	$(PYTHON) -m lagtune.study build/study doc/startup_study.md
 
+# Step and window lengths of the twotone bench against a 1 ps reference, outside CI
+twotone-study: all | $(PYTHON)
+	$(PYTHON) -m lagtune.twotone_study build/twotone_study doc/twotone_study.md
+
 clean:
 	rm -rf build
 
-.PHONY: all test signoff crossings study clean
+.PHONY: all test signoff crossings study twotone-study clean

@@ -40,7 +40,11 @@ First round, R1 to R18
        ``tests/test_layout.py`` checks that a resistor at 0.49 um is refused.
    * - R6
      - the two-tone window sat beside the tones
-     - Held by ``lna:spec:iip3`` until the twotone bench exists.
+     - ``benches/twotone.sp`` measures two windows in a row after the tones have settled, and ``lagtune.measure`` fails the run when a tone or an IM3 product moves by more than 0.1 dB between them.
+       ``tests/test_measure.py`` runs a cubic deck whose gain still drifts and checks that it is refused.
+       The windows are 10 ns, not 50 ns, because each holds a whole number of periods of both tones and both products, so no tone leaks into the bin beside it.
+       ``make twotone-study`` compares the deck with a 1 ps run with two 50 ns windows after 60 ns, and ``doc/twotone_study.md`` records the result.
+       The time constant that the sizer prints is held by ``lagtune:sizing``.
    * - R7
      - power-up was never simulated
      - ``benches/startup.sp`` (1 us and 100 us ramps) with the rows ``startup_ramp`` and ``startup_current``,
@@ -52,7 +56,8 @@ First round, R1 to R18
        The hand estimate is held by ``lagtune:estimate``.
    * - R9
      - the IIP3 margin was about zero
-     - Held by ``lna:spec:iip3``.
+     - The ``iip3`` row runs the twotone bench at every corner on the extracted netlist.
+       It misses at ss_m40 and at fast_slow_m40 and stays open as ``lna:spec:iip3`` until the cold-corner repair.
    * - R10
      - the current ceiling left 0.2 mA at fast 125 C
      - The ``supply`` row on the extracted netlist at ff_125 with the real bias cell, and the ``supply_3sigma`` row.
@@ -61,14 +66,15 @@ First round, R1 to R18
      - The op bench prints ``vce_q1_v`` and ``vce_q2_v`` at every corner, and the ``vce`` and ``vce_3sigma`` rows bound them.
    * - R12
      - CI was sized by guess
-     - The README gives the time of the sign-off run and of the CI run that made its figures.
+     - The README gives the time of the sign-off run and of the CI run that made its figures, and the time of one twotone corner on one core.
    * - R13
      - the op bench summed Q1 by instance name
      - ``lagtune.probes`` writes the probe list from the design point.
        ``tests/test_probes.py`` changes K1 and checks the sum.
    * - R14
      - twotone needs F and P_DC from other benches
-     - Held by ``lna:spec:fom``.
+     - ``benches/twotone.sp`` runs its own .op, .ac and .noise at 2.45 GHz, and ``lagtune.measure`` prints fom from the same run.
+       ``tests/test_measure.py`` checks the figure of merit against Table 4-2 and by hand at one point.
    * - R15
      - an HD3 known answer with flat gain
      - Held by ``lagtune:hd3``.
@@ -115,7 +121,8 @@ Second round, R19 to R24
      - The crossings study.
        Fast transistors against slow passives at -40 C is now the project corner ``fast_slow_m40`` in ``signoff/lna.toml``, so CI judges every row there.
        In the study it gave the least K of all cases, 1.026 against 1.055 at ff_m40, and the greatest \|Δ|, 0.9758 against 0.9754 at ss_m40.
-       IIP3 there waits for the twotone bench (pending row ``lna:spec:iip3``), and ``lagtune:iip3_3sigma`` holds the three-sigma IIP3 row.
+       The twotone bench runs there in CI, and it is the corner with the least IIP3 (pending row ``lna:spec:iip3``).
+       ``lagtune:iip3_3sigma`` holds the three-sigma IIP3 row.
        Slow transistors against fast passives at 125 C, now the project corner ``slow_fast_125``, gave the least S21, 12.41 dB against 12.49 dB at ss_125,
        and the highest NF, 3.25 dB against 3.15 dB at ss_125.
        These figures come from the crossings run recorded in ``doc/crossings.md``.
@@ -141,7 +148,7 @@ The spread is 6 to 8% on the extracted netlist, and most of what remains comes f
 The project rows ``vce_3sigma`` (ss_m40) and ``supply_3sigma`` (ff_125) hold those rows at mean plus three sigma of 30 samples.
 ``vce_3sigma`` is met.
 ``supply_3sigma`` misses by a few hundredths of a milliampere and is open in ``signoff/pending``, because taking the current down far enough would cost S21 and S11 margin at ss_125.
-The IIP3 row at three sigma waits for the twotone bench and is held by ``lagtune:iip3_3sigma``.
+The IIP3 row at three sigma is held by ``lagtune:iip3_3sigma``, since the nominal IIP3 already misses at the cold corners.
 
 **C2. Conditional stability.**
 This case held.

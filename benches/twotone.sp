@@ -1,0 +1,59 @@
+* lna twotone: IIP3 from two tones at 2.40 and 2.50 GHz, with the op, gain and noise for the figure of merit
+xdut rfin rfout vcc 0 lna
+vdd vcc 0 {vdd}
+
+* tones, each at the available power pin of a 50 ohm source
+.param tone_low=2.40e9 tone_high=2.50e9 pin=-40
+.param amplitude={sqrt(8*50*1e-3*pwr(10, pin/10))}
+vtone_low source tone 0 dc 0 ac 1 sin(0 {amplitude} {tone_low})
+vtone_high tone 0 dc 0 sin(0 {amplitude} {tone_high})
+rsource source rfin 50 noisy=0
+rload rfout 0 50 noisy=0
+.csparam tone_low_hz={tone_low} tone_high_hz={tone_high}
+
+.control
+* A failed operating point falls back to a transient with the supplies ramped over 20 us, a power-up.
+optran 1 1 1 100n 100u 20u
+set num_threads=1
+
+* Windows of 10 ns hold whole periods of both tones and both IM3 products, so the bins do not
+* leak. The windows start after the start-up of the tones; the study in doc/twotone_study.md
+* chose the step and lengths against a 1 ps run with 50 ns windows.
+let step_s = 4e-12
+let settle_s = 20e-9
+let window_s = 10e-9
+let stop_s = settle_s + 2*window_s + 4*step_s
+let pin_low_dbm = -40
+let pin_high_dbm = -35
+let load_ohm = 50
+let frequency_ghz = 2.45
+
+* operating point, gain and noise at 2.45 GHz
+op
+let supply_ma = -i(vdd)*1000
+let pdc_mw = v(vcc)*supply_ma
+ac lin 1 2.45e9 2.45e9
+let gain_db = db(2*v(rfout))
+noise v(rfout) vtone_low lin 1 2.45e9 2.45e9
+setplot noise1
+let nf_db = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
+let gain_db = ac1.gain_db
+let pdc_mw = op1.pdc_mw
+print gain_db nf_db pdc_mw
+
+* two tones at each level
+save v(rfout)
+alterparam pin=$&pin_low_dbm
+reset
+tran $&step_s $&stop_s $&settle_s $&step_s
+wrdata twotone_low.data v(rfout)
+alterparam pin=$&pin_high_dbm
+reset
+tran $&step_s $&stop_s $&settle_s $&step_s
+wrdata twotone_high.data v(rfout)
+
+setplot noise1
+print tone_low_hz tone_high_hz pin_low_dbm pin_high_dbm settle_s window_s step_s load_ohm frequency_ghz > twotone.txt
+print gain_db nf_db pdc_mw >> twotone.txt
+.endc
+.end
