@@ -17,9 +17,9 @@ SLOPE = 3.0
 SLOPE_TOLERANCE = 0.3
 
 # A window holds a whole number of periods of every tone and product to within this share of
-# one period, and the simulator's mean step in it lies within this share of the deck's step.
+# one period, and every step that the simulator took in it is the deck's to within this share.
 COHERENCE = 1e-6
-STEP_TOLERANCE = 0.01
+STEP_TOLERANCE = 1e-3
 MIN_POINTS_PER_PERIOD = 8
 
 SETTINGS = "twotone.txt"
@@ -109,9 +109,9 @@ def read_waveform(path):
 def amplitudes(time, voltage, start, length, step, frequencies):
     """Peak amplitude of each frequency in a coherent window that starts at the first point at or after start.
 
-    The window is resampled at the deck's step from that point on. Where the simulator kept
-    that step, the samples are its own points, and the FFT of a whole number of periods has no
-    leakage, so no window function is used.
+    The simulator must have kept the deck's step through the window, so that the samples are
+    its own points and nothing is interpolated. The FFT of a whole number of periods then has
+    no leakage, and no window function is used.
     """
     count = round(length / step)
     if count < 2 or abs(count * step - length) > 1e-6 * length:
@@ -135,15 +135,13 @@ def amplitudes(time, voltage, start, length, step, frequencies):
     end = begin + length
     if time[-1] < end - 1e-3 * step:
         raise MeasureError(f"the waveform ends at {time[-1]:g} s, before the window ends at {end:g} s")
-    inside = (time >= begin) & (time <= end + 1e-6 * step)
-    points = int(np.count_nonzero(inside))
-    mean_step = (time[inside][-1] - begin) / max(points - 1, 1)
-    if abs(mean_step - step) > STEP_TOLERANCE * step:
-        raise MeasureError(f"the simulator's mean step in the window is {mean_step:g} s, "
+    samples = voltage[first:first + count]
+    steps = np.diff(time[first:first + count + 1])
+    if len(steps) < count or np.any(np.abs(steps - step) > STEP_TOLERANCE * step):
+        worst = steps[np.argmax(np.abs(steps - step))] if len(steps) else 0.0
+        raise MeasureError(f"the simulator took a step of {worst:g} s in the window at {begin:g} s, "
                            f"not the deck's {step:g} s")
 
-    grid = begin + step * np.arange(count)
-    samples = np.interp(grid, time, voltage)
     spectrum = np.fft.rfft(samples) / count
     return [2 * abs(spectrum[index]) for index in bins]
 
@@ -248,10 +246,11 @@ NEEDED = ("tone_low_hz", "tone_high_hz", "pin_low_dbm", "pin_high_dbm", "settle_
 FOM_NEEDED = ("gain_db", "nf_db", "pdc_mw", "frequency_ghz")
 
 
-def measure_folder(folder, with_fom=True):
+def read_two_tone(folder, needed=NEEDED):
+    """The deck's settings and the two-tone figures of both levels, not yet checked."""
     folder = Path(folder)
     settings = read_settings(folder / SETTINGS)
-    missing = [name for name in NEEDED + (FOM_NEEDED if with_fom else ()) if name not in settings]
+    missing = [name for name in needed if name not in settings]
     if missing:
         raise MeasureError(f"{folder / SETTINGS}: no {', '.join(missing)}")
     if settings["pin_high_dbm"] <= settings["pin_low_dbm"]:
@@ -264,7 +263,11 @@ def measure_folder(folder, with_fom=True):
         levels.append(two_tone_level(time, voltage, pin, tones, settings["settle_s"],
                                      settings["window_s"], settings["step_s"],
                                      load=settings["load_ohm"]))
-    result = TwoTone(tuple(levels))
+    return settings, TwoTone(tuple(levels))
+
+
+def measure_folder(folder, with_fom=True):
+    settings, result = read_two_tone(folder, NEEDED + (FOM_NEEDED if with_fom else ()))
     result.check()
 
     figures = {
@@ -282,7 +285,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m lagtune.measure")
     parser.add_argument("bench", choices=["twotone"])
     parser.add_argument("folder", nargs="?", help="run folder; default $SIGNOFF_DIR")
-    parser.add_argument("--no-fom", action="store_true", help="for decks without .op and .noise")
     args = parser.parse_args(argv)
 
     folder = args.folder or os.environ.get("SIGNOFF_DIR")
@@ -290,7 +292,7 @@ def main(argv=None):
         print("measure: no run folder and no SIGNOFF_DIR", file=sys.stderr)
         return 2
     try:
-        figures = measure_folder(folder, with_fom=not args.no_fom)
+        figures = measure_folder(folder)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

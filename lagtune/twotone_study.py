@@ -33,7 +33,6 @@ class Variant:
     step_s: float
     settle_s: float
     window_s: float
-    about: str
 
 
 def read_deck(text):
@@ -60,15 +59,15 @@ def variant_deck(text, variant):
 def variants(chosen):
     step, settle, window = (chosen[name] for name in SETTINGS)
     return (
-        Variant("reference", 1e-12, 60e-9, 50e-9, "1 ps steps, two 50 ns windows after 60 ns"),
-        Variant("chosen", step, settle, window, "the committed deck"),
-        Variant("coarse", 2 * step, settle, window, "twice the chosen step"),
-        Variant("early", step, settle / 2, window, "half the chosen settling time"),
+        Variant("reference", 1e-12, 60e-9, 50e-9),
+        Variant("chosen", step, settle, window),
+        Variant("coarse", 2 * step, settle, window),
+        Variant("early", step, settle / 2, window),
     )
 
 
 def configuration(study_dir, decks):
-    lines = [f"# Written by lagtune.twotone_study for one study; not a sign-off configuration",
+    lines = ["# Written by lagtune.twotone_study for one study; not a sign-off configuration",
              f'include = "{CONFIGURATION}"']
     for name, deck in decks.items():
         lines += ["", "[[bench]]", f'name = "{name}"', f'deck = "{deck}"', f'post = "{POST}"']
@@ -90,13 +89,13 @@ class Run:
 def read_run(folder, variant, corner):
     run = Run(variant, corner)
     try:
-        figures = measure.measure_folder(folder, with_fom=False)
-        settings = measure.read_settings(folder / measure.SETTINGS)
+        _, result = measure.read_two_tone(folder)
+        result.check()
     except measure.MeasureError as error:
         run.problem = str(error)
         return run
-    run.iip3_dbm = figures["iip3_dbm"]
-    run.levels = measure_levels(folder, settings)
+    run.iip3_dbm = result.iip3_dbm()
+    run.levels = result.levels
 
     # The run's own simulator time, from its deck's writing to the last line of its log
     started = folder / "run.sp"
@@ -104,17 +103,6 @@ def read_run(folder, variant, corner):
     if started.is_file() and ended.is_file():
         run.seconds = ended.stat().st_mtime - started.stat().st_mtime
     return run
-
-
-def measure_levels(folder, settings):
-    tones = (settings["tone_low_hz"], settings["tone_high_hz"])
-    levels = []
-    for name, pin in zip(measure.WAVEFORMS, (settings["pin_low_dbm"], settings["pin_high_dbm"])):
-        time, voltage = measure.read_waveform(folder / name)
-        levels.append(measure.two_tone_level(time, voltage, pin, tones, settings["settle_s"],
-                                             settings["window_s"], settings["step_s"],
-                                             load=settings["load_ohm"]))
-    return tuple(levels)
 
 
 def agreement(runs):

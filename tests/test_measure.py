@@ -43,7 +43,7 @@ def test_fom_takes_f_minus_one_as_a_ratio():
     assert noise_figure_in_db != pytest.approx(28.9, abs=1)
 
 
-def test_fom_by_hand_at_one_point():
+def test_fom_against_its_formula_at_one_point():
     gain = 10 ** 1.4
     iip3_mw = 10 ** -0.6
     f_minus_one = 10 ** 0.2 - 1
@@ -58,7 +58,7 @@ def test_fom_refuses_figures_without_meaning(args):
 
 
 # Powers
-def test_powers_by_hand():
+def test_powers_against_their_formulas():
     # 1 V open circuit into 50 ohm gives 1/400 W available; 1 V peak into 50 ohm delivers 10 mW.
     assert measure.available_dbm(1.0) == pytest.approx(10 * math.log10(2.5))
     assert measure.delivered_dbm(1.0) == pytest.approx(10.0)
@@ -85,8 +85,19 @@ def test_a_window_of_partial_periods_is_refused():
 
 def test_a_simulator_step_unlike_the_decks_is_refused():
     time, voltage = tone(0.5, 2.4e9, step=2e-12)
-    with pytest.raises(measure.MeasureError, match="mean step"):
+    with pytest.raises(measure.MeasureError, match="took a step of 2e-12"):
         measure.amplitudes(time, voltage, 20e-9, 10e-9, 4e-12, [2.4e9])
+
+
+def test_one_cut_step_in_the_window_is_refused():
+    time, voltage = tone(0.5, 2.4e9)
+    cut = int(np.searchsorted(time, 25e-9))
+    time = np.insert(time, cut, time[cut] - 1e-12)
+    voltage = np.insert(voltage, cut, voltage[cut])
+    with pytest.raises(measure.MeasureError, match="took a step of 1e-12"):
+        measure.amplitudes(time, voltage, 20e-9, 10e-9, 4e-12, [2.4e9])
+    found = measure.amplitudes(time, voltage, 26e-9, 10e-9, 4e-12, [2.4e9])
+    assert found[0] == pytest.approx(0.5, rel=1e-9)
 
 
 def test_a_waveform_that_ends_inside_the_window_is_refused():

@@ -23,15 +23,15 @@ def test_a_deck_without_one_clear_setting_is_refused(edit, message):
 
 
 def test_a_variant_deck_changes_only_its_settings():
-    variant = study.Variant("v", 1e-12, 60e-9, 50e-9, "")
+    variant = study.Variant("v", 1e-12, 60e-9, 50e-9)
     text = study.variant_deck(DECK, variant)
     assert study.read_deck(text) == {"step_s": 1e-12, "settle_s": 60e-9, "window_s": 50e-9}
     assert len(text.splitlines()) == len(DECK.splitlines())
 
 
 def runs(corner_values):
-    reference = study.Variant("reference", 1e-12, 60e-9, 50e-9, "")
-    chosen = study.Variant("chosen", 4e-12, 20e-9, 10e-9, "")
+    reference = study.Variant("reference", 1e-12, 60e-9, 50e-9)
+    chosen = study.Variant("chosen", 4e-12, 20e-9, 10e-9)
     found = []
     for corner, (at_reference, at_chosen) in corner_values.items():
         found.append(study.Run(reference, corner, at_reference))
