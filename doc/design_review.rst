@@ -74,7 +74,7 @@ First round, R1 to R18
    * - R14
      - twotone needs F and P_DC from other benches
      - ``benches/twotone.sp`` runs its own .op, .ac and .noise at 2.45 GHz, and ``lagtune.measure`` prints fom from the same run.
-       ``tests/test_measure.py`` checks the figure of merit against Table 4-2 and by hand at one point.
+       ``tests/test_measure.py`` checks the figure of merit against Table 4-2, and against its formula at one point.
    * - R15
      - an HD3 known answer with flat gain
      - Held by ``lagtune:hd3``.

@@ -34,7 +34,7 @@ Only a last line of SIGNOFF PASS from `signoff run signoff/lna.toml` is signed o
 
 `make crossings` runs the study of crossed corners described below. It is not part of CI.
 
-`make study` runs the start-up study, and `python -m lagtune.wiring doc/wiring.md` the estimate of the wiring that extraction leaves out, both described below. Neither is part of CI.
+`make study` runs the start-up study, `make twotone-study` the study of the two-tone bench's step and windows, and `python -m lagtune.wiring doc/wiring.md` the estimate of the wiring that extraction leaves out, all described below. None of them is part of CI.
 
 ## Corners
 
@@ -51,14 +51,14 @@ The supply is not a range of the specification, which holds VCC at 3.3 V. The su
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit c757a90, restricted to two cores with `taskset -c 0,1`, on the extracted netlist with `parasitics = "rc"`. There `signoff run signoff/lna.toml` took 605 s and the whole CI run 695 s, while the start-up study ran on the other cores. The rows that do not depend on the start-up benches came out as in the earlier run of 5f565aa that the pending list cites. After any run the same figures are in `build/signoff/lna/spec/table.md` and `values.csv` beside it.
+The figures below come from `.ci/run` on a clean clone of commit 0bd093d, restricted to two cores with `taskset -c 0,1`, on the extracted netlist with `parasitics = "rc"`. There `signoff run signoff/lna.toml` took 1099 s and the whole CI run 1229 s, while the two-tone study ran on the other cores. The twotone bench added about 500 s to the sign-off run against the run of c757a90. After any run the same figures are in `build/signoff/lna/spec/table.md` and `values.csv` beside it.
 
 | row | limit | tt_27 | worst | at |
 |---|---|---|---|---|
 | s21 | at least 12 dB | 13.76 | 12.41 | slow_fast_125 |
 | nf | at most 3.5 dB | 2.23 | 3.25 | slow_fast_125 |
 | s11 | at most -10 dB | -15.3 | -10.8 | ss_125 |
-| iip3 | at least -8 dBm | not measured | not measured | no twotone bench yet |
+| iip3 | at least -8 dBm | -6.22 | -8.52 | fast_slow_m40, open |
 | supply | at most 10 mA | 6.41 | 8.32 | ff_125 |
 | vce | at most 1.5 V | 0.99 | 1.09 | ss_m40 |
 
@@ -67,14 +67,16 @@ The project's own rows in `signoff/lna.toml` came out as follows in the same run
 | row | limit | worst | at |
 |---|---|---|---|
 | startup, bias after a held state | at most 2% | 0.0005% | ff_m40 |
-| startup_ramp, bias after a 1 us and a 100 us ramp | at most 2% | 0.0007% | tt_m40 |
+| startup_ramp, bias after a 1 us and a 100 us ramp | at most 2% | 0.005% | ff_m40 |
 | startup_current | at most 1% | 0.61% | fast_slow_m40 |
 | stability_k, K from 10 MHz to 200 GHz | at least 1 | 1.026 | fast_slow_m40 |
 | stability_delta | at most 1 | 0.976 | fast_slow_m40 |
 | vce_3sigma | at most 1.5 V | 1.23 V | ss_m40 |
 | supply_3sigma | at most 10 mA | 10.03 mA | ff_125, open |
 
-DRC, LVS, extraction and the lock comparison pass, and the planted faults bc_short, metal_spacing and startup_removed fail their checks. The run ends in SIGNOFF OPEN, which is not a sign-off. The rows behind that are the missing twotone bench and supply_3sigma, listed with their reasons in `signoff/pending` together with the stretch rows, a ramp fault that cannot catch reliably, and the parts of the plan that are not built yet.
+IIP3 misses at two corners, -8.52 dBm at fast_slow_m40 and -8.12 dBm at ss_m40. Both are cold corners, with the most gain at the least current. The stretch row fom is 1.01 per mW at tt_27 and 0.57 per mW at ss_125, its worst corner, and it is under 1 at four corners at 125 C and at ss_27.
+
+DRC, LVS, extraction and the lock comparison pass, and the planted faults bc_short, metal_spacing and startup_removed fail their checks. The run ends in SIGNOFF OPEN, which is not a sign-off. The rows behind that are iip3 and supply_3sigma, listed with their reasons in `signoff/pending` together with the stretch rows, a ramp fault that cannot catch reliably, and the parts of the plan that are not built yet.
 
 The startup bench also prints vce_q2_peak_v. Q2 sees about 3.3 V for the first microseconds of a ramp, before the cascode bias is up. Its base is then near ground, so the junction that must hold is collector to base (vbc_max of 5.1 V in the model), not the open-base collector-emitter rating.
 
@@ -95,6 +97,21 @@ We showed the mechanism with a source point placed just after a settled point of
 
 The sense node and the thermal node of the sense HBT are therefore not the cause, and the fault was numerical. xqsense is the device that gives up because it sits in deep saturation once the core runs, with 6.6 mV across it at tt_27, far below the 0.4 V at which the model card's range starts, and its collector current is the small difference of two transport currents of about 15 uA. Each run now stops 0.3 ns past a round time. Settled steps that start from a round time cannot add up to that, and steps that start elsewhere come within a rounding error of it only by chance. The extra source points before the stop times are gone. No tolerance changed. On the netlist of that failing run both ramps then completed in 50 s. `make study` runs both benches with these decks at every corner, on the design point and on 18 points that each scale one bias or start-up size by 0.5 or 1.5. In the run recorded in `doc/startup_study.md`, on 920a270, all 418 runs gave a value. The study also shows where the start-up path has its margin. With the pull-up at half its length, startup_current comes to 1.03%, 1.05% and 1.21% at tt_m40, ss_m40 and fast_slow_m40, against 1%, so the pull-up must not be made much shorter than its 80 um.
 
+## Two-tone bench
+
+`benches/twotone.sp` drives RFIN from a 50 ohm source with two tones at 2.40 and 2.50 GHz. Each tone has the available power Pin = Vs²/(8R) of its open-circuit amplitude Vs. The deck runs a transient from the operating point at -40 dBm and another at -35 dBm per tone, with 4 ps steps, and writes two windows of 10 ns after 20 ns of settling. Each window holds a whole number of periods of both tones and of both IM3 products, at 2.30 and 2.60 GHz, so the FFT in `lagtune.measure` needs no window function and no tone leaks into another bin. The FFT takes the simulator's own points, and the run fails if ngspice left the 4 ps step inside a window. IIP3 = Pin + (P1 - P3)/2 for each IM3 product against the tone beside it, in the second window. The bench prints the least of the four figures, two products at two levels, as iip3_dbm.
+
+The run fails when a tone or a product moves by more than 0.1 dB from one window to the next, because the bias has then not settled (review R6), or when the IM3 slope between the levels is not 3 within 0.3. The same deck runs .op, .ac and .noise at 2.45 GHz, and the post script computes the figure of merit G·IIP3·f/((F - 1)·P_DC) of equation 4.5.1 from that run, with G and F as ratios, IIP3 and P_DC in mW and f in GHz. `lagtune.measure` also has the bandwidth form of equation 4.7.2. The bench does not print it, since the specification has no row for it.
+
+The architecture and review R6 asked for 50 ns windows, so that each IM3 product lies five bins from its tone. We use 10 ns, because in a coherent window a product needs no guard bins, and the drift that R6 feared is small here. `make twotone-study` ran the deck on 0bd093d against a 1 ps reference with two 50 ns windows after 60 ns, on the extracted netlist at tt_27 and ss_m40, together with a step of 8 ps and a settling time of 10 ns. The chosen deck lies within 0.02 dB of the reference and takes about a tenth of its time. The other two variants lie as close, so the figure does not hang on the step or the settling time. `doc/twotone_study.md` holds the run.
+
+| variant | IIP3 at tt_27 | IIP3 at ss_m40 | run time at tt_27 |
+|---|---|---|---|
+| reference, 1 ps, two 50 ns windows after 60 ns | -6.241 dBm | -8.129 dBm | 671 s |
+| chosen, 4 ps, two 10 ns windows after 20 ns | -6.223 dBm | -8.117 dBm | 64 s |
+
+One corner of the twotone bench took 60 s of ngspice time on one core, and 71 s with the extraction, in a `signoff sim` run of tt_27 alone with `-j 1` on a clean clone of 0bd093d. Thirty mismatch samples at one corner, which the mismatch repair adds, would then take about 15 minutes on two cores, and CI stays well within its 60 minutes.
+
 ## Wiring outside the extraction
 
 signoff notes that Magic extracts no resistance in the wires to an npn13G2. The base and collector of every Q1 instance and of Q2 are therefore one node each in the extracted netlist, and this stays open in `signoff/pending` as `lagtune:pex:hbt_wiring`, a row that starts with 'tool:'. The emitter straps are extracted, with about 2.1 ohm from each Q1 emitter to its RE.
@@ -113,13 +130,14 @@ NF moves by less than 0.04 dB at every corner, so the design point stands. S11 m
 | path | what it holds |
 |---|---|
 | `design/lna.toml` | the design point |
-| `lagtune/` | the design-point reader, circuit, netlist writer, probe lists, layout generator, crossings report, start-up study and wiring estimate |
-| `benches/` | ngspice decks that signoff runs on the extracted netlist: op, sp, noise, startup, restart |
+| `lagtune/` | the design-point reader, circuit, netlist writer, probe lists, layout generator, crossings report, start-up study, wiring estimate, the benches' post-processing in `measure.py` and the two-tone study |
+| `benches/` | ngspice decks that signoff runs on the extracted netlist: op, sp, noise, startup, restart, twotone |
 | `signoff/lna.toml` | the sign-off configuration, which includes the specification `signoff/lna.limits.toml` |
 | `signoff/crossings.toml` | the crossings study, run by `make crossings` |
 | `doc/crossings.md` | the report of the last crossings run, written by `lagtune.crossings` |
 | `doc/startup_study.md` | the report of the last start-up study, written by `lagtune.study` |
 | `doc/wiring.md` | the wiring estimate and its shift of S21, NF and S11, written by `lagtune.wiring` |
+| `doc/twotone_study.md` | the step and window study of the twotone bench, written by `lagtune.twotone_study` |
 | `signoff/pending` | every row not yet met and every part not yet built |
 | `doc/design_review.rst` | how each finding of the plan's review is answered |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
