@@ -42,6 +42,12 @@ crossings: all
 study: | $(PYTHON)
 	$(PYTHON) -m lagtune.study build/study doc/startup_study.md
 
+# npn13G2 against current density at the nine corners. The table is rerun only when the
+# HBT model files or the sweep's settings change, and the optima are printed from it.
+characterise: | $(PYTHON)
+	$(PYTHON) -m lagtune.device
+	$(PYTHON) -m lagtune.optimum
+
 # Step and window lengths of the twotone bench against a 1 ps reference, outside CI
 twotone-study: all | $(PYTHON)
 	$(PYTHON) -m lagtune.twotone_study build/twotone_study doc/twotone_study.md
@@ -49,4 +55,4 @@ twotone-study: all | $(PYTHON)
 clean:
 	rm -rf build
 
-.PHONY: all test signoff crossings study twotone-study clean
+.PHONY: all test signoff characterise crossings study twotone-study clean
