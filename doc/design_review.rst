@@ -21,6 +21,7 @@ First round, R1 to R18
      - a 50 ohm noise match breaks the supply row
      - Held by ``lagtune:sizing`` until the sizer exists.
        The hand point runs Q1 at the current budget and does not chase 50 ohm.
+       For the first half, ``tests/test_device.py::test_the_optimum_source_resistance_at_the_first_design_point`` reads the characterisation at Q1's current in the first design point and requires its optimum source resistance to lie within the review's 130 to 280 ohm. It is 243 ohm.
    * - R2
      - the router had no pin geometry
      - ``tests/test_layout.py`` checks that every wire end lies on a pin of its own layer.

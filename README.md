@@ -34,7 +34,20 @@ Only a last line of SIGNOFF PASS from `signoff run signoff/lna.toml` is signed o
 
 `make crossings` runs the study of crossed corners described below. It is not part of CI.
 
+`make characterise` runs the device characterisation described below. CI runs it too, and it returns at once while the committed table matches the HBT model files and its generator.
+
 `make study` runs the start-up study, `make twotone-study` the study of the two-tone bench's step and windows, and `python -m lagtune.wiring doc/wiring.md` the estimate of the wiring that extraction leaves out, all described below. None of them is part of CI.
+
+## Device characterisation
+
+The first step of the method sweeps the collector current density of npn13G2 for the least noise figure and the highest fT (Alvarado, Micro and Millimeter Wave Circuit Design in Silicon, section 3.3.2). `lagtune.device` runs ngspice on one emitter geometry, le 0.9 um and we 0.07 um, at Nx = 1 and Nx = 10, with VCE at 1.0 V. It sweeps from 0.1 to 100 mA/um² of emitter, eight points a decade, at each of the nine corners of `signoff/lna.limits.toml` with the same HBT model section and temperature. At each point it gives β at DC, fT from the stretch of |h21| that falls at 20 dB a decade, and at 2.45 GHz NFmin, Rn and the optimum source impedance. The noise parameters come from a fit of the noise factor at six source impedances around sqrt(β)/gm. The table is `characterisation/npn13G2.csv`, and `doc/npn13G2_ft.png` and `doc/npn13G2_nfmin.png` plot it. `lagtune.optimum` finds the density of least NFmin and of greatest fT in each sweep, refined by a parabola in the logarithm of the density through the best point and its two neighbours.
+
+| optimum | tt_27, Nx = 1 | tt_27, Nx = 10 | range over the nine corners |
+|---|---|---|---|
+| least NFmin | 0.56 mA/um², 0.23 dB | 0.54 mA/um², 0.23 dB | 0.46 to 0.68 mA/um² |
+| greatest fT | 40.3 mA/um², 347 GHz | 39.6 mA/um², 348 GHz | 34.6 to 41.7 mA/um² |
+
+These figures come from a forced run of the characterisation, `python -m lagtune.device --force`, on d39b30b. It took 10 s on two cores (`taskset -c 0,1`). Per emitter the two geometries agree within about 5%, so the kit scales npn13G2 by its emitter count. The first design point runs Q1 at 5.0 mA/um² at tt_27 in the schematic, between the two optima. There the characterisation puts Q1's optimum source impedance at 243 + j57 ohm, with NFmin 0.39 dB and Rn 11 ohm, which bears out review R1. A 50 ohm noise match is far off at this current.
 
 ## Corners
 
@@ -130,7 +143,8 @@ NF moves by less than 0.04 dB at every corner, so the design point stands. S11 m
 | path | what it holds |
 |---|---|
 | `design/lna.toml` | the design point |
-| `lagtune/` | the design-point reader, circuit, netlist writer, probe lists, layout generator, crossings report, start-up study, wiring estimate, the benches' post-processing in `measure.py` and the two-tone study |
+| `characterisation/npn13G2.csv` | the npn13G2 sweep at the nine corners, written by `lagtune.device` |
+| `lagtune/` | the design-point reader, circuit, netlist writer, probe lists, layout generator, device characterisation and optimum search, crossings report, start-up study, wiring estimate, the benches' post-processing in `measure.py` and the two-tone study |
 | `benches/` | ngspice decks that signoff runs on the extracted netlist: op, sp, noise, startup, restart, twotone |
 | `signoff/lna.toml` | the sign-off configuration, which includes the specification `signoff/lna.limits.toml` |
 | `signoff/crossings.toml` | the crossings study, run by `make crossings` |
