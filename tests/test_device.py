@@ -48,6 +48,11 @@ def test_nfmin_at_the_optimum_against_equation_3_3_4(rows):
     assert worked == pytest.approx(least, rel=1e-12)
     assert row["nfmin_db"] == pytest.approx(10 * math.log10(least), abs=0.5)
 
+    # At a quarter of a dB, 0.5 dB would pass a doubled F - 1, so F - 1 is held within a factor
+    # of 2 as well.
+    excess = 10 ** (row["nfmin_db"] / 10) - 1
+    assert 0.5 < excess / (least - 1) < 2
+
 
 def test_the_optimum_source_resistance_at_the_first_design_point(rows, tmp_path):
     """Review R1: at the current of the first design point, Q1's optimum source resistance
