@@ -26,6 +26,10 @@ test: | $(PYTHON)
 signoff: all
 	signoff run signoff/lna.toml
 
+# Substrate-tie rings of the built layout
+ring: build/gds/lna.gds | $(PYTHON)
+	$(PYTHON) -m lagtune.ring build/gds/lna.gds
+
 # Crossed corners, outside CI. The report is written even when a run fails, and the
 # status of both steps decides the target's.
 CROSSING_BENCHES := op sp noise
@@ -55,4 +59,4 @@ twotone-study: all | $(PYTHON)
 clean:
 	rm -rf build
 
-.PHONY: all test signoff characterise crossings study twotone-study clean
+.PHONY: all test signoff ring characterise crossings study twotone-study clean

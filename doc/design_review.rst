@@ -81,7 +81,8 @@ First round, R1 to R18
      - Held by ``lagtune:hd3``.
    * - R16
      - the ring check may crash on an empty layer
-     - Held by ``lagtune:ring``.
+     - ``lagtune.ring`` stops with a clear error and a non-zero exit on a layout without p+ active or without contacts, on a missing file and on a GDS it cannot read.
+       ``tests/test_ring.py`` has a case for each: ``test_a_layout_with_no_p_plus_active_stops``, ``test_a_layout_with_no_contact_layer_stops``, ``test_a_missing_layout_stops`` and ``test_a_garbled_layout_stops``.
    * - R17
      - a single tone in a 10 ns window is not coherent
      - Held by ``lagtune:hd3``.
@@ -129,7 +130,9 @@ Second round, R19 to R24
        These figures come from the crossings run recorded in ``doc/crossings.md``.
    * - R23
      - the npn13G2 PCell draws its own p+ ring without contacts, which would pass a ring check that counts any p+
-     - Held by ``lagtune:ring`` until the ring check is built.
+     - ``lagtune.ring`` counts only p+ active that holds contacts, and checks that the ring's Metal1 is on VSS.
+       ``tests/test_ring.py::test_a_real_npn13g2_without_a_tie_fails_closure`` copies the kit's PCell from the built layout, with no tie around it, and the check finds no closed ring.
+       The fault ``tie_ring_removed`` in ``signoff/lna.toml`` draws no ring and must fail ``make ring``.
    * - R24
      - a crossing study that edits signoff's decks repeats its runner
      - ``signoff/crossings.toml``, a second sign-off configuration that includes ``signoff/lna.toml`` and lists the crossings as corners.

@@ -58,6 +58,8 @@ TRACK_GAP = 1.0
 SPINE_SPACE = 1.0
 RING_WIDTH = 0.8
 RING_MARGIN = 3.0
+RING_INSET = 0.6
+RING_CLEAR = 0.5
 ACCESS = 0.5
 ACCESS_GAP = 0.25
 RF_NETS = ("RFIN", "base", "mid", "out", "fb", "RFOUT")
@@ -340,6 +342,20 @@ def stack(box, lower, upper):
 
 def contacts(box):
     return [Shape("Cont", cut) for cut in via_array(box, CONT, CONT_SPACE, CONT_ENCLOSURE)]
+
+
+def tie_ring(outer):
+    """A substrate-tie ring of p+ active, contacts and Metal1 inside `outer`, and its four sides."""
+    inner = outer.grown(-RING_WIDTH)
+    sides = [Box(outer.x0, outer.y0, inner.x0, outer.y1), Box(inner.x1, outer.y0, outer.x1, outer.y1),
+             Box(outer.x0, outer.y0, outer.x1, inner.y0), Box(outer.x0, inner.y1, outer.x1, outer.y1)]
+    shapes = []
+    for side in sides:
+        shapes += [Shape("Activ", side), Shape("Metal1", side), Shape("pSD", side.grown(0.1))]
+    shapes += contacts(sides[2]) + contacts(sides[3])
+    for side in sides[:2]:
+        shapes += contacts(Box(side.x0, inner.y0, side.x1, inner.y1))
+    return shapes, sides
 
 
 def slots(x0, x1, count, gap, weights=None):
@@ -730,6 +746,16 @@ class Block:
         self.shapes += stack(vss_column, "Metal3", "TopMetal1")
         self.labels.append(("VSS", "TopMetal1", (snap((vss_x0 + plane.x1) / 2), snap((tm1_y0 + row_top) / 2))))
 
+        # Tie ring around the Q1 row, in the gap above the caps and under the VSS column, which
+        # it joins on Metal3
+        row_ring = Box(snap(vss_x0 + RING_INSET), snap(cap_top + RING_INSET / 2), snap(row_x1 + 2 * RING_INSET + RING_WIDTH),
+                       snap(row_top + RING_INSET + RING_WIDTH))
+        if row_ring.y0 + RING_WIDTH + RING_CLEAR > row_bottom:
+            raise LayoutError("no room for the tie ring between the input caps and the Q1 row")
+        shapes, sides = tie_ring(row_ring)
+        self.shapes += shapes
+        self.shapes += stack(Box(sides[0].x0, tm1_y0, sides[0].x1, row_top), "Metal1", "Metal3")
+
         # Mid strap above the row
         mid = Box(snap(risers[0].x0), snap(row_top + 1.0), snap(risers[-1].x1), snap(row_top + 5.0))
         self.shapes += stack(mid, "Metal2", "Metal3")
@@ -783,6 +809,19 @@ class Block:
             self.end(foot, "b", "Metal1", Box(base_pad.x0, b.y0, base_pad.x1, b.y1))
             leaving.append((foot.device.nets["b"], base_pad.x0, base_pad.x1, base_pad.y0))
             x = snap(x + box.width + UNIT_GAP)
+
+        # Tie ring around Q2, joined on Metal2 to the ring of the Q1 row, which reaches VSS
+        cascode_box = bound([self._member_box(foot) for foot in cascodes])
+        shapes, cascode_sides = tie_ring(cascode_box.grown(RING_CLEAR + RING_INSET + RING_WIDTH))
+        self.shapes += shapes
+        bottom = cascode_sides[2]
+        left, right = sides[1], cascode_sides[0]
+        if not (left.y0 <= bottom.y0 and bottom.y1 <= left.y1):
+            raise LayoutError("the ring around Q2 has no level in common with the ring of the Q1 row")
+        self.shapes.append(Shape("Metal2", Box(left.x0, bottom.y0, right.x1, bottom.y1)))
+        for end in (Box(left.x0, bottom.y0, left.x1, bottom.y1), Box(right.x0, bottom.y0, right.x1, bottom.y1)):
+            self.shapes += stack(end, "Metal1", "Metal2")
+        x = max(x, snap(cascode_sides[1].x1 + UNIT_GAP))
         e = emitters[0]
         self.shapes.append(Shape("Metal2", Box(column.x0, e.y0, max(f.x1 for f in emitters), e.y1)))
         column = Box(column.x0, e.y0, column.x1, mid.y1)
@@ -1150,13 +1189,8 @@ class Plan:
         boxes = list(self.moved_boxes()) + [s.box for s in self.shapes]
         inner = bound(boxes).grown(RING_MARGIN)
         outer = inner.grown(RING_WIDTH)
-        sides = [Box(outer.x0, outer.y0, inner.x0, outer.y1), Box(inner.x1, outer.y0, outer.x1, outer.y1),
-                 Box(outer.x0, outer.y0, outer.x1, inner.y0), Box(outer.x0, inner.y1, outer.x1, outer.y1)]
-        for side in sides:
-            self.shapes += [Shape("Activ", side), Shape("Metal1", side), Shape("pSD", side.grown(0.1))]
-        self.shapes += contacts(sides[2]) + contacts(sides[3])
-        for side in sides[:2]:
-            self.shapes += contacts(Box(side.x0, inner.y0, side.x1, inner.y1))
+        shapes, sides = tie_ring(outer)
+        self.shapes += shapes
         self.ring = (inner, outer)
 
         # Each VSS track reaches the ring on both sides
