@@ -11,13 +11,12 @@ import re
 import shutil
 import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import revision
+from . import configuration, revision
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = "ihp-sg13g2"
@@ -70,12 +69,10 @@ class Corner:
 # Corners and models
 def read_corners(path=LIMITS):
     path = Path(path)
-    if not path.is_file():
-        raise DeviceError(f"{path}: no limits file")
     try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise DeviceError(f"{path}: not TOML: {error}") from None
+        data = configuration.chain(path, path.parent)[-1][1]
+    except configuration.ConfigurationError as error:
+        raise DeviceError(str(error)) from None
     if data.get("kit") != KIT:
         raise DeviceError(f"{path}: kit {data.get('kit')!r}, but the characterisation knows only {KIT}")
     corners = []
