@@ -47,7 +47,7 @@ The first step of the method sweeps the collector current density of npn13G2 for
 | least NFmin | 0.56 mA/um², 0.23 dB | 0.54 mA/um², 0.23 dB | 0.46 to 0.68 mA/um² |
 | greatest fT | 40.3 mA/um², 347 GHz | 39.6 mA/um², 348 GHz | 34.6 to 41.7 mA/um² |
 
-These figures come from a forced run of the characterisation, `python -m lagtune.device --force`, on d39b30b. It took 10 s on two cores (`taskset -c 0,1`). Per emitter the two geometries agree within about 5%, so the kit scales npn13G2 by its emitter count. The first design point runs Q1 at 5.0 mA/um² at tt_27 in the schematic, between the two optima. There the characterisation puts Q1's optimum source impedance at 243 + j57 ohm, with NFmin 0.39 dB and Rn 11 ohm, which bears out review R1. A 50 ohm noise match is far off at this current.
+These figures come from a forced run of the characterisation, `python -m lagtune.device --force`, on d39b30b, which took 10 s on two cores (`taskset -c 0,1`). The committed table was written again on cf2696f after a change to the generator, with the same figures. Per emitter the two geometries agree within about 5%, so the kit scales npn13G2 by its emitter count. The first design point runs Q1 at 5.0 mA/um² at tt_27 in the schematic, between the two optima. There the characterisation puts Q1's optimum source impedance at 243 + j57 ohm, with NFmin 0.39 dB and Rn 11 ohm, which bears out review R1. A 50 ohm noise match is far off at this current.
 
 ## Corners
 
@@ -64,32 +64,34 @@ The supply is not a range of the specification, which holds VCC at 3.3 V. The su
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 0bd093d, restricted to two cores with `taskset -c 0,1`, on the extracted netlist with `parasitics = "rc"`. There `signoff run signoff/lna.toml` took 1099 s and the whole CI run 1229 s, while the two-tone study ran on the other cores. The twotone bench added about 500 s to the sign-off run against the run of c757a90. After any run the same figures are in `build/signoff/lna/spec/table.md` and `values.csv` beside it.
+The figures below come from `.ci/run` on a clean clone of commit 5a7e2f4, restricted to two cores with `taskset -c 0,1`, on the extracted netlist with `parasitics = "rc"`. There `signoff run signoff/lna.toml` took 1264 s and the whole CI run 1405 s. The twotone bench added about 500 s to the sign-off run against the run of c757a90. After any run the same figures are in `build/signoff/lna/spec/table.md` and `values.csv` beside it.
 
 | row | limit | tt_27 | worst | at |
 |---|---|---|---|---|
-| s21 | at least 12 dB | 13.76 | 12.41 | slow_fast_125 |
-| nf | at most 3.5 dB | 2.23 | 3.25 | slow_fast_125 |
+| s21 | at least 12 dB | 13.77 | 12.43 | slow_fast_125 |
+| nf | at most 3.5 dB | 2.24 | 3.25 | slow_fast_125 |
 | s11 | at most -10 dB | -15.3 | -10.8 | ss_125 |
-| iip3 | at least -8 dBm | -6.22 | -8.52 | fast_slow_m40, open |
-| supply | at most 10 mA | 6.41 | 8.32 | ff_125 |
-| vce | at most 1.5 V | 0.99 | 1.09 | ss_m40 |
+| iip3 | at least -8 dBm | -6.21 | -8.53 | fast_slow_m40, open |
+| supply | at most 10 mA | 6.43 | 8.34 | ff_125 |
+| vce | at most 1.5 V | 0.99 | 1.08 | ss_m40 |
 
 The project's own rows in `signoff/lna.toml` came out as follows in the same run.
 
 | row | limit | worst | at |
 |---|---|---|---|
-| startup, bias after a held state | at most 2% | 0.0005% | ff_m40 |
-| startup_ramp, bias after a 1 us and a 100 us ramp | at most 2% | 0.005% | ff_m40 |
-| startup_current | at most 1% | 0.61% | fast_slow_m40 |
-| stability_k, K from 10 MHz to 200 GHz | at least 1 | 1.026 | fast_slow_m40 |
+| startup, bias after a held state | at most 2% | 0.0006% | fast_slow_m40 |
+| startup_ramp, bias after a 1 us and a 100 us ramp | at most 2% | 0.0008% | fast_slow_m40 |
+| startup_current | at most 1% | 0.60% | fast_slow_m40 |
+| stability_k, K from 10 MHz to 200 GHz | at least 1 | 1.034 | fast_slow_m40 |
 | stability_delta | at most 1 | 0.976 | fast_slow_m40 |
-| vce_3sigma | at most 1.5 V | 1.23 V | ss_m40 |
-| supply_3sigma | at most 10 mA | 10.03 mA | ff_125, open |
+| vce_3sigma | at most 1.5 V | 1.22 V | ss_m40 |
+| supply_3sigma | at most 10 mA | 10.05 mA | ff_125, open |
 
-IIP3 misses at two corners, -8.52 dBm at fast_slow_m40 and -8.12 dBm at ss_m40. Both are cold corners, with the most gain at the least current. The stretch row fom is 1.01 per mW at tt_27 and 0.57 per mW at ss_125, its worst corner, and it is under 1 at four corners at 125 C and at ss_27.
+IIP3 misses at two corners, -8.53 dBm at fast_slow_m40 and -8.10 dBm at ss_m40. Both are cold corners, with the most gain at the least current. The stretch row fom is 1.01 per mW at tt_27 and 0.57 per mW at ss_125, its worst corner, and it is under 1 at four corners at 125 C and at ss_27.
 
-DRC, LVS, extraction and the lock comparison pass, and the planted faults bc_short, metal_spacing and startup_removed fail their checks. The run ends in SIGNOFF OPEN, which is not a sign-off. The rows behind that are iip3 and supply_3sigma, listed with their reasons in `signoff/pending` together with the stretch rows, a ramp fault that cannot catch reliably, and the parts of the plan that are not built yet.
+The inner tie rings of 5a7e2f4 moved these figures a little against the run of 0bd093d, by 0.02 mA of supply current at tt_27 and 0.02 dB of S21 at slow_fast_125. We have not traced which extracted element moved them.
+
+DRC, LVS, extraction and the lock comparison pass, and the planted faults bc_short, metal_spacing, tie_ring_removed and startup_removed fail their checks. The run ends in SIGNOFF OPEN, which is not a sign-off. The rows behind that are iip3 and supply_3sigma, listed with their reasons in `signoff/pending` together with the stretch rows, a ramp fault that cannot catch reliably, and the parts of the plan that are not built yet.
 
 The startup bench also prints vce_q2_peak_v. Q2 sees about 3.3 V for the first microseconds of a ramp, before the cascode bias is up. Its base is then near ground, so the junction that must hold is collector to base (vbc_max of 5.1 V in the model), not the open-base collector-emitter rating.
 
@@ -125,6 +127,23 @@ The architecture and review R6 asked for 50 ns windows, so that each IM3 product
 
 One corner of the twotone bench took 60 s of ngspice time on one core, and 71 s with the extraction, in a `signoff sim` run of tt_27 alone with `-j 1` on a clean clone of 0bd093d. Thirty mismatch samples at one corner, which the mismatch repair adds, would then take about 15 minutes on two cores, and CI stays well within its 60 minutes.
 
+## Substrate-tie rings
+
+The layout draws three rings of p+ active with contacts and Metal1 on VSS, following the conductive path to ground the substrate of section 3.4 of the dissertation. One runs around the whole block. A second runs around the Q1 row with its emitter resistors, in the gap between the row and the input caps, and joins the VSS column on Metal3. A third runs around Q2 and joins the second on Metal2. Every signal leaves the inner rings on Metal2 or above, so no Metal1 crosses them.
+
+`make ring` runs `lagtune.ring` on `build/gds/lna.gds`, and CI runs it after the build. The check reads the GDS alone. It takes p+ active outside any n-well that holds contacts, so the npn13G2 PCell's own p+ ring, which has none, does not count (review R23). It finds every npn13G2 from the PCell's own text, and Q1 and Q2 from the connectivity of the metal stack, as the HBTs on the net labelled base and those on their collectors. Its limits are these.
+
+| figure | limit | reason |
+|---|---|---|
+| largest gap between neighbouring contacts along a ring | at most 1.0 um | about three times the kit's least contact pitch of 0.34 um, so that a row thinned to every third contact fails |
+| distance from any Q1 or Q2 instance to the nearest ring contact | at most 10 um | the grounded contacts of section 3.4 sit beside the active devices |
+
+Every ring must be closed, every npn13G2 must lie inside a closed ring, and the ring contacts must reach VSS and no other net. The gap is measured along the ring's centre line, so the two rows of contacts that the generator draws across each ring count as one row.
+
+In the CI run of 5a7e2f4 the check found three closed rings and no break. The largest contact gap was 0.485 um, at a corner of the block's ring. Every npn13G2 lay inside a closed ring, and the check found the ten instances of Q1 and the one of Q2. The farthest of them from a ring contact was Q2, at 1.32 um, and every ring contact was on VSS. The block's area stayed at 75298 um², since the inner rings fit in gaps that were already there.
+
+The fault `tie_ring_removed` is a patch to the generator that draws no ring at all. signoff plants it, runs `make ring` on the copy and expects the check to print "no closed tie ring".
+
 ## Wiring outside the extraction
 
 signoff notes that Magic extracts no resistance in the wires to an npn13G2. The base and collector of every Q1 instance and of Q2 are therefore one node each in the extracted netlist, and this stays open in `signoff/pending` as `lagtune:pex:hbt_wiring`, a row that starts with 'tool:'. The emitter straps are extracted, with about 2.1 ohm from each Q1 emitter to its RE.
@@ -144,7 +163,7 @@ NF moves by less than 0.04 dB at every corner, so the design point stands. S11 m
 |---|---|
 | `design/lna.toml` | the design point |
 | `characterisation/npn13G2.csv` | the npn13G2 sweep at the nine corners, written by `lagtune.device` |
-| `lagtune/` | the design-point reader, circuit, netlist writer, probe lists, layout generator, device characterisation and optimum search, crossings report, start-up study, wiring estimate, the benches' post-processing in `measure.py` and the two-tone study |
+| `lagtune/` | the design-point reader, circuit, netlist writer, probe lists, layout generator, tie-ring check, device characterisation and optimum search, crossings report, start-up study, wiring estimate, the benches' post-processing in `measure.py` and the two-tone study |
 | `benches/` | ngspice decks that signoff runs on the extracted netlist: op, sp, noise, startup, restart, twotone |
 | `signoff/lna.toml` | the sign-off configuration, which includes the specification `signoff/lna.limits.toml` |
 | `signoff/crossings.toml` | the crossings study, run by `make crossings` |
