@@ -52,6 +52,10 @@ characterise: | $(PYTHON)
 	$(PYTHON) -m lagtune.device
 	$(PYTHON) -m lagtune.optimum
 
+# Bias spread of the schematic split by source, one part ideal at a time, outside CI
+split: all | $(PYTHON)
+	$(PYTHON) -m lagtune.split design/lna.toml build/split doc/bias_split.md --samples 100
+
 # Step and window lengths of the twotone bench against a 1 ps reference, outside CI
 twotone-study: all | $(PYTHON)
 	$(PYTHON) -m lagtune.twotone_study build/twotone_study doc/twotone_study.md
@@ -59,4 +63,4 @@ twotone-study: all | $(PYTHON)
 clean:
 	rm -rf build
 
-.PHONY: all test signoff ring characterise crossings study twotone-study clean
+.PHONY: all test signoff ring characterise crossings study split twotone-study clean
