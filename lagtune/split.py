@@ -119,7 +119,9 @@ def text(command, run_name, samples, results):
         "its mismatch, and once alone, with every other device ideal. The spread is sigma over mean of "
         f"{FIGURE}, the current of Q1. The share of a part is the square root of the variance that goes "
         "when it is ideal, and a negative share means that the spread grew, which is sampling noise. "
-        f"The command was `{command}`.",
+        f"With {samples} samples a spread is uncertain by about {1 / math.sqrt(2 * (samples - 1)):.0%} of itself, "
+        "so a share of a few percent found by that subtraction lies within the noise, and the spread of "
+        f"the part alone is the firmer figure. The command was `{command}`.",
         "",
         "| part | instances | spread with the part ideal | share | spread of the part alone |",
         "|---|---|---|---|---|",
