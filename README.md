@@ -36,7 +36,7 @@ Only a last line of SIGNOFF PASS from `signoff run signoff/lna.toml` is signed o
 
 `make characterise` runs the device characterisation described below. CI runs it too, and it returns at once while the committed table matches the HBT model files and its generator.
 
-`make study` runs the start-up study, `make twotone-study` the study of the two-tone bench's step and windows, and `python -m lagtune.wiring doc/wiring.md` the estimate of the wiring that extraction leaves out, all described below. None of them is part of CI.
+`make study` runs the start-up study, `make twotone-study` the study of the two-tone bench's step and windows, and `python -m lagtune.wiring doc/wiring.md` the estimate of the wiring that extraction leaves out, all described below. `make split` splits the bias spread of the schematic by its sources into `doc/bias_split.md`. None of them is part of CI.
 
 ## Device characterisation
 
@@ -171,6 +171,7 @@ NF moves by less than 0.04 dB at every corner, so the design point stands. S11 m
 | `doc/startup_study.md` | the report of the last start-up study, written by `lagtune.study` |
 | `doc/wiring.md` | the wiring estimate and its shift of S21, NF and S11, written by `lagtune.wiring` |
 | `doc/twotone_study.md` | the step and window study of the twotone bench, written by `lagtune.twotone_study` |
+| `doc/bias_split.md` | the bias spread of the schematic by source, written by `lagtune.split` |
 | `signoff/pending` | every row not yet met and every part not yet built |
 | `doc/design_review.rst` | how each finding of the plan's review is answered |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
