@@ -64,7 +64,7 @@ The supply is not a range of the specification, which holds VCC at 3.3 V. The su
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 5a7e2f4, restricted to two cores with `taskset -c 0,1`, on the extracted netlist with `parasitics = "rc"`. There `signoff run signoff/lna.toml` took 1264 s and the whole CI run 1405 s. The twotone bench added about 500 s to the sign-off run against the run of c757a90. After any run the same figures are in `build/signoff/lna/spec/table.md` and `values.csv` beside it.
+The figures below come from `.ci/run` on a clean clone of commit 5a7e2f4, restricted to two cores with `taskset -c 0,1`, on the extracted netlist with `parasitics = "rc"`. There `signoff run signoff/lna.toml` took 1264 s and the whole CI run 1405 s. That is about 660 s more than the run of c757a90, of which the twotone bench at eleven corners took about 500 s in the run of 0bd093d. After any run the same figures are in `build/signoff/lna/spec/table.md` and `values.csv` beside it.
 
 | row | limit | tt_27 | worst | at |
 |---|---|---|---|---|
