@@ -752,9 +752,9 @@ class Block:
                        snap(row_top + RING_INSET + RING_WIDTH))
         if row_ring.y0 + RING_WIDTH + RING_CLEAR > row_bottom:
             raise LayoutError("no room for the tie ring between the input caps and the Q1 row")
-        shapes, sides = tie_ring(row_ring)
+        shapes, row_sides = tie_ring(row_ring)
         self.shapes += shapes
-        self.shapes += stack(Box(sides[0].x0, tm1_y0, sides[0].x1, row_top), "Metal1", "Metal3")
+        self.shapes += stack(Box(row_sides[0].x0, tm1_y0, row_sides[0].x1, row_top), "Metal1", "Metal3")
 
         # Mid strap above the row
         mid = Box(snap(risers[0].x0), snap(row_top + 1.0), snap(risers[-1].x1), snap(row_top + 5.0))
@@ -815,7 +815,7 @@ class Block:
         shapes, cascode_sides = tie_ring(cascode_box.grown(RING_CLEAR + RING_INSET + RING_WIDTH))
         self.shapes += shapes
         bottom = cascode_sides[2]
-        left, right = sides[1], cascode_sides[0]
+        left, right = row_sides[1], cascode_sides[0]
         if not (left.y0 <= bottom.y0 and bottom.y1 <= left.y1):
             raise LayoutError("the ring around Q2 has no level in common with the ring of the Q1 row")
         self.shapes.append(Shape("Metal2", Box(left.x0, bottom.y0, right.x1, bottom.y1)))
