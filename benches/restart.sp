@@ -4,8 +4,9 @@ vdd vcc 0 {vdd}
 rin rfin 0 50
 rout rfout 0 50
 
-* The state that a supply dip can leave, which a ramp from zero never visits.
-.ic v(xdut.vpg)={vdd} v(xdut.qa)=0 v(xdut.vref)=0 v(xdut.qrb)=0 v(xdut.base)=0 v(xdut.vcas)=0 v(xdut.cas1)=0 v(xdut.stack)=0
+* The state that a supply dip can leave, which a ramp from zero never visits. The servo's
+* integrator starts discharged, which turns its injector fully on.
+.ic v(xdut.vpg)={vdd} v(xdut.qa)=0 v(xdut.vref)=0 v(xdut.qrb)=0 v(xdut.servo)=0 v(xdut.zero)=0 v(xdut.base)=0 v(xdut.vcas)=0 v(xdut.cas1)=0 v(xdut.stack)=0
 
 * Gear integration: the trapezoidal rule stalls on the self-heating HBTs at some corners.
 .option method=gear

@@ -113,6 +113,26 @@ def devices(design):
     out.append(_mos("xp4", "sg13_hv_pmos", mirror, "vcas", "vpg", "VCC", "VCC", "ptat",
                     mirror["cas_units"]))
 
+    # Bias servo. The pair compares the drop across RL, sensed through RSENSE, with the drop
+    # that one PTAT unit makes across RSET, and the injector adds current into vref.
+    out.append(_mos("xp5", "sg13_hv_pmos", mirror, "nsink", "vpg", "VCC", "VCC", "servo",
+                    mirror["sink_units"]))
+    out.append(_mos("xns1", "sg13_hv_nmos", d["sink"], "nsink", "nsink", "VSS", "VSS", "servo"))
+    out.append(_mos("xns2", "sg13_hv_nmos", d["sink"], "set", "nsink", "VSS", "VSS", "servo"))
+    out.append(_resistor("xrset", d["rset"], "VCC", "set", "servo"))
+    out.append(_resistor("xrsense", d["rsense"], "out", "sense", "servo"))
+    out.append(_mos("xnt", "sg13_hv_nmos", d["servo_tail"], "tail", "nsink", "VSS", "VSS", "servo"))
+    out.append(_mos("xna", "sg13_hv_nmos", d["servo_pair"], "pd", "set", "tail", "VSS", "servo"))
+    out.append(_mos("xnb", "sg13_hv_nmos", d["servo_pair"], "servo", "sense", "tail", "VSS", "servo"))
+    out.append(_mos("xpa", "sg13_hv_pmos", d["servo_load"], "pd", "pd", "VCC", "VCC", "servo"))
+    out.append(_mos("xpb", "sg13_hv_pmos", d["servo_load"], "servo", "pd", "VCC", "VCC", "servo"))
+
+    # Integrator with a zero, set above the Miller pole that CF makes at the base of Q1
+    out.append(_resistor("xrzero", d["rzero"], "servo", "zero", "servo"))
+    out += _capacitors("xccomp", d["ccomp"], "zero", "VSS", "servo")
+    out.append(_mos("xpi", "sg13_hv_pmos", d["injector"], "vref", "servo", "inject", "VCC", "servo"))
+    out.append(_resistor("xrinject", d["rinject"], "VCC", "inject", "servo"))
+
     # Start-up path
     out.append(_mos("xsp", "sg13_hv_pmos", d["startup_pullup"], "su", "VSS", "VCC", "VCC", "startup"))
     out.append(_hbt("xqsense", d["qsense"], "su", "qa", "VSS", "startup"))

@@ -19,8 +19,8 @@ PMOS_HV_MIN_L = 0.40
 MOS_MIN_W = 0.30
 NPN_MAX_NX = 10
 
-RESISTORS = ("rl", "rf", "rb", "rbc", "rptat", "rcas", "rstab")
-CAPACITORS = ("cin", "cf", "cout", "cref", "ccas")
+RESISTORS = ("rl", "rf", "rb", "rbc", "rptat", "rcas", "rstab", "rset", "rsense", "rzero", "rinject")
+CAPACITORS = ("cin", "cf", "cout", "cref", "ccas", "ccomp")
 HBTS = ("q1", "q2", "qr", "qa", "qb", "qcas", "qsense")
 
 # Sections a design may leave out: no emitter resistor, or no start-up injector
@@ -97,6 +97,9 @@ def check(data, where="design"):
             raise DesignError(f"[{name}]: a piece of {piece_pf:.2f} pF is over the PCell's {CMIM_MAX_PF} pF; split it")
 
     for name, minimum_l in (("pmirror", PMOS_HV_MIN_L), ("ncascode", NMOS_HV_MIN_L),
+                            ("sink", NMOS_HV_MIN_L), ("servo_tail", NMOS_HV_MIN_L),
+                            ("servo_pair", NMOS_HV_MIN_L), ("servo_load", PMOS_HV_MIN_L),
+                            ("injector", PMOS_HV_MIN_L),
                             ("startup_pullup", PMOS_HV_MIN_L),
                             ("startup_inject", NMOS_HV_MIN_L)):
         if name in OPTIONAL and name not in data:
@@ -107,7 +110,7 @@ def check(data, where="design"):
         _number(section, "ng", f"[{name}]", 1, integer=True)
 
     mirror = data["pmirror"]
-    for key in ("ref_units", "cas_units"):
+    for key in ("ref_units", "cas_units", "sink_units"):
         _number(mirror, key, "[pmirror]", 1, integer=True)
     return data
 

@@ -494,6 +494,23 @@ def mos_access(foot):
         well = bound([Box.of(box) for box in foot.record["layers"]["NWell"]] + [side.grown(0.7), under.grown(0.7)])
         foot.shapes.append(Shape("NWell", well))
         marks.append(well)
+
+    # Substrate tie of the NMOS in the same place, p+ this time, since a row can hold an NMOS
+    # farther than LU.b allows from the block's ring
+    else:
+        side = Box(snap(activ.x1 + 0.7), snap(strap.y0 - 0.6 - 0.78), snap(activ.x1 + 0.7 + 0.78),
+                   snap(activ.y0 + max(activ.height, 0.78)))
+        under = Box(activ.x0, side.y0, side.x1, snap(side.y0 + 0.78))
+        for tie in (side, under):
+            foot.shapes += [Shape("Activ", tie), Shape("Metal1", tie), Shape("pSD", tie.grown(0.1))]
+        foot.shapes += contacts(under) + contacts(Box(side.x0, snap(under.y1 + 0.13), side.x1, side.y1))
+        pad = Box(side.x0, snap(top + 0.3), side.x1, snap(top + 0.3 + ACCESS))
+        foot.shapes.append(Shape("Metal1", Box(side.x0, side.y0, side.x1, pad.y1)))
+        foot.shapes += stack(pad, "Metal1", "Metal3")
+        foot.accesses.append(Access("b", foot.device.nets["b"], "Metal3", pad))
+        foot.pins.append(End(foot.device.name, "b", "Metal1", side))
+        foot.ends.append(End(foot.device.name, "b", "Metal1", side))
+        marks += [side.grown(0.3), under.grown(0.3)]
     foot.shapes.append(Shape("ThickGateOx", bound(marks).grown(0.05)))
 
 
@@ -621,7 +638,9 @@ class Block:
         collector = cascodes[0].device.nets["c"]
         outputs = [f for f in feet if f.device.cell == "cap_cmim" and f.device.nets["PLUS"] == collector]
         load = next(f for f in feet if f.device.cell in RESISTOR_MIN and f is not feedback_resistor
-                    and collector in f.device.nets.values())
+                    and {f.device.nets["1"], f.device.nets["2"]} == {collector, "VCC"})
+        taps = [f for f in feet if f.device.cell in RESISTOR_MIN and f not in (feedback_resistor, load)
+                and collector in f.device.nets.values()]
         stabiliser = next(f for f in feet if f.device.cell in RESISTOR_MIN
                           and outputs[0].device.nets["MINUS"] in f.device.nets.values())
 
@@ -840,15 +859,33 @@ class Block:
         self.landing(load, load_far, supply_pad, "Metal3")
         leaving.append((load.device.nets[load_far], supply_pad.x0, supply_pad.x1, supply_pad.y0))
 
+        # Sense taps right of RL, lying along the out strap, each leaving on Metal3 from its far end
+        strap_x1 = load_pad.x1
+        for foot in taps:
+            near_terminal = next(t for t in ("1", "2") if foot.device.nets[t] == out_net)
+            far_terminal = "2" if near_terminal == "1" else "1"
+            tap_x = snap(strap_x1 + UNIT_GAP + LANDING / 2)
+            self.put(foot, 3 if near_terminal == "1" else 1, near_terminal, tap_x, snap(out_y0 + LANDING + 0.5))
+            near = self.pin(foot, near_terminal)
+            tap_x = snap((near.x0 + near.x1) / 2)
+            tap_pad = Box(snap(tap_x - LANDING / 2), out_y0, snap(tap_x + LANDING / 2), snap(out_y0 + LANDING))
+            self.landing(foot, near_terminal, tap_pad, "TopMetal1")
+            far = self.pin(foot, far_terminal)
+            pad = Box(far.x1, far.y0, snap(far.x1 + PAD), snap(far.y0 + PAD))
+            self.shapes += [Shape("Metal1", Box(far.x0, far.y0, pad.x1, far.y1))] + stack(pad, "Metal1", "Metal3")
+            self.end(foot, far_terminal, "Metal1", far)
+            leaving.append((foot.device.nets[far_terminal], pad.x0, pad.x1, pad.y0))
+            strap_x1 = max(tap_pad.x1, pad.x1)
+
         # Out strap, down onto the COUT top plate
         drop = Box(out_plate.x0, snap(out_plate.y1 - STRAP), snap(min(out_plate.x1, out_plate.x0 + DROP)), out_y0)
-        strap_out = Box(out_pad.x0, out_y0, max(load_pad.x1, drop.x1), out_pad.y1)
+        strap_out = Box(out_pad.x0, out_y0, max(strap_x1, drop.x1), out_pad.y1)
         self.shapes += [Shape("TopMetal1", strap_out), Shape("TopMetal1", drop)]
         self.end(outputs[0], "PLUS", "TopMetal1", Box(drop.x0, drop.y0, drop.x1, out_plate.y1))
 
         # RSTAB from the COUT bottom plate, where RFOUT is labelled, up to VSS
         cout = bottoms[outputs[0].device.name]
-        stab_x = snap(max(load_pad.x1 + 1.0 + LANDING / 2, cout.x0 + 1.0 + LANDING / 2))
+        stab_x = snap(max(strap_x1 + 1.0 + LANDING / 2, cout.x0 + 1.0 + LANDING / 2))
         rfout_pad = Box(snap(stab_x - LANDING / 2), snap(cout.y1 + 0.3), snap(stab_x + LANDING / 2), snap(cout.y1 + 0.3 + LANDING))
         self.shapes += stack(rfout_pad, "Metal1", "Metal5")
         self.shapes.append(Shape("Metal5", Box(rfout_pad.x0, snap(cout.y1 - 0.6), rfout_pad.x1, rfout_pad.y0)))
@@ -950,7 +987,7 @@ def sequences(devices):
         return len(chain)
 
     position = {d.name: index for index, d in enumerate(devices)}
-    groups = ["bias", "ptat", "startup"]
+    groups = ["bias", "servo", "ptat", "startup"]
     core = sorted(core, key=lambda d: (score(d), position[d.name]))
     rest.sort(key=lambda d: (groups.index(d.group) if d.group in groups else len(groups), position[d.name]))
     split = lambda group, caps: [d for d in group if (d.cell == "cap_cmim") == caps]

@@ -49,6 +49,7 @@ class Hbt:
 class Report:
     rings: int = 0
     breaks: int = 0
+    taps: int = 0
     largest_gap_um: float | None = None
     outside: list = field(default_factory=list)
     rf_devices: int = 0
@@ -228,7 +229,21 @@ def check(path):
 
     closed = [polygon for polygon in ties.each() if polygon.holes() >= 1]
     report.rings = len(closed)
-    report.breaks = sum(1 for polygon in ties.each() if polygon.holes() == 0)
+    extractor, layers = netlist(layout, top)
+    devices = hbts(layout, top)
+    q1, q2 = rf_devices(extractor, layers, devices)
+
+    # A piece without a hole is a break where it comes near Q1 or Q2, and a tap of the bias
+    # rows elsewhere. A ring cut twice far from both would read as two taps.
+    reach = MAX_DEVICE_DISTANCE_UM / dbu
+    for polygon in ties.each():
+        if polygon.holes():
+            continue
+        near = polygon.bbox().enlarged(reach, reach)
+        if any(near.overlaps(hbt.box.to_itype(dbu)) for hbt in q1 + q2):
+            report.breaks += 1
+        else:
+            report.taps += 1
     if not closed:
         report.misses.append("no closed tie ring")
     for polygon in ties.each():
@@ -251,7 +266,6 @@ def check(path):
             report.misses.append(f"a contact gap of {report.largest_gap_um:.3f} um, more than {MAX_CONTACT_GAP_UM} um")
 
     # Every ring's Metal1 on VSS, seen at its contacts
-    extractor, layers = netlist(layout, top)
     for centre in all_centres:
         report.ground_nets.add(net_name(extractor, layers, "Metal1", centre))
     if all_centres and report.ground_nets != {GROUND}:
@@ -259,7 +273,6 @@ def check(path):
         report.misses.append(f"the ring contacts reach the nets {names}, not {GROUND} alone")
 
     # Every npn13G2 inside a closed ring
-    devices = hbts(layout, top)
     if not devices:
         report.misses.append("no npn13G2 instance in the layout")
     holes = [db.Polygon(list(polygon.each_point_hole(0))).to_dtype(dbu) for polygon in closed]
@@ -270,7 +283,6 @@ def check(path):
         report.misses.append(f"{len(report.outside)} npn13G2 outside every closed ring: {', '.join(report.outside)}")
 
     # Q1 and Q2 near a ring contact
-    q1, q2 = rf_devices(extractor, layers, devices)
     report.rf_devices = len(q1) + len(q2)
     if not q1 or not q2:
         report.misses.append(f"Q1 and Q2 not found: {len(q1)} HBTs on the base net and {len(q2)} on their collectors")
@@ -296,6 +308,7 @@ def text(report):
     lines = [
         f"closed rings: {report.rings}",
         f"breaks: {report.breaks}",
+        f"taps away from Q1 and Q2: {report.taps}",
         "largest contact gap: " + ("none" if report.largest_gap_um is None else f"{report.largest_gap_um:.3f} um")
         + f" (at most {MAX_CONTACT_GAP_UM} um)",
         f"npn13G2 outside every closed ring: {len(report.outside)}",

@@ -29,6 +29,10 @@ PARTS = {
             lambda device: device.cell.startswith("sg13_hv_") and device.group == "ptat"),
     "core_mirror": ("the PMOS pair and NMOS cascode of the core", lambda device: device.name in ("xp1", "xp2", "xn1")),
     "reference_mirror": ("the PMOS output that feeds QR", lambda device: device.name == "xp3"),
+    "servo_reference": ("the PMOS output and NMOS mirror that feed RSET",
+                        lambda device: device.name in ("xp5", "xns1", "xns2")),
+    "servo_amplifier": ("the servo's pair, load and tail", lambda device: device.name in ("xna", "xnb", "xpa", "xpb", "xnt")),
+    "load_and_set": ("RL and RSET, whose ratio sets the bias", lambda device: device.name in ("xrl", "xrset")),
     "resistors": ("every resistor", lambda device: device.cell in ("rppd", "rsil")),
     "all": ("every device", lambda device: True),
 }
@@ -134,13 +138,14 @@ def text(command, run_name, samples, results):
         part_share = ("" if baseline is None or result.part in ("none", "all")
                       else f"{share(baseline, result.ideal):.2%}")
         shown = "" if result.part in ("none", "all") else f"{result.alone:.2%}"
-        if result.part not in ("none", "all", "mos"):
+        if result.part not in ("none", "all", "mos", "load_and_set"):
             alone.append(result.alone)
         lines.append(f"| {PARTS[result.part][0]} | {result.instances} | {result.ideal:.2%} | {part_share} | {shown} |")
     if baseline is not None and alone:
         lines += ["", f"The parts alone add up, as the root of their summed squares, to "
                       f"{math.sqrt(sum(a * a for a in alone)):.2%}, against {baseline:.2%} with every device drawing "
-                      "its mismatch. The MOS row is left out of that sum, since it holds the two mirror rows after it."]
+                      "its mismatch. The MOS row is left out of that sum, since it holds the two mirror rows after it, "
+                      "and so is the row of RL and RSET, which the resistor row holds."]
     return "\n".join(lines) + "\n"
 
 

@@ -37,6 +37,8 @@ SIZES = {
     "rptat_sil.l": "the rsil part of the PTAT resistor",
     "rcas.l": "RCAS, from vcas to the qcas stack",
     "ncascode.w": "xn1, the NMOS cascode of the PTAT core, with its gate on vcas",
+    "ccomp.l": "CCOMP, the integrating capacitor of the bias servo",
+    "rzero.l": "RZERO, in series with CCOMP, which sets the servo's zero",
 }
 FACTORS = (0.5, 1.5)
 

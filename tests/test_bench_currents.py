@@ -27,7 +27,7 @@ def schematic_op(tmp_path_factory):
         "vdd vcc 0 3.3",
         "rin rfin 0 50",
         "rout rfout 0 50",
-        "ikick vcc xdut.vref dc 0",
+        "ikick vcc xdut.set dc 0",
         ".control",
         "op",
         f"let bias_read = {probes.bias_current(point)}",
@@ -37,7 +37,7 @@ def schematic_op(tmp_path_factory):
         "print bias_read bias_direct core_read core_direct",
         "let drop_full = v(vcc) - v(xdut.out)",
         "let bias_full = bias_direct",
-        "alter ikick dc 30u",
+        "alter ikick dc 5u",
         "op",
         f"let drop_low = v(vcc) - v(xdut.out)",
         f"let bias_low = {direct_sum(q1)}",
@@ -65,7 +65,8 @@ def test_core_read_would_catch_a_missing_factor_of_two(schematic_op):
     assert abs(schematic_op["core_read"] / 2 / schematic_op["core_direct"] - 1) > 0.3
 
 
-# The startup and restart benches read the bias as the drop across RL
+# The startup and restart benches read the bias as the drop across RL. The kick moves the
+# servo's set point, since the servo would hold the bias against a kick anywhere else.
 def test_rl_drop_follows_the_bias(schematic_op):
     assert abs(schematic_op["bias_ratio"] - 1) > 0.005
     assert schematic_op["drop_ratio"] == pytest.approx(schematic_op["bias_ratio"], rel=2e-3)

@@ -163,3 +163,26 @@ def test_pins_follow_the_kit_order(written):
 def test_text_matches_the_module(written, point_file):
     _, body = written
     assert body == netlist.text(design.load(point_file))
+
+
+# Instance counts of the reference, Q1 and the ΔVBE pair
+def test_the_written_netlist_has_the_instance_counts_of_its_point(written):
+    point, body = written
+    netlist.check_counts(point, body)
+    assert netlist.instance_counts(body)["qb"] == point["qb"]["instances"]
+
+
+def test_a_netlist_with_one_pair_instance_is_refused_for_a_point_that_asks_for_more():
+    point = committed()
+    assert point["qa"]["instances"] > 1
+    body = netlist.text(case("lna_qa_one.toml"))
+    assert netlist.instance_counts(body)["qa"] == 1
+    with pytest.raises(netlist.NetlistError, match=r"\[qa\] asks for"):
+        netlist.check_counts(point, body)
+
+
+def test_a_missing_reference_is_refused():
+    point = committed()
+    body = "\n".join(line for line in netlist.text(point).splitlines() if not line.startswith("xqr_"))
+    with pytest.raises(netlist.NetlistError, match=r"\[qr\] asks for 1 instances and the netlist has 0"):
+        netlist.check_counts(point, body)

@@ -122,6 +122,33 @@ def test_a_break_of_one_grid_step_fails(tmp_path):
     assert "no closed tie ring" in report.misses
 
 
+# Taps of the bias rows, against pieces of a ring near Q1 and Q2
+def tap(drawing, x, y):
+    """A lone p+ tie of 1 x 1 um with one contact, its lower left corner at (x, y)."""
+    for name in ("Activ", "pSD", "Metal1"):
+        drawing.box(name, x, y, x + 1.0, y + 1.0)
+    drawing.box("Cont", x + 0.42, y + 0.42, x + 0.58, y + 0.58)
+
+
+@pytest.mark.parametrize("clearance, taps, breaks", [(10.1, 1, 0), (9.9, 0, 1)])
+def test_a_lone_tie_is_a_tap_only_beyond_the_distance_limit(tmp_path, clearance, taps, breaks):
+    drawing = closed_case(tmp_path)
+    layout, top = ring.read(drawing.write(tmp_path / "without_tap.gds"))
+    highest = max(hbt.box.top for hbt in ring.hbts(layout, top))
+    tap(drawing, 9.0, highest + clearance)
+    report = checked(drawing, tmp_path)
+    assert (report.taps, report.breaks, report.rings) == (taps, breaks, 1)
+    assert (report.misses == []) == (breaks == 0)
+
+
+def test_a_lone_tie_far_from_q1_and_q2_passes(tmp_path):
+    drawing = closed_case(tmp_path)
+    tap(drawing, 60.0, 5.0)
+    report = checked(drawing, tmp_path)
+    assert report.misses == [] and report.taps == 1
+    assert "taps away from Q1 and Q2: 1" in ring.text(report)
+
+
 # Contact gaps
 def gap_case(tmp_path, gap):
     """One gap of `gap` um between two contacts of the bottom side, the rest at 0.36 um."""
@@ -283,6 +310,8 @@ def test_the_drawn_rings_against_the_generators_pitch():
     ties, _ = ring.tie(layout, top)
     worked = []
     for polygon in ties.each():
+        if not polygon.holes():
+            continue
         box = polygon.bbox().to_dtype(layout.dbu)
         x0, y0, x1, y1 = box.left, box.bottom, box.right, box.top
         centres = [(x, y) for x in along(x0, x1) for y in along(y0, y0 + w) + along(y1 - w, y1)]

@@ -91,5 +91,8 @@ def test_a_part_alone_leaves_only_its_instances_drawing_mismatch():
     text, count = split.variant_netlist(committed(), "pair", "alone")
     drawing = [line.split()[0] for line in text.splitlines()
                if line.startswith("x") and not line.endswith(" mm_ok=0")]
-    assert sorted(drawing) == sorted([f"xqa_{k}" for k in range(1, 5)] + [f"xqb_{k}" for k in range(1, 5)])
-    assert count == 8
+    point = committed()
+    expected = [f"xqa_{k}" for k in range(1, point["qa"]["instances"] + 1)]
+    expected += [f"xqb_{k}" for k in range(1, point["qb"]["instances"] + 1)]
+    assert sorted(drawing) == sorted(expected)
+    assert count == len(expected) > 2
