@@ -1,0 +1,34 @@
+* lna supply step: bias after VCC steps up by 100 mV, against the operating point at the higher supply
+xdut rfin rfout vcc 0 lna
+vdd vcc 0 dc {vdd} pwl(0 {vdd} 1u {vdd} 1.01u {vdd+0.1})
+rin rfin 0 50
+rout rfout 0 50
+
+* Gear integration and a tighter truncation-error factor, as in benches/startup.sp
+.option method=gear trtol=1
+
+.control
+set num_threads=1
+
+* The drop across RL carries the collector current of Q2 alone at DC, so it stands for the bias.
+op
+let supply = v(vcc)
+set supply_v = $&supply
+let high = supply + 0.1
+set high_v = $&high
+alter vdd dc = $high_v
+op
+let drop = v(vcc) - v(xdut.out)
+set drop_high = $&drop
+alter vdd dc = $supply_v
+
+* Step at 1 us, then 20 us to settle. The stop time is 0.3 ns past a round time for the
+* reason given in benches/startup.sp.
+tran 2n 21.0003u 0 5n
+let drop = v(vcc) - v(xdut.out)
+let deviation = abs(drop/$drop_high - 1)*100
+meas tran step_peak_pct max deviation from=1u to=21u
+meas tran step_error_pct max deviation from=16u to=21u
+print step_peak_pct step_error_pct
+.endc
+.end
