@@ -34,9 +34,10 @@ let peak = vecmax(v(xdut.out) - v(xdut.mid))
 set error_fast = $&error
 set peak_fast = $&peak
 
-* 100 us ramp
+* 100 us ramp, steps of at most 100 ns. With 20 ns the extracted netlist of the servo took
+* 20772 points and 311 s at tt_27, against 4102 points and 50 s, with the same bias.
 alter @vdd[pwl] = [ 0 0 100e-6 $supply_v ]
-tran 50n 400.0003u 0 20n uic
+tran 50n 400.0003u 0 100n uic
 let drop = v(vcc) - v(xdut.out)
 let error_slow = abs(drop[length(drop) - 1]/$drop_op - 1)*100
 let peak_slow = vecmax(v(xdut.out) - v(xdut.mid))

@@ -22,13 +22,13 @@ let drop = v(vcc) - v(xdut.out)
 set drop_high = $&drop
 alter vdd dc = $supply_v
 
-* Step at 1 us, then 20 us to settle. The stop time is 0.3 ns past a round time for the
+* Step at 1 us, then 10 us to settle. The stop time is 0.3 ns past a round time for the
 * reason given in benches/startup.sp.
-tran 2n 21.0003u 0 5n
+tran 10n 11.0003u 0 20n
 let drop = v(vcc) - v(xdut.out)
 let deviation = abs(drop/$drop_high - 1)*100
-meas tran step_peak_pct max deviation from=1u to=21u
-meas tran step_error_pct max deviation from=16u to=21u
+meas tran step_peak_pct max deviation from=1u to=11u
+meas tran step_error_pct max deviation from=6u to=11u
 print step_peak_pct step_error_pct
 .endc
 .end

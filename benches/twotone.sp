@@ -17,9 +17,11 @@ optran 1 1 1 100n 100u 20u
 set num_threads=1
 
 * Windows of 10 ns hold whole periods of both tones and both IM3 products, so the bins do not
-* leak. The windows start after the start-up of the tones; the study in doc/twotone_study.md
-* chose the step and lengths against a 1 ps run with 50 ns windows.
-let step_s = 4e-12
+* leak. The windows start after the start-up of the tones. The study in doc/twotone_study.md
+* ran the step and lengths against a 1 ps run with 50 ns windows, and the step is its coarse
+* variant of 8 ps, within 0.006 dB of that run, since the extracted netlist with the bias servo
+* takes about 2.6 times as long for each step as the one of the study.
+let step_s = 8e-12
 let settle_s = 20e-9
 let window_s = 10e-9
 let stop_s = settle_s + 2*window_s + 4*step_s

@@ -105,19 +105,23 @@ Second round, R19 to R24
      - answered by
    * - R19
      - the bias spread has a share from the ΔVBE pair that neither more reference instances nor a servo removes
-     - Not answered yet.
-       The share is held by the pending row ``lna:spec:supply_3sigma`` and by the stretch row ``lagtune:stretch:bias_mismatch`` in ``signoff/pending``.
-       Splitting the spread into its sources and sizing the pair for its share is the work of the open mismatch-repair issue.
+     - ``make split`` (``doc/bias_split.md``) splits the schematic's spread by source, one part ideal at a time.
+       The pair is twelve instances a side, and the servo of case C6 takes QR and Q1 out of the bias.
+       ``tests/test_netlist.py::test_a_netlist_with_one_pair_instance_is_refused_for_a_point_that_asks_for_more``
+       holds the written netlist to the instance counts of the reference, Q1 and the pair in the design point, with a case of its own.
+       The stretch row ``bias_mismatch`` reads the spread at tt_27 in CI.
    * - R20
      - a bias loop that crosses over below 10 MHz is seen by no bench
-     - The block has no bias servo loop today.
-       The bias is an open mirror from a PTAT core, so there is no loop to break.
-       The finding applies if a servo is added, and nothing answers it until then.
+     - The servo of case C6 is such a loop.
+       ``lagtune.loop`` breaks it at the gate of its sensing input and runs .ac from 1 kHz, and the project row ``phase_margin`` requires 45 degrees at every corner.
+       The row ``supply_step`` holds the bias 5 to 10 us after VCC steps by 100 mV.
+       CCOMP and RZERO, the compensation parts, are among the sizes of ``lagtune.study``.
+       ``tests/test_loop.py`` checks the margin against a two-pole loop worked by hand, and ``tests/test_supply_step.py`` the step figures against a single lag.
    * - R21
      - the S21 three-sigma row fails at the worst crossing
-     - Held until the mismatch repair.
-       The crossings study (see R22) found that worst crossing and kept it as the project corner ``slow_fast_125`` in ``signoff/lna.toml``.
-       The three-sigma rows for S21 are not built yet.
+     - The project rows ``s21_3sigma`` and ``nf_3sigma`` at ``slow_fast_125`` and ``s11_3sigma`` at ss_125, each of 30 samples.
+       The servo holds the same current at slow_fast_125 as at ff_125, since the transistor corner no longer sets it, so the nominal S21 at slow_fast_125 rose while ``supply_3sigma`` still holds at ff_125.
+       The wiring that extraction leaves out moved S21 there by 0.013 dB in ``doc/wiring.md``, on the design point before the servo.
    * - R22
      - the cold crossing is the worst case for K and probably for IIP3
      - The crossings study.

@@ -26,7 +26,7 @@ def test_the_peak_and_the_settled_error_match_the_lag(tmp_path):
     peak = SLOPE * STEP / (1 + SLOPE * STEP) * 100
     assert math.isclose(values["step_peak_pct"], peak, rel_tol=0.02)
 
-    # The window starts 15 us after the step, where exp(-3) of the peak is left
-    error = peak * math.exp(-(16e-6 - EDGE) / TAU)
+    # The window starts 5 us after the step, where exp(-1) of the peak is left
+    error = peak * math.exp(-(6e-6 - EDGE) / TAU)
     assert math.isclose(values["step_error_pct"], error, rel_tol=0.05)
-    assert values["step_error_pct"] < values["step_peak_pct"] / 10
+    assert values["step_error_pct"] < values["step_peak_pct"] / 2

@@ -10,6 +10,8 @@ The bias comes from a ΔVBE core of npn13G2 devices closed by an sg13_hv_pmos mi
 
 The mirror feeds a reference device QR, which sets the current of Q1 through an isolation resistor RB with base-current compensation, and a stack of two VBE plus a resistor that biases the base of Q2. A pull-up, a sense device and an injector form the start-up path. The sense device holds the injector off once the core runs.
 
+A servo holds the current of Q1 against the PTAT core, so that neither QR nor Q1 sets it. One PTAT unit flows through RSET, an rppd from VCC, and an NMOS pair compares the drop across it with the drop across RL, which it senses through 20 kohm so that the RF output is not loaded. The pair drives a PMOS injector with a source resistor, which adds current into the reference node beside the mirror's own three units. The bias is then the PTAT unit current times RSET over RL, and the mismatch of QR and Q1 enters only through the loop gain of about 45 dB. The pair's output node is an integrator, CCOMP in series with RZERO, whose zero lies above the pole at the base of Q1. That pole comes from RB against CIN and CF, which the gain of Q1 multiplies, and lies between about 0.2 and 0.5 MHz. The loop crosses over near 0.7 MHz.
+
 | port | direction | description |
 |---|---|---|
 | RFIN | input | 50 ohm RF input, DC-blocked on chip |
