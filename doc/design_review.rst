@@ -6,6 +6,7 @@ The plan's review (``design-review.md`` in the shared folder) found R1 to R18 in
 Each row below names the test or run in this repository that answers it, or the row of ``signoff/pending`` that holds it until its part is built.
 Another review of the plan added three cases, C1 to C3, which follow the tables in their own section.
 Two more cases, C4 and C5, came from a random draw of sizes and from a note of the sign-off run.
+C6 came from the review of the first block, the mismatch case that R19 to R21 work through.
 
 First round, R1 to R18
 ----------------------
@@ -58,7 +59,7 @@ First round, R1 to R18
    * - R9
      - the IIP3 margin was about zero
      - The ``iip3`` row runs the twotone bench at every corner on the extracted netlist.
-       It misses at ss_m40 and at fast_slow_m40 and stays open as ``lna:spec:iip3`` until the cold-corner repair.
+       It misses at fast_slow_m40 and stays open as ``lna:spec:iip3`` until the cold-corner repair.
    * - R10
      - the current ceiling left 0.2 mA at fast 125 C
      - The ``supply`` row on the extracted netlist at ff_125 with the real bias cell, and the ``supply_3sigma`` row.
@@ -144,7 +145,7 @@ Second round, R19 to R24
        and ``lagtune.crossings`` writes the report ``doc/crossings.md`` from signoff's table ``values.csv``.
        The project writes no runner of its own.
 
-Review cases C1 to C5
+Review cases C1 to C6
 ---------------------
 
 **C1. Mismatch against the binding rows.**
@@ -152,11 +153,10 @@ This case held.
 The kit gives every npn13G2 instance an area spread of 10% (one sigma), whatever its Nx.
 With two Q1 instances and one reference device the bias spread was 11.6% (sigma over mean) in a schematic run at tt_27.
 Q1 is now ten instances of Nx = 2, each with its own emitter resistor, the reference QR has a matching emitter resistor, and the ΔVBE pair is four instances a side.
-The spread is 6 to 8% on the extracted netlist, and most of what remains comes from QR, which is one device.
+The spread was then 6 to 8% on the extracted netlist, and most of it came from QR, which is one device.
 The project rows ``vce_3sigma`` (ss_m40) and ``supply_3sigma`` (ff_125) hold those rows at mean plus three sigma of 30 samples.
-``vce_3sigma`` is met.
-``supply_3sigma`` misses by a few hundredths of a milliampere and is open in ``signoff/pending``, because taking the current down far enough would cost S21 and S11 margin at ss_125.
-The IIP3 row at three sigma is held by ``lagtune:iip3_3sigma``, since the nominal IIP3 already misses at the cold corners.
+Both are met since the servo of case C6, which took the spread to about 2.3%.
+The IIP3 row at three sigma is held by ``lagtune:iip3_3sigma``, since the nominal IIP3 already misses at a cold corner.
 
 **C2. Conditional stability.**
 This case held.
@@ -194,3 +194,53 @@ That stays open in ``signoff/pending`` as ``lagtune:pex:hbt_wiring``.
 NF moves by at most 0.04 dB, S21 by 0.013 dB and S11 by 0.18 dB, and every row stays met.
 ``tests/test_wiring.py`` checks the estimate against a strap and a via array whose figures the test works out in its comments.
 The figures are in ``doc/wiring.md``.
+
+**C6. Binding rows at three sigma of mismatch.**
+This case held.
+On the extracted netlist of b4637ca the bias spread 6.3% (sigma over mean) at tt_27, and S21 and S11 at ss_125 failed at three sigma of 30 samples although they passed at every nominal corner.
+``make split`` put 6.0% of the schematic's spread on QR alone, 3.4% on the ΔVBE pair of four instances a side, and 1.9% on Q1.
+More reference instances at the density of Q1 would have cost about 4.6 mA, so we added a servo that takes QR and Q1 out of the bias, and twelve pair instances a side.
+The servo holds the drop across RL at the drop that one PTAT unit makes across RSET.
+``doc/bias_split.md`` gives the split of the schematic after the repair, and the figures below come from the CI run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - row
+     - corner
+     - limit
+     - before the repair
+     - after
+   * - bias_mismatch
+     - tt_27
+     - at most 5%
+     - 6.3%
+     - 2.33%
+   * - supply_3sigma
+     - ff_125
+     - at most 10 mA
+     - 10.05 mA
+     - 9.09 mA
+   * - s21_3sigma
+     - slow_fast_125
+     - at least 12 dB
+     - not built
+     - 12.56 dB, mean less three sigma
+   * - nf_3sigma
+     - slow_fast_125
+     - at most 3.5 dB
+     - not built
+     - 3.30 dB
+   * - s11_3sigma
+     - ss_125
+     - at most -10 dB
+     - not built
+     - -11.10 dB
+
+signoff prints 13.14 dB for ``s21_3sigma``, which is mean plus three sigma.
+For a row with a min that is the side away from the limit, so ``make lower-side`` reads the lower side from the same samples, and the row ``lagtune:sigma:s21_3sigma`` in ``signoff/pending`` says why.
+The nominal S21 at slow_fast_125 rose from 12.43 to 12.86 dB, because the servo gives that corner the current of ff_125, where the transistor corner no longer moves the bias.
+The nominal supply at ff_125 rose from 8.34 to 8.55 mA, and ``supply_3sigma`` still fell by about 1 mA, because the spread of the supply is now mostly the pair's.
+IIP3 at fast_slow_m40 fell from -8.53 to -8.72 dBm, since the current there is a PTAT unit times RSET over RL at slow passives and -40 C.
+That row stays open for the cold-corner repair.

@@ -6,7 +6,7 @@ lagtune sizes, draws and signs off HBT low-noise amplifiers on IHP SG13G2, follo
 
 `lna` is a resistive shunt-feedback cascode from a 3.3 V supply. Ten npn13G2 instances of two emitters form the input device Q1, each with its own emitter resistor. Q2 is the cascode, RL the load and RF with CF the feedback. MIM capacitors block DC at both ports, with their bottom plates away from the base of Q1. A resistor of about 4 kohm from RFOUT to ground keeps the block unconditionally stable below the band, where the feedback through CF turns capacitive.
 
-The bias comes from a ΔVBE core of npn13G2 devices closed by an sg13_hv_pmos mirror, with sg13_hv_nmos cascodes that keep every HBT under 1.5 V. Its resistor is an rppd in series with an rsil, whose temperature coefficient of about 3100 ppm/K flattens the current over temperature. This trades some S21 at 125 C for current at -40 C, where IIP3 is lowest, and keeps the supply current at ff_125 well under its limit. The architecture lists rppd for the bias cell, so the rsil is a departure from it, and one netlist test that holds the block to the architecture's device table is a listed miss for that reason.
+The bias comes from a ΔVBE core of npn13G2 devices closed by an sg13_hv_pmos mirror, with sg13_hv_nmos cascodes that keep every HBT under 1.5 V. The pair is twelve instances a side, of one and of eight emitters, because the kit's mismatch model gives every instance the same area spread whatever its emitter count. Its resistor is an rppd in series with an rsil, whose temperature coefficient of about 3100 ppm/K flattens the current over temperature. This trades some S21 at 125 C for current at -40 C, where IIP3 is lowest, and keeps the supply current at ff_125 well under its limit. The architecture lists rppd for the bias cell, so the rsil is a departure from it, and one netlist test that holds the block to the architecture's device table is a listed miss for that reason.
 
 The mirror feeds a reference device QR, which sets the current of Q1 through an isolation resistor RB with base-current compensation, and a stack of two VBE plus a resistor that biases the base of Q2. A pull-up, a sense device and an injector form the start-up path. The sense device holds the injector off once the core runs.
 
@@ -30,7 +30,7 @@ make signoff
 make test
 ```
 
-`bash .ci/run` is what CI runs. It installs missing Debian packages, builds, tests, signs off and prints `signoff/pending`.
+`bash .ci/run` is what CI runs. It installs missing Debian packages, builds, tests, signs off, reads the lower side of the three-sigma S21 row with `make lower-side` (see Bias servo below), and prints `signoff/pending`.
 
 Only a last line of SIGNOFF PASS from `signoff run signoff/lna.toml` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and it is not a sign-off.
 
@@ -97,8 +97,42 @@ DRC, LVS, extraction and the lock comparison pass, and the planted faults bc_sho
 
 The startup bench also prints vce_q2_peak_v. Q2 sees about 3.3 V for the first microseconds of a ramp, before the cascode bias is up. Its base is then near ground, so the junction that must hold is collector to base (vbc_max of 5.1 V in the model), not the open-base collector-emitter rating.
 
-The schematic and the layout differ in one planned way. The emitter strap and ground return of each Q1 instance add about 2.8 ohm in the extracted netlist, so RE is drawn 2.8 ohm short and the schematic alone runs about 10% hotter than the layout.
+The schematic and the layout differ in two ways. The emitter strap and ground return of each Q1 instance add about 2.8 ohm in the extracted netlist, so RE is drawn 2.8 ohm short. The PTAT unit reads lower after extraction, as the section on the bias servo explains, and RSET is sized for the layout.
 
+
+## Bias servo
+
+The servo sets the bias as one PTAT unit times RSET over RL. RSET is an rppd of 1 by 108 um, about 28 kohm, and RL and RSET are the same material, so the resistor corner cancels in their ratio and the current of Q1 moves with the PTAT unit alone. The NMOS pair runs from a tail of about 3 uA, drawn 0.5 by 4 um against the 20 by 8 um of the sink that feeds RSET, so its transconductance is small enough for a 5.3 pF CCOMP. The injector is an sg13_hv_pmos of 32 by 1 um with 1.6 kohm in its source. It adds about 130 uA into vref at tt_27 on the extracted netlist, beside the 188 uA of the mirror's three units.
+
+The loop has its dominant pole at the pair's output and a second pole at the base of Q1, where RB works into CIN and into CF times the gain of Q1. That pole lies between about 0.2 and 0.5 MHz, below the crossover, so RZERO puts a zero near 0.5 MHz in series with CCOMP, and above it the loop falls at 20 dB a decade again. `lagtune.loop` is the bench `loop` in `signoff/lna.toml`. It copies the netlist that signoff gives, moves the gates of the sensing input to a node of their own, puts a voltage source between them and the net `sense`, and runs .ac from 1 kHz. The loop gain is T = -v(sense)/v(sense_break). The row `phase_margin` requires 45 degrees at every corner, and a second crossing of 0 dB under 100 MHz or a loop gain under 0 dB at 1 kHz fails the run. The voltage injection reads the gates' load against the 20 kohm that drives them, so above about 100 MHz it overstates T, and the crossover is sought only below that.
+
+| corner | loop gain at 1 kHz | crossover | phase margin |
+|---|---|---|---|
+| tt_27 | 44.9 dB | 662 kHz | 78.9 degrees |
+| ff_m40 | 43.6 dB | 753 kHz | 71.8 degrees, the least of the nine corners |
+| slow_fast_125 | 44.3 dB | 806 kHz | 92.2 degrees |
+| fast_slow_m40 | 44.8 dB | 542 kHz | 72.1 degrees |
+
+These come from a signoff run on eight cores of the design point of 1874d04, and the CI run below gave the same phase margins.
+
+We also scaled each compensation part by 0.5 and 1.5, one at a time, in a copy of 1874d04, and ran `signoff sim signoff/lna.toml loop` on its extracted netlist at the eleven corners. The least phase margin stays above 45 degrees.
+
+| part scaled | least phase margin | at |
+|---|---|---|
+| CCOMP length, 0.5 times | 53.7 degrees | ff_m40 |
+| CCOMP length, 1.5 times | 82.3 degrees | fast_slow_m40 |
+| RZERO length, 0.5 times | 53.7 degrees | fast_slow_m40 |
+| RZERO length, 1.5 times | 80.1 degrees | ff_m40 |
+
+CCOMP and RZERO are also among the sizes of `make study`, the start-up study. Its report in `doc/startup_study.md` is still the run of 920a270, from before the servo. The row `supply_step` steps VCC from 3.3 to 3.4 V in 10 ns and holds the drop across RL, 5 to 10 us later, within 0.5% of the operating point at 3.4 V. It reads 0.0006% at most. The drop leaps by 5 to 7% at the edge itself, because COUT holds the output node, and comes back within a few microseconds.
+
+The layout holds the servo's devices in the bias rows, except RSENSE, which lies along the out strap beside RL so that the RF node stays inside the block. Each sg13_hv_nmos now gets a p+ substrate tie beside it, as each sg13_hv_pmos has its n-well tie, since LU.b fails on an NMOS more than 20 um from a tie. `lagtune.ring` reads a lone tie more than 10 um from every Q1 and Q2 instance as a tap of the bias rows, and any other piece without a hole as a break. A ring cut twice far from Q1 and Q2 would therefore read as two taps.
+
+The extracted PTAT unit is about 13% lower than the schematic's at tt_27. ΔVBE is the same in both, and the resistor reads about 15% higher, because the extracted net qbe between the QB emitters and the rppd part of the PTAT resistor carries resistances of up to 13.6 kohm in its mesh. RSET is drawn for the extracted netlist, 108 um long where the schematic alone would need about 90 um. The schematic therefore runs about 26% hotter than the layout, 7.51 against 5.94 mA of bias at tt_27.
+
+`make split` ran on 1874d04 and wrote `doc/bias_split.md`. In the schematic at tt_27 the bias spreads 2.17% with 100 samples. The pair of twelve instances a side spreads 2.08% alone, RL with RSET 0.50%, and QR and Q1 0.03% each, since the loop takes them out.
+
+signoff's statistic `3sigma` is mean plus three sigma for every row, also for a row that has a min. For `s21_3sigma` that is the side away from the limit, so signoff reads 13.14 dB where mean less three sigma is 12.56 dB. `make lower-side` runs `lagtune.lower`, which reads the row from `signoff/lna.toml`, takes the same 30 sample runs that signoff left in `build/signoff/lna/spec/band`, and fails when mean less three sigma misses the min. CI runs it after signoff, and `lagtune:sigma:s21_3sigma` in `signoff/pending` holds the tool's side of it.
 
 ## Start-up benches
 
@@ -112,15 +146,15 @@ We showed the mechanism with a source point placed just after a settled point of
 | xqsense without self-heating, 100 fF on its collector, reltol 1e-4, or the trapezoidal rule | 1e-16 s | stops at xqsense in each case |
 | none | 1e-15 s to 1e-10 s | completes |
 
-The sense node and the thermal node of the sense HBT are therefore not the cause, and the fault was numerical. xqsense is the device that gives up because it sits in deep saturation once the core runs, with 6.6 mV across it at tt_27, far below the 0.4 V at which the model card's range starts, and its collector current is the small difference of two transport currents of about 15 uA. Each run now stops 0.3 ns past a round time. Settled steps that start from a round time cannot add up to that, and steps that start elsewhere come within a rounding error of it only by chance. The extra source points before the stop times are gone. No tolerance changed. On the netlist of that failing run both ramps then completed in 50 s. `make study` runs both benches with these decks at every corner, on the design point and on 18 points that each scale one bias or start-up size by 0.5 or 1.5. In the run recorded in `doc/startup_study.md`, on 920a270, all 418 runs gave a value. The study also shows where the start-up path has its margin. With the pull-up at half its length, startup_current comes to 1.03%, 1.05% and 1.21% at tt_m40, ss_m40 and fast_slow_m40, against 1%, so the pull-up must not be made much shorter than its 80 um.
+The sense node and the thermal node of the sense HBT are therefore not the cause, and the fault was numerical. xqsense is the device that gives up because it sits in deep saturation once the core runs, with 6.6 mV across it at tt_27, far below the 0.4 V at which the model card's range starts, and its collector current is the small difference of two transport currents of about 15 uA. Each run now stops 0.3 ns past a round time. Settled steps that start from a round time cannot add up to that, and steps that start elsewhere come within a rounding error of it only by chance. The extra source points before the stop times are gone. No tolerance changed. On the netlist of that failing run both ramps then completed in 50 s. `make study` runs both benches with these decks at every corner, on the design point and on 18 points that each scale one bias or start-up size by 0.5 or 1.5. In the run recorded in `doc/startup_study.md`, on 920a270, all 418 runs gave a value. Since the bias servo the 100 us ramp takes steps of at most 100 ns. With 20 ns the extracted netlist took 20772 points and 311 s at tt_27, against 4102 points and 50 s, with the same bias after the ramp. The study also shows where the start-up path has its margin. With the pull-up at half its length, startup_current comes to 1.03%, 1.05% and 1.21% at tt_m40, ss_m40 and fast_slow_m40, against 1%, so the pull-up must not be made much shorter than its 80 um.
 
 ## Two-tone bench
 
-`benches/twotone.sp` drives RFIN from a 50 ohm source with two tones at 2.40 and 2.50 GHz. Each tone has the available power Pin = Vs²/(8R) of its open-circuit amplitude Vs. The deck runs a transient from the operating point at -40 dBm and another at -35 dBm per tone, with 4 ps steps, and writes two windows of 10 ns after 20 ns of settling. Each window holds a whole number of periods of both tones and of both IM3 products, at 2.30 and 2.60 GHz, so the FFT in `lagtune.measure` needs no window function and no tone leaks into another bin. The FFT takes the simulator's own points, and the run fails if ngspice left the 4 ps step inside a window. IIP3 = Pin + (P1 - P3)/2 for each IM3 product against the tone beside it, in the second window. The bench prints the least of the four figures, two products at two levels, as iip3_dbm.
+`benches/twotone.sp` drives RFIN from a 50 ohm source with two tones at 2.40 and 2.50 GHz. Each tone has the available power Pin = Vs²/(8R) of its open-circuit amplitude Vs. The deck runs a transient from the operating point at -40 dBm and another at -35 dBm per tone, with 8 ps steps, and writes two windows of 10 ns after 20 ns of settling. Each window holds a whole number of periods of both tones and of both IM3 products, at 2.30 and 2.60 GHz, so the FFT in `lagtune.measure` needs no window function and no tone leaks into another bin. The FFT takes the simulator's own points, and the run fails if ngspice left the deck's step inside a window. IIP3 = Pin + (P1 - P3)/2 for each IM3 product against the tone beside it, in the second window. The bench prints the least of the four figures, two products at two levels, as iip3_dbm.
 
 The run fails when a tone or a product moves by more than 0.1 dB from one window to the next, because the bias has then not settled (review R6), or when the IM3 slope between the levels is not 3 within 0.3. The same deck runs .op, .ac and .noise at 2.45 GHz, and the post script computes the figure of merit G·IIP3·f/((F - 1)·P_DC) of equation 4.5.1 from that run, with G and F as ratios, IIP3 and P_DC in mW and f in GHz. `lagtune.measure` also has the bandwidth form of equation 4.7.2. The bench does not print it, since the specification has no row for it.
 
-The architecture and review R6 asked for 50 ns windows, so that each IM3 product lies five bins from its tone. We use 10 ns, because in a coherent window a product needs no guard bins, and the drift that R6 feared is small here. `make twotone-study` ran the deck on 0bd093d against a 1 ps reference with two 50 ns windows after 60 ns, on the extracted netlist at tt_27 and ss_m40, together with a step of 8 ps and a settling time of 10 ns. The chosen deck lies within 0.02 dB of the reference and takes about a tenth of its time. The other two variants lie as close, so the figure does not hang on the step or the settling time. `doc/twotone_study.md` holds the run.
+The architecture and review R6 asked for 50 ns windows, so that each IM3 product lies five bins from its tone. We use 10 ns, because in a coherent window a product needs no guard bins, and the drift that R6 feared is small here. `make twotone-study` ran the deck on 0bd093d against a 1 ps reference with two 50 ns windows after 60 ns, on the extracted netlist at tt_27 and ss_m40, together with a step of 8 ps and a settling time of 10 ns. The chosen deck lies within 0.02 dB of the reference and takes about a tenth of its time. The other two variants lie as close, so the figure does not hang on the step or the settling time. `doc/twotone_study.md` holds the run. Since the bias servo the deck takes the study's coarse step of 8 ps, which lay within 0.006 dB of the reference, because each step of the larger extracted netlist takes about 2.6 times as long. At tt_27 and fast_slow_m40 the two steps gave IIP3 within 0.002 dB of each other on the servo's design point.
 
 | variant | IIP3 at tt_27 | IIP3 at ss_m40 | run time at tt_27 |
 |---|---|---|---|
@@ -165,8 +199,8 @@ NF moves by less than 0.04 dB at every corner, so the design point stands. S11 m
 |---|---|
 | `design/lna.toml` | the design point |
 | `characterisation/npn13G2.csv` | the npn13G2 sweep at the nine corners, written by `lagtune.device` |
-| `lagtune/` | the design-point reader, circuit, netlist writer, probe lists, layout generator, tie-ring check, device characterisation and optimum search, crossings report, start-up study, wiring estimate, the benches' post-processing in `measure.py` and the two-tone study |
-| `benches/` | ngspice decks that signoff runs on the extracted netlist: op, sp, noise, startup, restart, twotone |
+| `lagtune/` | the design-point reader, circuit, netlist writer, probe lists, layout generator, tie-ring check, device characterisation and optimum search, crossings report, start-up study, wiring estimate, the benches' post-processing in `measure.py`, the two-tone study, the servo's loop-break bench in `loop.py` and the lower side of the three-sigma S21 row in `lower.py` |
+| `benches/` | ngspice decks that signoff runs on the extracted netlist: op, sp, band, noise, startup, restart, supply_step, twotone |
 | `signoff/lna.toml` | the sign-off configuration, which includes the specification `signoff/lna.limits.toml` |
 | `signoff/crossings.toml` | the crossings study, run by `make crossings` |
 | `doc/crossings.md` | the report of the last crossings run, written by `lagtune.crossings` |
