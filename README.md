@@ -66,34 +66,39 @@ The supply is not a range of the specification, which holds VCC at 3.3 V. The su
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 5a7e2f4, restricted to two cores with `taskset -c 0,1`, on the extracted netlist with `parasitics = "rc"`. There `signoff run signoff/lna.toml` took 1264 s and the whole CI run 1405 s. That is about 660 s more than the run of c757a90, of which the twotone bench at eleven corners took about 500 s in the run of 0bd093d. After any run the same figures are in `build/signoff/lna/spec/table.md` and `values.csv` beside it.
+The figures below come from `.ci/run` on a clean clone of commit 1874d04, restricted to two cores with `taskset -c 0,1`, on the extracted netlist with `parasitics = "rc"`. There `signoff run signoff/lna.toml` took 2696 s and the whole CI run 2795 s, against 1264 s and 1405 s for 5a7e2f4 before the servo. The runs themselves took 80 CPU minutes, of which the twotone bench took 23 at 125 s a corner and the startup bench 20 at 108 s a corner. After any run the same figures are in `build/signoff/lna/spec/table.md` and `values.csv` beside it.
 
 | row | limit | tt_27 | worst | at |
 |---|---|---|---|---|
-| s21 | at least 12 dB | 13.77 | 12.43 | slow_fast_125 |
-| nf | at most 3.5 dB | 2.24 | 3.25 | slow_fast_125 |
-| s11 | at most -10 dB | -15.3 | -10.8 | ss_125 |
-| iip3 | at least -8 dBm | -6.21 | -8.53 | fast_slow_m40, open |
-| supply | at most 10 mA | 6.43 | 8.34 | ff_125 |
-| vce | at most 1.5 V | 0.99 | 1.08 | ss_m40 |
+| s21 | at least 12 dB | 13.85 | 12.85 | slow_fast_125 |
+| nf | at most 3.5 dB | 2.24 | 3.21 | slow_fast_125 |
+| s11 | at most -10 dB | -15.6 | -11.8 | ss_125 |
+| iip3 | at least -8 dBm | -6.06 | -8.72 | fast_slow_m40, open |
+| supply | at most 10 mA | 6.70 | 8.55 | ff_125 |
+| vce | at most 1.5 V | 0.99 | 1.03 | ff_m40 |
 
-The project's own rows in `signoff/lna.toml` came out as follows in the same run.
+The project's own rows in `signoff/lna.toml` came out as follows in the same run. The three-sigma rows are mean plus or minus three sigma of 30 samples at the corner named.
 
 | row | limit | worst | at |
 |---|---|---|---|
-| startup, bias after a held state | at most 2% | 0.0006% | fast_slow_m40 |
-| startup_ramp, bias after a 1 us and a 100 us ramp | at most 2% | 0.0008% | fast_slow_m40 |
+| startup, bias after a held state | at most 2% | 0.0003% | fast_slow_m40 |
+| startup_ramp, bias after a 1 us and a 100 us ramp | at most 2% | 0.0003% | fast_slow_m40 |
 | startup_current | at most 1% | 0.60% | fast_slow_m40 |
-| stability_k, K from 10 MHz to 200 GHz | at least 1 | 1.034 | fast_slow_m40 |
+| stability_k, K from 10 MHz to 200 GHz | at least 1 | 1.028 | ff_m40 |
 | stability_delta | at most 1 | 0.976 | fast_slow_m40 |
-| vce_3sigma | at most 1.5 V | 1.22 V | ss_m40 |
-| supply_3sigma | at most 10 mA | 10.05 mA | ff_125, open |
+| supply_step | at most 0.5% | 0.0006% | fast_slow_m40 |
+| phase_margin of the bias servo | at least 45 degrees | 71.8 degrees | ff_m40 |
+| vce_3sigma | at most 1.5 V | 1.05 V | ss_m40 |
+| supply_3sigma | at most 10 mA | 9.09 mA | ff_125 |
+| s21_3sigma, from `make lower-side` | at least 12 dB | 12.56 dB | slow_fast_125 |
+| nf_3sigma | at most 3.5 dB | 3.30 dB | slow_fast_125 |
+| s11_3sigma | at most -10 dB | -11.10 dB | ss_125 |
 
-IIP3 misses at two corners, -8.53 dBm at fast_slow_m40 and -8.10 dBm at ss_m40. Both are cold corners, with the most gain at the least current. The stretch row fom is 1.01 per mW at tt_27 and 0.57 per mW at ss_125, its worst corner, and it is under 1 at four corners at 125 C and at ss_27.
+The bias spreads 2.33% (sigma over mean of 30 samples at tt_27), which is the stretch row bias_mismatch, against 5%. signoff prints 13.14 dB for s21_3sigma, which is mean plus three sigma, so the table gives the lower side that `make lower-side` read from the same samples.
 
-The inner tie rings of 5a7e2f4 moved these figures a little against the run of 0bd093d, by 0.02 mA of supply current at tt_27 and 0.02 dB of S21 at slow_fast_125. We have not traced which extracted element moved them.
+IIP3 misses at fast_slow_m40, at -8.72 dBm, the cold corner with slow passives, where the servo gives the least current at the most gain. ss_m40, which missed before the servo, now reads -7.87 dBm. The stretch row fom is 1.03 per mW at tt_27 and 0.71 per mW at ss_125, its worst corner, and it is under 1 at the 125 C corners and at ss_27. The stretch row s22 is met, at -10.15 dB at ff_m40.
 
-DRC, LVS, extraction and the lock comparison pass, and the planted faults bc_short, metal_spacing, tie_ring_removed and startup_removed fail their checks. The run ends in SIGNOFF OPEN, which is not a sign-off. The rows behind that are iip3 and supply_3sigma, listed with their reasons in `signoff/pending` together with the stretch rows, a ramp fault that cannot catch reliably, and the parts of the plan that are not built yet.
+DRC, LVS, extraction and the lock comparison pass, and the planted faults bc_short, metal_spacing, tie_ring_removed and startup_removed fail their checks. The run ends in SIGNOFF OPEN, which is not a sign-off. The row behind that is iip3, listed with its reason in `signoff/pending` together with the tool rows, the stretch rows, a ramp fault that cannot catch reliably, and the parts of the plan that are not built yet.
 
 The startup bench also prints vce_q2_peak_v. Q2 sees about 3.3 V for the first microseconds of a ramp, before the cascode bias is up. Its base is then near ground, so the junction that must hold is collector to base (vbc_max of 5.1 V in the model), not the open-base collector-emitter rating.
 
@@ -113,7 +118,7 @@ The loop has its dominant pole at the pair's output and a second pole at the bas
 | slow_fast_125 | 44.3 dB | 806 kHz | 92.2 degrees |
 | fast_slow_m40 | 44.8 dB | 542 kHz | 72.1 degrees |
 
-These come from a signoff run on eight cores of the design point of 1874d04, and the CI run below gave the same phase margins.
+These come from a signoff run on eight cores of the design point of 1874d04, and the CI run of 1874d04 under Results gave the same phase margins.
 
 We also scaled each compensation part by 0.5 and 1.5, one at a time, in a copy of 1874d04, and ran `signoff sim signoff/lna.toml loop` on its extracted netlist at the eleven corners. The least phase margin stays above 45 degrees.
 
@@ -124,7 +129,7 @@ We also scaled each compensation part by 0.5 and 1.5, one at a time, in a copy o
 | RZERO length, 0.5 times | 53.7 degrees | fast_slow_m40 |
 | RZERO length, 1.5 times | 80.1 degrees | ff_m40 |
 
-CCOMP and RZERO are also among the sizes of `make study`, the start-up study. Its report in `doc/startup_study.md` is still the run of 920a270, from before the servo. The row `supply_step` steps VCC from 3.3 to 3.4 V in 10 ns and holds the drop across RL, 5 to 10 us later, within 0.5% of the operating point at 3.4 V. It reads 0.0006% at most. The drop leaps by 5 to 7% at the edge itself, because COUT holds the output node, and comes back within a few microseconds.
+CCOMP and RZERO are also among the sizes of `make study`, the start-up study. Its report in `doc/startup_study.md` is still the run of 920a270, from before the servo. We ran the study on 258a6bf for the design point and the four points above alone, into `doc/startup_study_servo.md`. The design point, both RZERO points and CCOMP at half length gave every value, with startup_current at most 0.60% and both bias errors under 0.001%. With CCOMP at 1.5 times, ngspice stopped the 1 us ramp at tt_125 and slow_fast_125 with "Timestep too small" at a QA instance, 30 and 32 us into the run. signoff then left the ramp rows out of its table at every corner, so the report reads miss at the other nine corners as well, although their run logs hold values within the limits. We have not traced the stop. It is numerical, of the kind of case C4, and it warns that a longer CCOMP needs a look at the startup bench first. The row `supply_step` steps VCC from 3.3 to 3.4 V in 10 ns and holds the drop across RL, 5 to 10 us later, within 0.5% of the operating point at 3.4 V. It reads 0.0006% at most. The drop leaps by 5 to 7.5% at the edge itself, because COUT holds the output node, and comes back within a few microseconds.
 
 The layout holds the servo's devices in the bias rows, except RSENSE, which lies along the out strap beside RL so that the RF node stays inside the block. Each sg13_hv_nmos now gets a p+ substrate tie beside it, as each sg13_hv_pmos has its n-well tie, since LU.b fails on an NMOS more than 20 um from a tie. `lagtune.ring` reads a lone tie more than 10 um from every Q1 and Q2 instance as a tap of the bias rows, and any other piece without a hole as a break. A ring cut twice far from Q1 and Q2 would therefore read as two taps.
 
@@ -161,7 +166,7 @@ The architecture and review R6 asked for 50 ns windows, so that each IM3 product
 | reference, 1 ps, two 50 ns windows after 60 ns | -6.241 dBm | -8.129 dBm | 671 s |
 | chosen, 4 ps, two 10 ns windows after 20 ns | -6.223 dBm | -8.117 dBm | 64 s |
 
-One corner of the twotone bench took 60 s of ngspice time on one core, and 71 s with the extraction, in a `signoff sim` run of tt_27 alone with `-j 1` on a clean clone of 0bd093d. Thirty mismatch samples at one corner, which the mismatch repair adds, would then take about 15 minutes on two cores, and CI stays well within its 60 minutes.
+One corner of the twotone bench took 60 s of ngspice time on one core, and 71 s with the extraction, in a `signoff sim` run of tt_27 alone with `-j 1` on a clean clone of 0bd093d. On the servo's netlist a corner took 125 s at 8 ps in the CI run of 1874d04. Thirty mismatch samples at one corner, which the cold-corner repair adds, would then take about 31 minutes on two cores, and that does not fit beside the 47 minutes of CI today.
 
 ## Substrate-tie rings
 
