@@ -117,7 +117,7 @@ Second round, R19 to R24
        ``lagtune.loop`` breaks it at the gate of its sensing input and runs .ac from 1 kHz, and the project row ``phase_margin`` requires 45 degrees at every corner.
        The row ``supply_step`` holds the bias 5 to 10 us after VCC steps by 100 mV.
        CCOMP and RZERO, the compensation parts, are among the sizes of ``lagtune.study``.
-       ``tests/test_loop.py`` checks the margin against a two-pole loop worked by hand, and ``tests/test_supply_step.py`` the step figures against a single lag.
+       ``tests/test_loop.py`` checks the margin against the closed form of a two-pole loop, and ``tests/test_supply_step.py`` the step figures against a single lag.
    * - R21
      - the S21 three-sigma row fails at the worst crossing
      - The project rows ``s21_3sigma`` and ``nf_3sigma`` at ``slow_fast_125`` and ``s11_3sigma`` at ss_125, each of 30 samples.

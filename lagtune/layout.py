@@ -476,40 +476,27 @@ def mos_access(foot):
     foot.accesses.append(Access("g", foot.device.nets["g"], "Metal3", contact))
     marks = [strap.grown(0.4), Box.of(foot.record["layers"]["ThickGateOx"][0])]
 
-    # Well tie of the PMOS, n+ along the right side and under the gate strap, so that
-    # no P+ diffusion of a long or many-fingered device is far from a tie (LU.a)
-    if foot.device.cell == "sg13_hv_pmos":
-        side = Box(snap(activ.x1 + 0.7), snap(strap.y0 - 0.6 - 0.78), snap(activ.x1 + 0.7 + 0.78),
-                   snap(activ.y0 + max(activ.height, 0.78)))
-        under = Box(activ.x0, side.y0, side.x1, snap(side.y0 + 0.78))
-        for tie in (side, under):
-            foot.shapes += [Shape("Activ", tie), Shape("Metal1", tie)]
-        foot.shapes += contacts(under) + contacts(Box(side.x0, snap(under.y1 + 0.13), side.x1, side.y1))
-        pad = Box(side.x0, snap(top + 0.3), side.x1, snap(top + 0.3 + ACCESS))
-        foot.shapes.append(Shape("Metal1", Box(side.x0, side.y0, side.x1, pad.y1)))
-        foot.shapes += stack(pad, "Metal1", "Metal3")
-        foot.accesses.append(Access("b", foot.device.nets["b"], "Metal3", pad))
-        foot.pins.append(End(foot.device.name, "b", "Metal1", side))
-        foot.ends.append(End(foot.device.name, "b", "Metal1", side))
+    # Body tie along the right side and under the gate strap, so that no diffusion of a long or
+    # many-fingered device is far from a tie: n+ in the PMOS's own well (LU.a), and p+ beside the
+    # NMOS, since a row can hold an NMOS farther than LU.b allows from the block's ring
+    pmos = foot.device.cell == "sg13_hv_pmos"
+    side = Box(snap(activ.x1 + 0.7), snap(strap.y0 - 0.6 - 0.78), snap(activ.x1 + 0.7 + 0.78),
+               snap(activ.y0 + max(activ.height, 0.78)))
+    under = Box(activ.x0, side.y0, side.x1, snap(side.y0 + 0.78))
+    for tie in (side, under):
+        foot.shapes += [Shape("Activ", tie), Shape("Metal1", tie)] + ([] if pmos else [Shape("pSD", tie.grown(0.1))])
+    foot.shapes += contacts(under) + contacts(Box(side.x0, snap(under.y1 + 0.13), side.x1, side.y1))
+    pad = Box(side.x0, snap(top + 0.3), side.x1, snap(top + 0.3 + ACCESS))
+    foot.shapes.append(Shape("Metal1", Box(side.x0, side.y0, side.x1, pad.y1)))
+    foot.shapes += stack(pad, "Metal1", "Metal3")
+    foot.accesses.append(Access("b", foot.device.nets["b"], "Metal3", pad))
+    foot.pins.append(End(foot.device.name, "b", "Metal1", side))
+    foot.ends.append(End(foot.device.name, "b", "Metal1", side))
+    if pmos:
         well = bound([Box.of(box) for box in foot.record["layers"]["NWell"]] + [side.grown(0.7), under.grown(0.7)])
         foot.shapes.append(Shape("NWell", well))
         marks.append(well)
-
-    # Substrate tie of the NMOS in the same place, p+ this time, since a row can hold an NMOS
-    # farther than LU.b allows from the block's ring
     else:
-        side = Box(snap(activ.x1 + 0.7), snap(strap.y0 - 0.6 - 0.78), snap(activ.x1 + 0.7 + 0.78),
-                   snap(activ.y0 + max(activ.height, 0.78)))
-        under = Box(activ.x0, side.y0, side.x1, snap(side.y0 + 0.78))
-        for tie in (side, under):
-            foot.shapes += [Shape("Activ", tie), Shape("Metal1", tie), Shape("pSD", tie.grown(0.1))]
-        foot.shapes += contacts(under) + contacts(Box(side.x0, snap(under.y1 + 0.13), side.x1, side.y1))
-        pad = Box(side.x0, snap(top + 0.3), side.x1, snap(top + 0.3 + ACCESS))
-        foot.shapes.append(Shape("Metal1", Box(side.x0, side.y0, side.x1, pad.y1)))
-        foot.shapes += stack(pad, "Metal1", "Metal3")
-        foot.accesses.append(Access("b", foot.device.nets["b"], "Metal3", pad))
-        foot.pins.append(End(foot.device.name, "b", "Metal1", side))
-        foot.ends.append(End(foot.device.name, "b", "Metal1", side))
         marks += [side.grown(0.3), under.grown(0.3)]
     foot.shapes.append(Shape("ThickGateOx", bound(marks).grown(0.05)))
 

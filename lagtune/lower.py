@@ -12,12 +12,12 @@ class LowerError(Exception):
     pass
 
 
-def samples(folder, bench, corner, figure, count):
-    """The value that each sample run printed for the figure, from its run.log."""
+def samples(folder, corner, figure, count):
+    """The value that each sample run of a bench's folder printed for the figure, from its run.log."""
     printed = re.compile(rf"^\s*{re.escape(figure)}\s*=\s*(\S+)\s*$", re.MULTILINE)
     values = []
     for index in range(1, count + 1):
-        log = Path(folder) / bench / f"{corner}_sample_{index}" / "run.log"
+        log = Path(folder) / f"{corner}_sample_{index}" / "run.log"
         if not log.is_file():
             raise LowerError(f"{log}: no run log")
         found = printed.findall(log.read_text())
@@ -76,7 +76,7 @@ def main(argv=None):
     for name in args.rows:
         try:
             bench, figure, corner, least, count = row(args.configuration, name)
-            mean, sigma, lower = lower_side(samples(folder, bench, corner, figure, count))
+            mean, sigma, lower = lower_side(samples(folder / bench, corner, figure, count))
         except LowerError as error:
             print(f"lagtune.lower: {error}", file=sys.stderr)
             return 2

@@ -18,7 +18,7 @@ def write_samples(folder, values, bench="band", corner="slow_fast_125", figure="
 def test_mean_less_three_sigma_against_a_hand_figure(tmp_path):
     # 12.0, 12.2 and 12.4: mean 12.2, sample sigma 0.2, so 11.6 at three sigma below
     write_samples(tmp_path, [12.4, 12.0, 12.2])
-    mean, sigma, low = lower.lower_side(lower.samples(tmp_path, "band", "slow_fast_125", "s21_db", 3))
+    mean, sigma, low = lower.lower_side(lower.samples(tmp_path / "band", "slow_fast_125", "s21_db", 3))
     assert (mean, sigma, low) == pytest.approx((12.2, 0.2, 11.6))
 
 
