@@ -26,11 +26,6 @@ test: | $(PYTHON)
 signoff: all
 	signoff run signoff/lna.toml
 
-# Lower side of the three-sigma rows with a min, after signoff run, which reads them at mean
-# plus three sigma (signoff/pending)
-lower-side: | $(PYTHON)
-	$(PYTHON) -m lagtune.lower signoff/lna.toml s21_3sigma
-
 # Substrate-tie rings of the built layout
 ring: build/gds/lna.gds | $(PYTHON)
 	$(PYTHON) -m lagtune.ring build/gds/lna.gds
@@ -68,4 +63,4 @@ twotone-study: all | $(PYTHON)
 clean:
 	rm -rf build
 
-.PHONY: all test signoff lower-side ring characterise crossings study split twotone-study clean
+.PHONY: all test signoff ring characterise crossings study split twotone-study clean

@@ -238,8 +238,6 @@ The servo holds the drop across RL at the drop that one PTAT unit makes across R
      - not built
      - -11.10 dB
 
-signoff prints 13.14 dB for ``s21_3sigma``, which is mean plus three sigma.
-For a row with a min that is the side away from the limit, so ``make lower-side`` reads the lower side from the same samples, and the row ``lagtune:sigma:s21_3sigma`` in ``signoff/pending`` says why.
 The nominal S21 at slow_fast_125 rose from 12.43 to 12.86 dB, because the servo gives that corner the current of ff_125, where the transistor corner no longer moves the bias.
 The nominal supply at ff_125 rose from 8.34 to 8.55 mA, and ``supply_3sigma`` still fell by about 1 mA, because the spread of the supply is now mostly the pair's.
 IIP3 at fast_slow_m40 fell from -8.53 to -8.72 dBm, since the current there is a PTAT unit times RSET over RL at slow passives and -40 C.

@@ -3,13 +3,14 @@
 import argparse
 import math
 import os
+import re
 import shlex
 import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import circuit, design, lower, netlist, revision
+from . import circuit, design, netlist, revision
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGURATION = Path("signoff/lna.toml")
@@ -35,6 +36,8 @@ PARTS = {
     "resistors": ("every resistor", lambda device: device.cell in ("rppd", "rsil")),
     "all": ("every device", lambda device: True),
 }
+
+PRINTED = re.compile(rf"^\s*{FIGURE}\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
 class SplitError(Exception):
@@ -63,10 +66,22 @@ def variant_configuration(text, schematic):
 
 
 def read_samples(folder, samples):
-    try:
-        return lower.samples(folder, CORNER, FIGURE, samples)
-    except lower.LowerError as error:
-        raise SplitError(str(error)) from None
+    values = []
+    for index in range(1, samples + 1):
+        log = folder / f"{CORNER}_sample_{index}" / "run.log"
+        if not log.is_file():
+            raise SplitError(f"{log}: no run log")
+        found = PRINTED.findall(log.read_text())
+        if len(found) != 1:
+            raise SplitError(f"{log}: {len(found)} lines '{FIGURE} = ...', not one")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise SplitError(f"{log}: {FIGURE} = {found[0]!r} is not a number") from None
+        if not math.isfinite(value):
+            raise SplitError(f"{log}: {FIGURE} = {value} is not finite")
+        values.append(value)
+    return values
 
 
 def spread(values):

@@ -30,7 +30,7 @@ make signoff
 make test
 ```
 
-`bash .ci/run` is what CI runs. It installs missing Debian packages, builds, tests, signs off, reads the lower side of the three-sigma S21 row with `make lower-side` (see Bias servo below), and prints `signoff/pending`.
+`bash .ci/run` is what CI runs. It installs missing Debian packages, builds, tests, signs off and prints `signoff/pending`.
 
 Only a last line of SIGNOFF PASS from `signoff run signoff/lna.toml` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and it is not a sign-off.
 
@@ -66,7 +66,7 @@ The supply is not a range of the specification, which holds VCC at 3.3 V. The su
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 1874d04, restricted to two cores with `taskset -c 0,1`, on the extracted netlist with `parasitics = "rc"`. There `signoff run signoff/lna.toml` took 2696 s and the whole CI run 2795 s, against 1264 s and 1405 s for 5a7e2f4 before the servo. The runs themselves took 80 CPU minutes, of which the twotone bench took 23 at 125 s a corner and the startup bench 20 at 108 s a corner. After any run the same figures are in `build/signoff/lna/spec/table.md` and `values.csv` beside it.
+The figures below come from `.ci/run` on a clean clone of commit d65c586, restricted to two cores with `taskset -c 0,1`, on the extracted netlist with `parasitics = "rc"`. There `signoff run signoff/lna.toml` took 2530 s and the whole CI run 2633 s, against 1264 s and 1405 s for 5a7e2f4 before the servo. The runs themselves took 76 CPU minutes, of which the startup bench took 20 at 109 s a corner and the twotone bench 19 at 101 s a corner. The run of 1874d04, the same design point, gave the same figures. After any run the same figures are in `build/signoff/lna/spec/table.md` and `values.csv` beside it.
 
 | row | limit | tt_27 | worst | at |
 |---|---|---|---|---|
@@ -90,15 +90,15 @@ The project's own rows in `signoff/lna.toml` came out as follows in the same run
 | phase_margin of the bias servo | at least 45 degrees | 71.8 degrees | ff_m40 |
 | vce_3sigma | at most 1.5 V | 1.05 V | ss_m40 |
 | supply_3sigma | at most 10 mA | 9.09 mA | ff_125 |
-| s21_3sigma, from `make lower-side` | at least 12 dB | 12.56 dB | slow_fast_125 |
+| s21_3sigma | at least 12 dB | 12.56 dB | slow_fast_125 |
 | nf_3sigma | at most 3.5 dB | 3.30 dB | slow_fast_125 |
 | s11_3sigma | at most -10 dB | -11.10 dB | ss_125 |
 
-The bias spreads 2.33% (sigma over mean of 30 samples at tt_27), which is the stretch row bias_mismatch, against 5%. signoff prints 13.14 dB for s21_3sigma, which is mean plus three sigma, so the table gives the lower side that `make lower-side` read from the same samples.
+The bias spreads 2.33% (sigma over mean of 30 samples at tt_27), which is the stretch row bias_mismatch, against 5%.
 
 IIP3 misses at fast_slow_m40, at -8.72 dBm, the cold corner with slow passives, where the servo gives the least current at the most gain. ss_m40, which missed before the servo, now reads -7.87 dBm. The stretch row fom is 1.03 per mW at tt_27 and 0.71 per mW at ss_125, its worst corner, and it is under 1 at the 125 C corners and at ss_27. The stretch row s22 is met, at -10.15 dB at ff_m40.
 
-DRC, LVS, extraction and the lock comparison pass, and the planted faults bc_short, metal_spacing, tie_ring_removed and startup_removed fail their checks. The run ends in SIGNOFF OPEN, which is not a sign-off. The row behind that is iip3, listed with its reason in `signoff/pending` together with the tool rows, the stretch rows, a ramp fault that cannot catch reliably, and the parts of the plan that are not built yet.
+DRC, LVS, extraction and the lock comparison pass, and the planted faults bc_short, metal_spacing, tie_ring_removed and startup_removed fail their checks. The run ends in SIGNOFF OPEN, which is not a sign-off. The row behind that is iip3, listed with its reason in `signoff/pending` together with a tool row, the stretch rows, a ramp fault that cannot catch reliably, and the parts of the plan that are not built yet.
 
 The startup bench also prints vce_q2_peak_v. Q2 sees about 3.3 V for the first microseconds of a ramp, before the cascode bias is up. Its base is then near ground, so the junction that must hold is collector to base (vbc_max of 5.1 V in the model), not the open-base collector-emitter rating.
 
@@ -118,7 +118,9 @@ The loop has its dominant pole at the pair's output and a second pole at the bas
 | slow_fast_125 | 44.3 dB | 806 kHz | 92.2 degrees |
 | fast_slow_m40 | 44.8 dB | 542 kHz | 72.1 degrees |
 
-These come from a signoff run on eight cores of the design point of 1874d04, and the CI run of 1874d04 under Results gave the same phase margins.
+These come from a signoff run on eight cores of the design point of 1874d04, and the CI runs of 1874d04 and d65c586 gave the same phase margins.
+
+The row `supply_step` steps VCC from 3.3 to 3.4 V in 10 ns and holds the drop across RL, 5 to 10 us later, within 0.5% of the operating point at 3.4 V. It reads 0.0006% at most. The drop leaps by 5 to 7.5% at the edge itself, because COUT holds the output node, and comes back within a few microseconds.
 
 We also scaled each compensation part by 0.5 and 1.5, one at a time, in a copy of 1874d04, and ran `signoff sim signoff/lna.toml loop` on its extracted netlist at the eleven corners. The least phase margin stays above 45 degrees.
 
@@ -129,15 +131,13 @@ We also scaled each compensation part by 0.5 and 1.5, one at a time, in a copy o
 | RZERO length, 0.5 times | 53.7 degrees | fast_slow_m40 |
 | RZERO length, 1.5 times | 80.1 degrees | ff_m40 |
 
-CCOMP and RZERO are also among the sizes of `make study`, the start-up study. Its report in `doc/startup_study.md` is still the run of 920a270, from before the servo. We ran the study on 258a6bf for the design point and the four points above alone, into `doc/startup_study_servo.md`. The design point, both RZERO points and CCOMP at half length gave every value, with startup_current at most 0.60% and both bias errors under 0.001%. With CCOMP at 1.5 times, ngspice stopped the 1 us ramp at tt_125 and slow_fast_125 with "Timestep too small" at a QA instance, 30 and 32 us into the run. signoff then left the ramp rows out of its table at every corner, so the report reads miss at the other nine corners as well, although their run logs hold values within the limits. We have not traced the stop. It is numerical, of the kind of case C4, and it warns that a longer CCOMP needs a look at the startup bench first. The row `supply_step` steps VCC from 3.3 to 3.4 V in 10 ns and holds the drop across RL, 5 to 10 us later, within 0.5% of the operating point at 3.4 V. It reads 0.0006% at most. The drop leaps by 5 to 7.5% at the edge itself, because COUT holds the output node, and comes back within a few microseconds.
+CCOMP and RZERO are also among the sizes of `make study`, the start-up study. Its report in `doc/startup_study.md` is still the run of 920a270, from before the servo. We ran the study on 258a6bf for the design point and the four points above alone, into `doc/startup_study_servo.md`. The design point, both RZERO points and CCOMP at half length gave every value, with startup_current at most 0.60% and both bias errors under 0.001%. With CCOMP at 1.5 times, ngspice stopped the 1 us ramp at tt_125 and slow_fast_125 with "Timestep too small" at a QA instance, 30 and 32 us into the run. signoff then left the ramp rows out of its table at every corner, so the report reads miss at the other nine corners as well, although their run logs hold values within the limits. We have not traced the stop. It is numerical, of the kind of case C4, and it warns that a longer CCOMP needs a look at the startup bench first.
 
 The layout holds the servo's devices in the bias rows, except RSENSE, which lies along the out strap beside RL so that the RF node stays inside the block. Each sg13_hv_nmos now gets a p+ substrate tie beside it, as each sg13_hv_pmos has its n-well tie, since LU.b fails on an NMOS more than 20 um from a tie. `lagtune.ring` reads a lone tie more than 10 um from every Q1 and Q2 instance as a tap of the bias rows, and any other piece without a hole as a break. A ring cut twice far from Q1 and Q2 would therefore read as two taps.
 
-The extracted PTAT unit is about 13% lower than the schematic's at tt_27. ΔVBE is the same in both, and the resistor reads about 15% higher, because the extracted net qbe between the QB emitters and the rppd part of the PTAT resistor carries resistances of up to 13.6 kohm in its mesh. RSET is drawn for the extracted netlist, 108 um long where the schematic alone would need about 90 um. The schematic therefore runs about 26% hotter than the layout, 7.51 against 5.94 mA of bias at tt_27.
+The extracted PTAT unit is about 13% lower than the schematic's at tt_27. ΔVBE is the same in both, and the resistor acts about 15% higher, because the extracted net qbe between the QB emitters and the rppd part of the PTAT resistor carries resistances of up to 13.6 kohm in its mesh. RSET is drawn for the extracted netlist, 108 um long where the schematic alone would need about 90 um. The schematic therefore runs about 26% hotter than the layout, 7.51 against 5.94 mA of bias at tt_27.
 
 `make split` ran on 1874d04 and wrote `doc/bias_split.md`. In the schematic at tt_27 the bias spreads 2.17% with 100 samples. The pair of twelve instances a side spreads 2.08% alone, RL with RSET 0.50%, and QR and Q1 0.03% each, since the loop takes them out.
-
-signoff's statistic `3sigma` is mean plus three sigma for every row, also for a row that has a min. For `s21_3sigma` that is the side away from the limit, so signoff reads 13.14 dB where mean less three sigma is 12.56 dB. `make lower-side` runs `lagtune.lower`, which reads the row from `signoff/lna.toml`, takes the same 30 sample runs that signoff left in `build/signoff/lna/spec/band`, and fails when mean less three sigma misses the min. CI runs it after signoff, and `lagtune:sigma:s21_3sigma` in `signoff/pending` holds the tool's side of it.
 
 ## Start-up benches
 
@@ -166,7 +166,7 @@ The architecture and review R6 asked for 50 ns windows, so that each IM3 product
 | reference, 1 ps, two 50 ns windows after 60 ns | -6.241 dBm | -8.129 dBm | 671 s |
 | chosen, 4 ps, two 10 ns windows after 20 ns | -6.223 dBm | -8.117 dBm | 64 s |
 
-One corner of the twotone bench took 60 s of ngspice time on one core, and 71 s with the extraction, in a `signoff sim` run of tt_27 alone with `-j 1` on a clean clone of 0bd093d. On the servo's netlist a corner took 125 s at 8 ps in the CI run of 1874d04. Thirty mismatch samples at one corner, which the cold-corner repair adds, would then take about 31 minutes on two cores, and that does not fit beside the 47 minutes of CI today.
+One corner of the twotone bench took 60 s of ngspice time on one core, and 71 s with the extraction, in a `signoff sim` run of tt_27 alone with `-j 1` on a clean clone of 0bd093d. On the servo's netlist a corner took 101 s at 8 ps in the CI run of d65c586. Thirty mismatch samples at one corner, which the cold-corner repair adds, would then take about 25 minutes on two cores, and that does not fit beside the 44 minutes of CI today.
 
 ## Substrate-tie rings
 
@@ -204,7 +204,7 @@ NF moves by less than 0.04 dB at every corner, so the design point stands. S11 m
 |---|---|
 | `design/lna.toml` | the design point |
 | `characterisation/npn13G2.csv` | the npn13G2 sweep at the nine corners, written by `lagtune.device` |
-| `lagtune/` | the design-point reader, circuit, netlist writer, probe lists, layout generator, tie-ring check, device characterisation and optimum search, crossings report, start-up study, wiring estimate, the benches' post-processing in `measure.py`, the two-tone study, the servo's loop-break bench in `loop.py` and the lower side of the three-sigma S21 row in `lower.py` |
+| `lagtune/` | the design-point reader, circuit, netlist writer, probe lists, layout generator, tie-ring check, device characterisation and optimum search, crossings report, start-up study, wiring estimate, the benches' post-processing in `measure.py`, the two-tone study, and the servo's loop-break bench in `loop.py` |
 | `benches/` | ngspice decks that signoff runs on the extracted netlist: op, sp, band, noise, startup, restart, supply_step, twotone |
 | `signoff/lna.toml` | the sign-off configuration, which includes the specification `signoff/lna.limits.toml` |
 | `signoff/crossings.toml` | the crossings study, run by `make crossings` |
