@@ -18,11 +18,20 @@ set num_threads=1
 
 * The drop across RL carries the collector current of Q2 alone at DC, so it stands for the bias.
 op
+* stop when the operating point did not converge, which a failed solver can leave as zeros
+let solved = 0
+let solved = abs(v(vcc) - @vdd[dc]) lt 1e-6
+if solved = 0
+  echo "Error: the operating point did not converge"
+  quit 1
+end
 let drop = v(vcc) - v(xdut.out)
 set drop_op = $&drop
 
 * Without uic, so that the held nodes start from a consistent state. The stop time is 0.3 ns
-* past a round time for the reason given in benches/startup.sp.
+* past a round time for the reason given in benches/startup.sp. The transient runs on KLU for
+* speed, since its figures matched Sparse's in the comparison that the README gives.
+option klu
 tran 5n 40.0003u 0 20n
 let held = v(xdut.out)[0]
 set held_out = $&held

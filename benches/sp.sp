@@ -6,6 +6,8 @@ vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 
 .control
 * A failed operating point falls back to a transient with the supplies ramped over 20 us, a power-up.
+* Sparse throughout: the operating point is most of the run, and KLU took three times the
+* Newton iterations for it.
 optran 1 1 1 100n 100u 20u
 set num_threads=1
 

@@ -21,10 +21,22 @@ set num_threads=1
 
 * The drop across RL carries the collector current of Q2 alone at DC, so it stands for the bias.
 op
+* stop when the operating point did not converge, which a failed solver can leave as zeros
+let solved = 0
+let solved = abs(v(vcc) - @vdd[dc]) lt 1e-6
+if solved = 0
+  echo "Error: the operating point did not converge"
+  quit 1
+end
 let supply = v(vcc)
 let drop = v(vcc) - v(xdut.out)
 set supply_v = $&supply
 set drop_op = $&drop
+
+* The ramps run on KLU for speed, since their figures matched Sparse's in the comparison that the
+* README gives. They start from zero with uic and solve no operating point, so KLU's own operating
+* point, which failed at tt_m40 in a run at review, is never asked for.
+option klu
 
 * 1 us ramp, steps of at most 2 ns, which the turn-on edge needs on the extracted netlist
 tran 1n 40.0003u 0 2n uic

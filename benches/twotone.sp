@@ -30,10 +30,20 @@ let pin_high_dbm = -35
 let load_ohm = 50
 let frequency_ghz = 2.45
 
-* operating point, gain and noise at 2.45 GHz
+* Operating point, gain and noise at 2.45 GHz, on Sparse: KLU refuses .noise, and its operating
+* point took three times the Newton iterations of Sparse's for the same time.
 op
+* stop when the operating point did not converge, which a failed solver can leave as zeros
+let solved = 0
+let solved = abs(v(vcc) - @vdd[dc]) lt 1e-6
+if solved = 0
+  echo "Error: the operating point did not converge"
+  quit 1
+end
 let supply_ma = -i(vdd)*1000
 let pdc_mw = v(vcc)*supply_ma
+let drop = v(vcc) - v(xdut.out)
+set drop_op = $&drop
 ac lin 1 2.45e9 2.45e9
 let gain_db = db(2*v(rfout))
 noise v(rfout) vtone_low lin 1 2.45e9 2.45e9
@@ -43,15 +53,35 @@ let gain_db = ac1.gain_db
 let pdc_mw = op1.pdc_mw
 print gain_db nf_db pdc_mw
 
-* two tones at each level
-save v(rfout)
+* Two tones at each level. The transients run on KLU, which stepped a 20 ns run about four times
+* as fast as Sparse with the same waveform to 1 nV. reset takes the solver back to the deck's
+* Sparse, so each transient asks for KLU again.
+* Each transient solves its own operating point, so its first point must hold the drop across RL
+* of the first one. 20% is about three times the peak of the two tones there at the higher level.
+save v(rfout) v(vcc) v(xdut.out)
 alterparam pin=$&pin_low_dbm
 reset
+option klu
 tran $&step_s $&stop_s $&settle_s $&step_s
+let drop = v(vcc) - v(xdut.out)
+let solved = 0
+let solved = abs(drop[0]/$drop_op - 1) lt 0.2
+if solved = 0
+  echo "Error: the transient did not start from the operating point"
+  quit 1
+end
 wrdata twotone_low.data v(rfout)
 alterparam pin=$&pin_high_dbm
 reset
+option klu
 tran $&step_s $&stop_s $&settle_s $&step_s
+let drop = v(vcc) - v(xdut.out)
+let solved = 0
+let solved = abs(drop[0]/$drop_op - 1) lt 0.2
+if solved = 0
+  echo "Error: the transient did not start from the operating point"
+  quit 1
+end
 wrdata twotone_high.data v(rfout)
 
 setplot noise1

@@ -288,3 +288,13 @@ def test_the_command_fails_on_a_missing_netlist(tmp_path):
     result = run_bench(signoff_environment(tmp_path, tmp_path / "cells.spice"))
     assert result.returncode != 0
     assert "no netlist" in result.stderr
+
+
+def test_an_unsolvable_operating_point_fails_the_command(tmp_path):
+    # 1 + v(n)^2 into 1 ohm has no real solution (review R27)
+    text = SERVO.read_text().replace(".ends lna", "rn n VSS 1\nbn VSS n i = 1 + v(n, VSS)*v(n, VSS)\n.ends lna")
+    cells = write(tmp_path / "cells.spice", text)
+    result = run_bench(signoff_environment(tmp_path, cells))
+    assert result.returncode != 0
+    assert "the operating point did not converge" in (tmp_path / loop.LOG).read_text()
+    assert "_deg" not in result.stdout
