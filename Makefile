@@ -60,7 +60,11 @@ split: all | $(PYTHON)
 twotone-study: all | $(PYTHON)
 	$(PYTHON) -m lagtune.twotone_study build/twotone_study doc/twotone_study.md
 
+# CPU time of each bench in the last sign-off run
+timing: | $(PYTHON)
+	$(PYTHON) -m lagtune.timing build/signoff/lna/spec
+
 clean:
 	rm -rf build
 
-.PHONY: all test signoff ring characterise crossings study split twotone-study clean
+.PHONY: all test signoff ring characterise crossings study split twotone-study timing clean
