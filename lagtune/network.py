@@ -38,9 +38,10 @@ class Summary:
     resistance: dict
     pins: dict
 
-    def spread(self):
+    def spread(self, pinned=False):
         """Median, 90th percentile and the largest node, over the nodes other than the port."""
-        others = sorted((ohm, node) for node, ohm in self.resistance.items() if node != self.net)
+        others = sorted((ohm, node) for node, ohm in self.resistance.items()
+                        if node != self.net and (self.pins.get(node) or not pinned))
         if not others:
             return None
         values = numpy.array([ohm for ohm, _ in others])
@@ -154,20 +155,21 @@ def ohms(value):
     return f"{value:.4g} ohm"
 
 
-def report(summary, every=False):
+def report(summary, every=False, pinned=False):
     rows = [f"net {summary.net}",
             f"resistors {summary.resistors}",
             f"nodes {summary.nodes}",
             f"above 1 kohm {summary.above_kilohm}",
             f"above 1 Mohm {summary.above_megohm}"]
-    spread = summary.spread()
+    spread = summary.spread(pinned)
     if spread is None:
         rows.append(f"resistance to {summary.net}: no node besides the port")
         return "\n".join(rows)
     median, percentile, largest, node = spread
-    rows += [f"resistance to {summary.net}, median {ohms(median)}",
-             f"resistance to {summary.net}, 90th percentile {ohms(percentile)}",
-             f"resistance to {summary.net}, largest {ohms(largest)} at {node}: "
+    over = " over nodes with a device pin" if pinned else ""
+    rows += [f"resistance to {summary.net}{over}, median {ohms(median)}",
+             f"resistance to {summary.net}{over}, 90th percentile {ohms(percentile)}",
+             f"resistance to {summary.net}{over}, largest {ohms(largest)} at {node}: "
              f"{', '.join(summary.pins.get(node, [])) or 'no device pin'}"]
     if every:
         rows.append("")
@@ -181,13 +183,14 @@ def main(argv=None):
     parser.add_argument("netlist")
     parser.add_argument("net")
     parser.add_argument("--nodes", action="store_true", help="list every node with its resistance and pins")
+    parser.add_argument("--pins", action="store_true", help="spread over the nodes that hold a device pin")
     args = parser.parse_args(argv)
     try:
         summary = summarise(read(args.netlist), args.net)
     except NetworkError as error:
         print(f"lagtune.network: {error}", file=sys.stderr)
         return 2
-    print(report(summary, args.nodes))
+    print(report(summary, args.nodes, args.pins))
     return 0
 
 

@@ -79,3 +79,11 @@ def test_a_bad_input_fails_with_its_reason(name, message):
     assert result.returncode != 0
     assert message in result.stderr
     assert result.stdout == ""
+
+
+def test_the_spread_over_pinned_nodes_leaves_out_a_node_without_pins():
+    result = run_module("lagtune.network", NETWORK / "hand.spice", "VSS", "--pins")
+    assert result.returncode == 0, result.stderr
+    # VSS__middle holds no pin, so VSS__far at 12 ohm stands alone
+    assert "over nodes with a device pin, median 12 ohm" in result.stdout
+    assert "over nodes with a device pin, largest 12 ohm at VSS__far" in result.stdout
