@@ -1029,6 +1029,8 @@ class Track:
 
 
 def track_height(net):
+    if net == "VSS":
+        return 4.0
     if net in POWER_NETS:
         return 2.0
     if net in RF_NETS:
@@ -1217,13 +1219,17 @@ class Plan:
         self.shapes += shapes
         self.ring = (inner, outer)
 
-        # Each VSS track reaches the ring on both sides
+        # VSS tracks run out to the ring and meet on the spine; only the last one joins the ring.
+        # Each further join closes a loop through the ring and the substrate under it, and the
+        # extracted VSS network then gains nodes that tie every row to every other.
         for channel in self.channels:
             for track in channel["tracks"]:
                 if track.net != "VSS":
                     continue
                 track.box = Box(outer.x0, track.box.y0, outer.x1, track.box.y1)
                 self.shapes.append(Shape("Metal4", track.box))
+                if channel is not self.channels[-1]:
+                    continue
                 for side in sides[:2]:
                     self.shapes += stack(Box(side.x0, track.box.y0, side.x1, track.box.y1), "Metal1", "Metal4")
 
