@@ -170,7 +170,7 @@ One corner of the twotone bench took 60 s of ngspice time on one core, and 71 s 
 
 ## Substrate-tie rings
 
-The layout draws three rings of p+ active with contacts and Metal1 on VSS, following the conductive path to ground the substrate of section 3.4 of the dissertation. One runs around the whole block. A second runs around the Q1 row with its emitter resistors, in the gap between the row and the input caps, and joins the VSS column on Metal3. A third runs around Q2 and joins the second on Metal2. Every signal leaves the inner rings on Metal2 or above, so no Metal1 crosses them.
+The layout draws three rings of p+ active with contacts and Metal1 on VSS, following the conductive path to ground the substrate of section 3.4 of the dissertation. One runs around the whole block. A second runs around the Q1 row with its emitter resistors, in the gap between the row and the input caps, and joins the VSS column on Metal3. A third runs around Q2 and joins the second on Metal2. Every signal leaves the inner rings on Metal2 or above, so no Metal1 crosses them. The VSS tracks of the bias rows meet on the spine, and only the track of the top row joins the block's ring, because with fewer joins the extracted VSS network came out about a fifth smaller on average (`doc/vss_network.md`).
 
 `make ring` runs `lagtune.ring` on `build/gds/lna.gds`, and CI runs it after the build. The check reads the GDS alone. It takes p+ active outside any n-well that holds contacts, so the npn13G2 PCell's own p+ ring, which has none, does not count (review R23). It finds every npn13G2 from the PCell's own text, and Q1 and Q2 from the connectivity of the metal stack, as the HBTs on the net labelled base and those on their collectors. Its limits are these.
 
@@ -204,7 +204,7 @@ NF moves by less than 0.04 dB at every corner, so the design point stands. S11 m
 |---|---|
 | `design/lna.toml` | the design point |
 | `characterisation/npn13G2.csv` | the npn13G2 sweep at the nine corners, written by `lagtune.device` |
-| `lagtune/` | the design-point reader, circuit, netlist writer, probe lists, layout generator, tie-ring check, device characterisation and optimum search, crossings report, start-up study, wiring estimate, the benches' post-processing in `measure.py`, the two-tone study, and the servo's loop-break bench in `loop.py` |
+| `lagtune/` | the design-point reader, circuit, netlist writer, probe lists, layout generator, tie-ring check, device characterisation and optimum search, crossings report, start-up study, wiring estimate, the benches' post-processing in `measure.py`, the two-tone study, the servo's loop-break bench in `loop.py`, and the size of one extracted net's resistor network in `network.py` |
 | `benches/` | ngspice decks that signoff runs on the extracted netlist: op, sp, band, noise, startup, restart, supply_step, twotone |
 | `signoff/lna.toml` | the sign-off configuration, which includes the specification `signoff/lna.limits.toml` |
 | `signoff/crossings.toml` | the crossings study, run by `make crossings` |
@@ -213,6 +213,7 @@ NF moves by less than 0.04 dB at every corner, so the design point stands. S11 m
 | `doc/wiring.md` | the wiring estimate and its shift of S21, NF and S11, written by `lagtune.wiring` |
 | `doc/twotone_study.md` | the step and window study of the twotone bench, written by `lagtune.twotone_study` |
 | `doc/bias_split.md` | the bias spread of the schematic by source, written by `lagtune.split` |
+| `doc/vss_network.md` | the study of the extracted VSS network and the redraw of the VSS tracks |
 | `signoff/pending` | every row not yet met and every part not yet built |
 | `doc/design_review.rst` | how each finding of the plan's review is answered |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
