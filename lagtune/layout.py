@@ -1029,6 +1029,7 @@ class Track:
 
 
 def track_height(net):
+    # The cap bottom plates return along the first VSS track, which now joins the ring nowhere
     if net == "VSS":
         return 4.0
     if net in POWER_NETS:
@@ -1219,9 +1220,9 @@ class Plan:
         self.shapes += shapes
         self.ring = (inner, outer)
 
-        # VSS tracks run out to the ring and meet on the spine; only the last one joins the ring.
-        # Each further join closes a loop through the ring and the substrate under it, and the
-        # extracted VSS network then gains nodes that tie every row to every other.
+        # VSS tracks run out to the ring, but only the top one joins it and the others meet on the
+        # spine. With fewer joins the extracted VSS network came out smaller on average
+        # (doc/vss_network.md).
         for channel in self.channels:
             for track in channel["tracks"]:
                 if track.net != "VSS":

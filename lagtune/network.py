@@ -60,14 +60,14 @@ def number(text):
 def lines(path):
     """Logical lines of a SPICE file, with continuations joined and comments dropped."""
     joined = []
-    for number_, raw in enumerate(path.read_text().splitlines(), 1):
+    for index, raw in enumerate(path.read_text().splitlines(), 1):
         text = raw.strip()
         if not text or text.startswith("*"):
             continue
         if text.startswith("+") and joined:
             joined[-1] = (joined[-1][0], joined[-1][1] + " " + text[1:])
         else:
-            joined.append((number_, text))
+            joined.append((index, text))
     return joined
 
 
@@ -118,7 +118,7 @@ def summarise(netlist, net):
     if net not in nodes:
         raise NetworkError(f"{net}: no resistor path joins {len(nodes)} nodes to the port {net}")
 
-    # Conductance matrix with the port as ground
+    # Conductance matrix, port as ground
     index = {node: position for position, node in enumerate(n for n in nodes if n != net)}
     matrix = numpy.zeros((len(index), len(index)))
     for a, b, ohm in own:
@@ -143,7 +143,7 @@ def summarise(netlist, net):
     if cut:
         raise NetworkError(f"{net}: no resistor path joins {', '.join(cut)} to the port {net}")
 
-    # Each node's resistance to the port is its diagonal entry of the inverse
+    # Resistance to the port from the inverse's diagonal
     inverse = numpy.linalg.inv(matrix) if index else numpy.zeros((0, 0))
     resistance = {net: 0.0}
     resistance.update({node: float(inverse[position, position]) for node, position in index.items()})
