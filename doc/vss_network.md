@@ -88,7 +88,7 @@ So about four fifths of the transient time goes to the VSS network, and taking o
 
 ## The redraw kept
 
-GW, on 2d3a7ad, is kept. The VSS tracks of all channels still run out to the block ring and meet on the spine, but only the track of the top row is stacked down onto the ring's sides. The VSS tracks are 4 um wide in place of 2 um, so that the cap bottom plates, which return along the track of the first channel, lose ohms rather than gain them. The block grows from 347.3 by 316.4 um to 349.3 by 328.4 um, and signoff's area figure from 110,020 to 114,850 um².
+GW, on 2d3a7ad, is kept. e6dc8d3 changes only comments and draws the same layout. The VSS tracks of all channels still run out to the block ring and meet on the spine, but only the track of the top row is stacked down onto the ring's sides. The VSS tracks are 4 um wide in place of 2 um, so that the cap bottom plates, which return along the track of the first channel, lose ohms rather than gain them. The block grows from 347.3 by 316.4 um to 349.3 by 328.4 um, and signoff's area figure from 110,020 to 114,850 um².
 
 | figure | cde666c | 2d3a7ad |
 |---|---|---|
@@ -106,9 +106,9 @@ GW, on 2d3a7ad, is kept. The VSS tracks of all channels still run out to the blo
 | CCAS bottom plate | 3.45 ohm | 2.56 ohm |
 | CCOMP bottom plate | 4.54 ohm | 3.91 ohm |
 | RSTAB ground end | 21.6 ohm | 22.9 ohm |
-| twotone at tt_27, ngspice time | 118.0 s | 91.3 s |
+| twotone at tt_27, ngspice time | 118.0 and 122.3 s | 91.3 and 99.8 s |
 
-The counts come from `lagtune.network` on the netlist of `signoff extract` at each commit. The twotone times are from `signoff sim signoff/lna.toml twotone --corner tt_27 -j 1`, run at the same time on both layouts, from the write time of run.sp to that of run.log. An earlier run of cde666c took 118.6 s. The 90th percentile over all nodes rises because fewer nodes without pins stay in the network, and the substrate nodes of the bias rows, at 120 to 820 ohm, make up more of the top tenth. No device pin gains more than 2 ohm except bias-row substrate terminals above 100 ohm, which gain up to 4.6%.
+The counts come from `lagtune.network` on the netlist of `signoff extract` at each commit. The twotone times are from `signoff sim signoff/lna.toml twotone --corner tt_27 -j 1`, run twice at the same time on both layouts, from the write time of run.sp to that of run.log. An earlier run of cde666c took 118.6 s, so the corner takes about a fifth less time. The 90th percentile over all nodes rises because fewer nodes without pins stay in the network, and the substrate nodes of the bias rows, at 120 to 820 ohm, make up more of the top tenth. No device pin gains more than 2 ohm except bias-row substrate terminals above 100 ohm, which gain up to 4.6%.
 
 `signoff sim signoff/lna.toml op sp noise -j 4` at all eleven corners gave these worst figures. The run of cde666c was on an export of that commit, with `-j 2`.
 
