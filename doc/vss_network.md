@@ -8,7 +8,7 @@ On cde666c the netlist that the benches simulate holds 1,701 resistors, and 1,43
 
 ## How we counted
 
-`python -m lagtune.network build/extracted/lna.spice VSS` prints the count of resistors between two pieces of VSS, the count of nodes, the resistors above 1 kohm and 1 Mohm, and the resistance of each node to the port VSS, solved as a resistor network. With `--pins` the median, 90th percentile and largest are taken over the nodes that hold a device pin only. Each variant below is a change to `lagtune/layout.py` in a scratch copy of 188c804, whose layout is that of cde666c, followed by `signoff extract signoff/lna.toml` and the count. The figures of the whole net are median, 90th percentile and largest over all nodes but the port.
+`python -m lagtune.network build/extracted/lna.spice VSS` prints the count of resistors between two pieces of VSS, the count of nodes, the resistors above 1 kohm and 1 Mohm, and the resistance of each node to the port VSS, solved as a resistor network. With `--pins` the median, 90th percentile and largest are taken over the nodes that hold a device pin only. Each variant below is a change to `lagtune/layout.py` on 188c804, whose layout is that of cde666c, made in this worktree or in a scratch copy and followed by `signoff extract signoff/lna.toml` and the count. Only the variant kept was put through DRC and LVS, although `signoff extract` matches every one against the schematic. The figures of the whole net are median, 90th percentile and largest over all nodes but the port.
 
 To see what the network costs in time, we ran the operating point and 10 ns of the tt_27 twotone transient (8 ps steps, `num_threads=1`) on a copy of signoff's twotone deck with each variant's extracted netlist in place of the cell, and read ngspice's user time. The machine was shared with other runs, and two runs of one netlist differed by up to 13%.
 
