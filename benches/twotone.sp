@@ -53,9 +53,9 @@ let gain_db = ac1.gain_db
 let pdc_mw = op1.pdc_mw
 print gain_db nf_db pdc_mw
 
-* Two tones at each level. The transients run on KLU, which stepped a 20 ns run about four times
-* as fast as Sparse with the same waveform to 1 nV. reset takes the solver back to the deck's
-* Sparse, so each transient asks for KLU again.
+* Two tones at each level. The transients run on KLU, which took a third of Sparse's time for one
+* of them with the same waveform to 1 nV. reset takes the solver back to the deck's Sparse, so each
+* transient asks for KLU again.
 * Each transient solves its own operating point, so its first point must hold the drop across RL
 * of the first one. 20% is about three times the peak of the two tones there at the higher level.
 save v(rfout) v(vcc) v(xdut.out)
