@@ -41,6 +41,12 @@ To see what the network costs in time, we ran the operating point and 10 ns of t
 | RING | one row of ring contacts at a 0.7 um pitch in place of two at the least pitch | 2598 | 117 | 1228 | 4.12 | 94.8 | 1973 |
 | RINGC | RING and C | 1285 | 98 | 531 | 5.20 | 134.9 | 714 |
 | GW | G with VSS tracks 4 um wide in place of 2 um, kept | 1059 | 96 | 449 | 3.91 | 259.5 | 817 |
+| T | as GW, with the VSS label moved onto the first track over the spine, where the bias half meets the RF half (on 1f66acd) | 1326 | 101 | 621 | 3.75 | 237.9 | 1967 |
+| S2 | as GW, with the first track joining the ring on both sides in place of the top one (on 1f66acd) | 972 | 95 | 432 | 4.14 | 277.6 | 817 |
+| TL | as GW, with the top track joining the ring on the left side only (on 1f66acd) | 1001 | 93 | 487 | 4.05 | 228.4 | 817 |
+| TR | as GW, with the top track joining the ring on the right side only (on 1f66acd) | 1086 | 101 | 527 | 3.88 | 237.3 | 1966 |
+| C1 | as GW, with the track of the lowest bias row joining the ring in place of the top one (on 1f66acd) | 962 | 93 | 453 | 4.05 | 228.4 | 817 |
+| C0T | as GW, with the first track joining the ring on both sides as well as the top one (on 1f66acd) | 1293 | 98 | 642 | 3.83 | 298.4 | 1966 |
 
 Twelve random choices of the ring side for each track, with and without the spine and V3, gave 1118 to 1809 resistors (R1_0 to R1_11 in the table below).
 
@@ -126,6 +132,39 @@ The twotone run at tt_27 gave an IIP3 of -6.071 dBm against -6.055 dBm.
 
 On 2d3a7ad `make ring` passes with three closed rings, a largest contact gap of 0.530 um and Q2 1.32 um from a ring contact, and `signoff run signoff/lna.toml --only drc,lvs,pex` passes. The fault patch metal_spacing was written again on the new context, and in scratch copies bc_short still fails LVS, metal_spacing fails DRC on M1.b and tie_ring_removed makes `make ring` print "no closed tie ring".
 
+## Second round
+
+The second round started from 1f66acd, whose layout is that of 2d3a7ad, and was made in the worktree of branch vss2. Each variant was a change to `lagtune/layout.py`, followed by `make`, `signoff extract signoff/lna.toml` and the count, and the rows T to C0T of the variants table are these. None of them was kept, and the branch keeps the layout of 1f66acd.
+
+### The substrate sheet
+
+The kit's Magic rule for the sheet (layer pwell in `ihp-sg13g2-cifin.tech`) takes active outside any n-well, grows it by 1.3 um, and then grows and shrinks it by 4.2 um. We drew the same rule with gdstk on the GDS of 1f66acd. It gives eleven separate pieces of sheet. The RF block holds two, the Q1 row with its ring and the Q2 ring, and the bias rows hold eight. The block ring is a piece of its own, and no other piece comes within 8.4 um of it. The cap row lies between the RF block and the lowest bias row, and it leaves about 88 um without active between them. The gap that the first round asked for is therefore already there, and we drew no variant for it. The resistors between the two halves do not come from one shared sheet.
+
+### Where the two halves meet
+
+The VSS metal of the RF block reaches the bias rows in one place only, at the via array where the spine meets the first VSS track. Variant T puts the VSS label there, so that the meeting point is the port node, which the reduction keeps. If the reduction joined the halves only through the nodes it removes, T would part them. T came out with 1,326 resistors, more than GW, and the Q1 emitter resistors then return through the first track at 1.75 to 1.94 ohm in place of 0.71 to 0.77 ohm, so T fails on the returns as well.
+
+The other variants move the place where the VSS tracks join the block ring. The ten RE ground ends stay at 0.713 to 0.767 ohm in all of them, and the pin figures stay at 4.71 to 4.79 ohm for the median and 232.8 ohm for the 90th percentile, against 4.79 and 232.8 ohm for GW. S2 and C0T bring the ring onto the first track, which lowers the cap bottom plates to 1.24, 2.00 and 2.55 ohm for CREF, CCAS and CCOMP, against 1.41, 2.56 and 3.91 ohm.
+
+### What the time is made of
+
+We timed each variant with a copy of signoff's tt_27 twotone deck as in the first round, with the operating point and one 10 ns transient at -40 dBm, 8 ps steps and `num_threads=1`, and `rusage all` at the end. Each variant ran at the same time as the first extraction of 1f66acd, on two cores. The counter of ngspice splits the run into the operating point and the transient, and this changes the reading of the first round.
+
+| netlist | VSS resistors | fill-in non-zeroes | total iterations | transient time (s) | user time (s) | user time beside it, 1f66acd (s) |
+|---|---|---|---|---|---|---|
+| 1f66acd, first extraction | 1059 | 9815 | 6426 | 2.20 to 2.60 | 7.4 to 8.2 | |
+| 1f66acd, extracted again (three runs) | 1059 | 9389 | 5446 to 5931 | 2.17 to 2.33 | 7.09 to 7.61 | 7.50 to 8.19 |
+| TL | 1001 | 9593 | 15327 | 2.32 | 14.72 | 7.74 |
+| TR | 1086 | 9565 | 5445 | 2.26 | 8.13 | 7.64 |
+| C1 | 962 | 8945 | 8043 | 2.13 | 8.42 | 7.38 |
+| C0T | 1293 | 11596 | 5916 | 2.57 | 9.26 | 7.42 |
+
+S2 ran before we added `rusage all`, and took 14.0 and 13.9 s of user time against 7.4 and 7.5 s for 1f66acd.
+
+Every run took 1,258 time points and 3,715 to 3,749 transient iterations, and the transient itself took 2.1 to 2.6 s in all of them. The rest of each run, about 5 to 12 s, is the operating point, and its iterations move by up to three times with no change to the layout. The layout of TL, extracted four times, took 13.17, 7.06, 6.33 and 6.28 s. The netlists of these extractions have the same resistors and differ only in the order of their lines and the numbers of some VCC labels. So the ordering that Magic happens to write decides how long ngspice takes to find the operating point, and two extractions of one layout can differ by a factor of two in the figure that the first round read. A variant must therefore be judged by the transient time and the fill-in, and on these no variant gains more than about 5% on 1f66acd, which is within the spread of the repeated runs. We kept none.
+
+The twotone deck at signoff holds two transients of about 40 ns each. At about 2.2 s per 10 ns they would take about 18 s on this machine. We did not run the whole corner in this round, so we have no figure for the rest of it.
+
 ## Still open
 
-The transient time falls by about a fifth, not by half. The probe shows where the rest lies. The bias rows and the RF block share one substrate sheet in the extraction, and the resistors through it tie every part of the block to every other. We did not try moving whole groups of bias devices over shared wells or separating the two halves of the substrate with a guard that the extraction sees, and those are the next things to try.
+The first round's probe found the VSS network costly, but it read the whole user time, and the operating point moves that figure by up to a factor of two from one extraction to the next. Repeating the probe's edits on one extraction with `rusage all`, and reading the transient and the operating point apart, would show how much of the time the VSS network really costs. Sorting the lines of the extracted netlist before the benches read it might make the operating point's time repeatable, but we have not tried it, and it would be a change to the flow rather than to the drawing. We did not try moving whole groups of bias devices over shared wells.
