@@ -163,6 +163,8 @@ S2 ran before we added `rusage all`, and took 14.0 and 13.9 s of user time again
 
 Every run took 1,258 time points and 3,715 to 3,749 transient iterations, and the transient itself took 2.1 to 2.6 s in all of them. The rest of each run, about 5 to 12 s, is the operating point, and its iterations move by up to three times with no change to the layout. The layout of TL, extracted four times, took 13.17, 7.06, 6.33 and 6.28 s. The netlists of these extractions have the same resistors and differ only in the order of their lines and the numbers of some VCC labels. So the ordering that Magic happens to write decides how long ngspice takes to find the operating point, and two extractions of one layout can differ by a factor of two in the figure that the first round read. A variant must therefore be judged by the transient time and the fill-in, and on these no variant gains more than about 5% on 1f66acd, which is within the spread of the repeated runs. We kept none.
 
+To see what the VSS network still costs, we joined every VSS node of the first extraction of 1f66acd to the port in an edited copy, only as a probe, and ran it beside the netlist as extracted. The fill-in fell from 9,815 to 3,131 non-zeroes, the transient from 2.55 to 1.47 s and the whole run from 8.3 to 3.4 s. So the VSS network still costs about two fifths of the transient and more than half of the operating point, although none of the drawings that we tried moved that share.
+
 The twotone deck at signoff holds two transients of about 40 ns each. At about 2.2 s per 10 ns they would take about 18 s on this machine. We did not run the whole corner in this round, so we have no figure for the rest of it.
 
 ## Still open
