@@ -32,7 +32,7 @@ ring: build/gds/lna.gds | $(PYTHON)
 
 # Crossed corners, outside CI. The report is written even when a run fails, and the
 # status of both steps decides the target's.
-CROSSING_BENCHES := op sp noise
+CROSSING_BENCHES := op sp noise twotone loop
 
 crossings: all
 	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --samples 0 --out build/crossings; \

@@ -29,9 +29,8 @@ let drop = v(vcc) - v(xdut.out)
 set drop_op = $&drop
 
 * Without uic, so that the held nodes start from a consistent state. The stop time is 0.3 ns
-* past a round time for the reason given in benches/startup.sp. The transient runs on KLU for
-* speed, since its figures matched Sparse's in the comparison that the README gives.
-option klu
+* past a round time for the reason given in benches/startup.sp. The transient stays on Sparse,
+* because it solves an operating point of its own, which KLU failed to solve in the twotone deck.
 tran 5n 40.0003u 0 20n
 let held = v(xdut.out)[0]
 set held_out = $&held

@@ -35,7 +35,8 @@ set drop_op = $&drop
 
 * The ramps run on KLU for speed, since their figures matched Sparse's in the comparison that the
 * README gives. They start from zero with uic and solve no operating point, so KLU's own operating
-* point, which failed at tt_m40 in a run at review, is never asked for.
+* point, which failed at tt_m40 in a run at review and in the twotone deck at ff_125 on one of our
+* extractions, is never asked for.
 option klu
 
 * 1 us ramp, steps of at most 2 ns, which the turn-on edge needs on the extracted netlist

@@ -30,8 +30,7 @@ let pin_high_dbm = -35
 let load_ohm = 50
 let frequency_ghz = 2.45
 
-* Operating point, gain and noise at 2.45 GHz, on Sparse: KLU refuses .noise, and its operating
-* point took three times the Newton iterations of Sparse's for the same time.
+* operating point, gain and noise at 2.45 GHz
 op
 * stop when the operating point did not converge, which a failed solver can leave as zeros
 let solved = 0
@@ -53,15 +52,13 @@ let gain_db = ac1.gain_db
 let pdc_mw = op1.pdc_mw
 print gain_db nf_db pdc_mw
 
-* Two tones at each level. The transients run on KLU, which took a third of Sparse's time for one
-* of them with the same waveform to 1 nV. reset takes the solver back to the deck's Sparse, so each
-* transient asks for KLU again.
-* Each transient solves its own operating point, so its first point must hold the drop across RL
-* of the first one. 20% is about three times the peak of the two tones there at the higher level.
+* Two tones at each level. The transients stay on Sparse, since KLU failed to solve the operating
+* point that each of them solves anew, at ff_125 on one extraction. The first point of each must
+* hold the drop across RL of the first operating point. 20% is about three times the peak of the
+* two tones there at the higher level.
 save v(rfout) v(vcc) v(xdut.out)
 alterparam pin=$&pin_low_dbm
 reset
-option klu
 tran $&step_s $&stop_s $&settle_s $&step_s
 let drop = v(vcc) - v(xdut.out)
 let solved = 0
@@ -73,7 +70,6 @@ end
 wrdata twotone_low.data v(rfout)
 alterparam pin=$&pin_high_dbm
 reset
-option klu
 tran $&step_s $&stop_s $&settle_s $&step_s
 let drop = v(vcc) - v(xdut.out)
 let solved = 0

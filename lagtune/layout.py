@@ -1029,9 +1029,6 @@ class Track:
 
 
 def track_height(net):
-    # The cap bottom plates return along the first VSS track, which now joins the ring nowhere
-    if net == "VSS":
-        return 4.0
     if net in POWER_NETS:
         return 2.0
     if net in RF_NETS:
@@ -1220,17 +1217,13 @@ class Plan:
         self.shapes += shapes
         self.ring = (inner, outer)
 
-        # VSS tracks run out to the ring, but only the top one joins it and the others meet on the
-        # spine. With fewer joins the extracted VSS network came out smaller on average
-        # (doc/vss_network.md).
+        # Each VSS track reaches the ring on both sides
         for channel in self.channels:
             for track in channel["tracks"]:
                 if track.net != "VSS":
                     continue
                 track.box = Box(outer.x0, track.box.y0, outer.x1, track.box.y1)
                 self.shapes.append(Shape("Metal4", track.box))
-                if channel is not self.channels[-1]:
-                    continue
                 for side in sides[:2]:
                     self.shapes += stack(Box(side.x0, track.box.y0, side.x1, track.box.y1), "Metal1", "Metal4")
 

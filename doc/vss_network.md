@@ -8,7 +8,7 @@ On cde666c the netlist that the benches simulate holds 1,701 resistors, and 1,43
 
 ## How we counted
 
-`python -m lagtune.network build/extracted/lna.spice VSS` prints the count of resistors between two pieces of VSS, the count of nodes, the resistors above 1 kohm and 1 Mohm, and the resistance of each node to the port VSS, solved as a resistor network. With `--pins` the median, 90th percentile and largest are taken over the nodes that hold a device pin only. Each variant below is a change to `lagtune/layout.py` on 188c804, whose layout is that of cde666c, made in this worktree or in a scratch copy and followed by `signoff extract signoff/lna.toml` and the count. Only the variant kept was put through DRC and LVS, although `signoff extract` matches every one against the schematic. The figures of the whole net are median, 90th percentile and largest over all nodes but the port.
+`python -m lagtune.network build/extracted/lna.spice VSS` prints the count of resistors between two pieces of VSS, the count of nodes, the resistors above 1 kohm and 1 Mohm, and the resistance of each node to the port VSS, solved as a resistor network. With `--pins` the median, 90th percentile and largest are taken over the nodes that hold a device pin only. Each variant below is a change to `lagtune/layout.py` on 188c804, whose layout is that of cde666c, made in this worktree or in a scratch copy and followed by `signoff extract signoff/lna.toml` and the count. Only GW was put through DRC and LVS, although `signoff extract` matches every one against the schematic. The figures of the whole net are median, 90th percentile and largest over all nodes but the port.
 
 To see what the network costs in time, we ran the operating point and 10 ns of the tt_27 twotone transient (8 ps steps, `num_threads=1`) on a copy of signoff's twotone deck with each variant's extracted netlist in place of the cell, and read ngspice's user time. The machine was shared with other runs, and two runs of one netlist differed by up to 13%.
 
@@ -40,7 +40,7 @@ To see what the network costs in time, we ran the operating point and 10 ns of t
 | M1 | a floating n-well band under the cap row, between the RF block and the bias rows | 1338 | 104 | 535 | 4.64 | 130.1 | 782 |
 | RING | one row of ring contacts at a 0.7 um pitch in place of two at the least pitch | 2598 | 117 | 1228 | 4.12 | 94.8 | 1973 |
 | RINGC | RING and C | 1285 | 98 | 531 | 5.20 | 134.9 | 714 |
-| GW | G with VSS tracks 4 um wide in place of 2 um, kept | 1059 | 96 | 449 | 3.91 | 259.5 | 817 |
+| GW | G with VSS tracks 4 um wide in place of 2 um, kept on 2d3a7ad and taken out again | 1059 | 96 | 449 | 3.91 | 259.5 | 817 |
 | T | as GW, with the VSS label moved onto the first track over the spine, where the bias half meets the RF half (on 1f66acd) | 1326 | 101 | 621 | 3.75 | 237.9 | 1967 |
 | S2 | as GW, with the first track joining the ring on both sides in place of the top one (on 1f66acd) | 972 | 95 | 432 | 4.14 | 277.6 | 817 |
 | TL | as GW, with the top track joining the ring on the left side only (on 1f66acd) | 1001 | 93 | 487 | 4.05 | 228.4 | 817 |
@@ -69,7 +69,7 @@ Twelve random choices of the ring side for each track, with and without the spin
 
 The count moves a great deal with changes that should not matter. Moving the block ring outwards by 0.1 to 0.3 um, with nothing else changed, gives the following. The same shifts on three variants are beside it.
 
-| ring margin | V0 | C | G | GW, kept | V3 | W |
+| ring margin | V0 | C | G | GW | V3 | W |
 |---|---|---|---|---|---|---|
 | 3.0 um, as drawn | 1433 | 992 | 931 | 1059 | 1602 | 1876 |
 | 3.1 um | 1099 | 1105 | 1055 | 905 | 1348 | 1542 |
@@ -92,9 +92,9 @@ Three edits of the V0 netlist, made only to find where the time goes, gave the f
 
 So about four fifths of the transient time goes to the VSS network, and taking out only the resistors that join the bias rows to the RF block halves it. Of those 497 resistors, 428 are above 1 kohm. Changing how the metal meets the ring moves the mean by about a fifth. A cut by half needs fewer nodes on the sheet or a sheet that does not join the two halves, and none of the ties, wells or contact pitches that we tried did that.
 
-## The redraw kept
+## The redraw GW, kept and taken out again
 
-GW, on 2d3a7ad, is kept. e6dc8d3 changes only comments and draws the same layout. The VSS tracks of all channels still run out to the block ring and meet on the spine, but only the track of the top row is stacked down onto the ring's sides. The VSS tracks are 4 um wide in place of 2 um, so that the cap bottom plates, which return along the track of the first channel, lose ohms rather than gain them. The block grows from 347.3 by 316.4 um to 349.3 by 328.4 um, and signoff's area figure from 110,020 to 114,850 um².
+GW was kept on 2d3a7ad. e6dc8d3 changes only comments and draws the same layout. The VSS tracks of all channels still run out to the block ring and meet on the spine, but only the track of the top row is stacked down onto the ring's sides. The VSS tracks are 4 um wide in place of 2 um, so that the cap bottom plates, which return along the track of the first channel, lose ohms rather than gain them. The block grows from 347.3 by 316.4 um to 349.3 by 328.4 um, and signoff's area figure from 110,020 to 114,850 um².
 
 | figure | cde666c | 2d3a7ad |
 |---|---|---|
@@ -131,6 +131,8 @@ The counts come from `lagtune.network` on the netlist of `signoff extract` at ea
 The twotone run at tt_27 gave an IIP3 of -6.071 dBm against -6.055 dBm.
 
 On 2d3a7ad `make ring` passes with three closed rings, a largest contact gap of 0.530 um and Q2 1.32 um from a ring contact, and `signoff run signoff/lna.toml --only drc,lvs,pex` passes. The fault patch metal_spacing was written again on the new context, and in scratch copies bc_short still fails LVS, metal_spacing fails DRC on M1.b and tie_ring_removed makes `make ring` print "no closed tie ring".
+
+Two full sign-off runs of 1f66acd, which has the layout of GW, were made for the comparison of solvers in the README, one with KLU for the twotone, startup and restart transients and one on Sparse throughout. In both the startup bench stopped at ff_125 in its 100 us ramp, 27.9 us into it, with "Timestep too small" at an instance of QA, at the same time in both. The layout of cde666c gave every startup value in three full runs on the same decks. The start-up bench is known to stop at one corner or another on small changes of the extracted netlist, and we have no mend for it that would not change the bench, so the block went back to the layout of cde666c and GW is not drawn. The count of the block is therefore 1,433 resistors among 102 nodes again.
 
 ## Second round
 
