@@ -8,7 +8,7 @@ vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 * A failed operating point falls back to a transient with the supplies ramped over 20 us, a power-up.
 * Sparse throughout: the operating point is most of the run, and KLU took three times the
 * Newton iterations for it.
-optran 0 1 1 100n 100u 20u
+optran 1 1 1 100n 100u 20u
 set num_threads=1
 
 * The band of benches/sp.sp, with its 50 MHz steps, and without the stability sweep

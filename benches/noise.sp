@@ -9,7 +9,7 @@ rload rfout 0 50 noisy=0
 * A failed operating point falls back to a transient with the supplies ramped over 20 us, a power-up.
 * Sparse throughout: the operating point is most of the run, and KLU took three times the
 * Newton iterations for it.
-optran 0 1 1 100n 100u 20u
+optran 1 1 1 100n 100u 20u
 set num_threads=1
 noise v(rfout) vsource lin 61 1e9 4e9
 setplot noise1

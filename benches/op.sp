@@ -8,7 +8,7 @@ rout rfout 0 50
 * A failed operating point falls back to a transient with the supplies ramped over 20 us, a power-up.
 * Sparse throughout: the operating point is most of the run, and KLU took three times the
 * Newton iterations for it.
-optran 0 1 1 100n 100u 20u
+optran 1 1 1 100n 100u 20u
 op
 * stop when the operating point did not converge, which a failed solver can leave as zeros
 let solved = 0

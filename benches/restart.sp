@@ -13,7 +13,7 @@ rout rfout 0 50
 
 .control
 * A failed operating point falls back to a transient with the supplies ramped over 20 us, a power-up.
-optran 0 1 1 100n 100u 20u
+optran 1 1 1 100n 100u 20u
 set num_threads=1
 
 * The drop across RL carries the collector current of Q2 alone at DC, so it stands for the bias.

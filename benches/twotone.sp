@@ -13,7 +13,7 @@ rload rfout 0 50 noisy=0
 
 .control
 * A failed operating point falls back to a transient with the supplies ramped over 20 us, a power-up.
-optran 0 1 1 100n 100u 20u
+optran 1 1 1 100n 100u 20u
 set num_threads=1
 
 * Windows of 10 ns hold whole periods of both tones and both IM3 products, so the bins do not
