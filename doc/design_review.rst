@@ -2,7 +2,7 @@
 Design review answers
 =====================
 
-The plan's review (``design-review.md`` in the shared folder) found R1 to R18 in a first round and R19 to R24 in a second.
+The plan's review (``design-review.md`` in the shared folder) found R1 to R18 in a first round, R19 to R24 in a second and R25 to R27 in a third, on the bias servo.
 Each row below names the test or run in this repository that answers it, or the row of ``signoff/pending`` that holds it until its part is built.
 Another review of the plan added three cases, C1 to C3, which follow the tables in their own section.
 Two more cases, C4 and C5, came from a random draw of sizes and from a note of the sign-off run.
@@ -144,6 +144,39 @@ Second round, R19 to R24
        ``make crossings`` runs ``signoff sim`` on the op, sp and noise benches at every corner,
        and ``lagtune.crossings`` writes the report ``doc/crossings.md`` from signoff's table ``values.csv``.
        The project writes no runner of its own.
+
+Third round, R25 to R27
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 60
+
+   * - id
+     - finding
+     - answered by
+   * - R25
+     - CI has no room for the rows still to come
+     - The README's section on simulation time, with the CPU time of every bench from a CI run before and after on two cores, which ``lagtune.timing`` reads from signoff's run folders and CI prints at its end.
+       Operating points skip the plain Newton iteration, which failed in every run before gmin stepping found the point.
+       The ramps of the startup bench run on KLU, and ``lagtune.compare`` holds that run to one on Sparse, run by run, at the digits that the README gives.
+       KLU failed an operating point of the twotone bench at ff_125, so every other bench stays on Sparse.
+       ``lagtune.network`` counts the extracted VSS network, and ``doc/vss_network.md`` records every variant of its drawing that was tried.
+       None is drawn, because the count follows small moves of the drawing more than any variant, and the one kept for a while made the startup bench stop at ff_125.
+       The CI run of 7e3f8aa on two cores took 2,617 s against 2,859 s for cde666c, with 73.6 CPU minutes of benches against 83.2, so R25 is answered only in part, and the README records each attempt that went further and why it was taken out.
+       The README times a twotone deck cut to one level and one window at fast_slow_m40 for the 30 samples of ``iip3_3sigma``, which the IIP3 repair adds, and estimates the HD3 and compression benches.
+       ``tests/test_timing.py``, ``tests/test_compare.py`` and ``tests/test_network.py`` hold the three scripts to hand figures and refuse missing and garbled inputs.
+   * - R26
+     - the supply-step row cannot catch a poorly damped servo
+     - Not answered yet.
+       The step row that depends on the servo's damping and the fault ``rzero_shorted`` are held by ``lagtune:servo_damping`` in ``signoff/pending``.
+   * - R27
+     - a deck goes on after its operating point fails
+     - Every deck that solves an operating point of its own, the op, twotone, restart, startup and supply_step benches and the deck that ``lagtune.loop`` writes, compares the solved VCC with the source's value and stops with an error and exit 1 when they differ or when no point was solved.
+       The twotone deck also holds the drop across RL at the first point of each transient within 20% of the operating point's, since each transient solves its point anew.
+       The sp, band and noise decks solve their point inside the analysis on Sparse, and ngspice then aborts the analysis with an error of its own.
+       ``tests/test_operating_point.py`` runs every deck on a stand-in whose operating point has no solution and requires the error, and checks that a solved point that does not hold the supply fails as well.
+       ``tests/test_loop.py::test_an_unsolvable_operating_point_fails_the_command`` does the same for ``lagtune.loop``.
 
 Review cases C1 to C6
 ---------------------

@@ -6,7 +6,7 @@ lagtune sizes, draws and signs off HBT low-noise amplifiers on IHP SG13G2, follo
 
 `lna` is a resistive shunt-feedback cascode from a 3.3 V supply. Ten npn13G2 instances of two emitters form the input device Q1, each with its own emitter resistor. Q2 is the cascode, RL the load and RF with CF the feedback. MIM capacitors block DC at both ports, with their bottom plates away from the base of Q1. A resistor of about 4 kohm from RFOUT to ground keeps the block unconditionally stable below the band, where the feedback through CF turns capacitive.
 
-The bias comes from a ΔVBE core of npn13G2 devices closed by an sg13_hv_pmos mirror, with sg13_hv_nmos cascodes that keep every HBT under 1.5 V. The pair is twelve instances a side, of one and of eight emitters, because the kit's mismatch model gives every instance the same area spread whatever its emitter count. Its resistor is an rppd in series with an rsil, whose temperature coefficient of about 3100 ppm/K flattens the current over temperature. This trades some S21 at 125 C for current at -40 C, where IIP3 is lowest, and keeps the supply current at ff_125 well under its limit. The architecture lists rppd for the bias cell, so the rsil is a departure from it, and one netlist test that holds the block to the architecture's device table is a listed miss for that reason.
+The bias comes from a ΔVBE core of npn13G2 devices closed by an sg13_hv_pmos mirror, with sg13_hv_nmos cascodes that keep every HBT under 1.5 V. The pair is twelve instances a side, of one and of eight emitters, because the kit's mismatch model gives every instance the same area spread whatever its emitter count. Its resistor is an rppd in series with an rsil, whose temperature coefficient of about 3100 ppm/K flattens the current over temperature. This trades some S21 at 125 C for current at -40 C, where IIP3 is lowest, and keeps the supply current at ff_125 well under its limit. The architecture's device table lists the rsil with the other cells of the bias, and a netlist test holds the block to that table.
 
 The mirror feeds a reference device QR, which sets the current of Q1 through an isolation resistor RB with base-current compensation, and a stack of two VBE plus a resistor that biases the base of Q2. A pull-up, a sense device and an injector form the start-up path. The sense device holds the injector off once the core runs.
 
@@ -34,7 +34,7 @@ make test
 
 Only a last line of SIGNOFF PASS from `signoff run signoff/lna.toml` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and it is not a sign-off.
 
-`make crossings` runs the study of crossed corners described below. It is not part of CI.
+`make crossings` runs the study of crossed corners described below. It is not part of CI. `make timing` prints the CPU time of each bench in the last sign-off run, which CI also prints at its end.
 
 `make characterise` runs the device characterisation described below. CI runs it too, and it returns at once while the committed table matches the HBT model files and its generator.
 
@@ -60,13 +60,13 @@ The specification's nine corners move the MOS, HBT, resistor and MIM models toge
 | slow_fast_125 | ss | wcs | bcs | 125 | it gives the least S21 and the highest NF of all cases |
 | fast_slow_m40 | ff | bcs | wcs | -40 | it gives the least K and the greatest \|Δ\|, and the most gain at a low current, where IIP3 is expected to be least |
 
-The study runs outside CI. `make crossings` runs `signoff sim` with the op, sp and noise benches at every corner of `signoff/crossings.toml`, which includes `signoff/lna.toml` and adds the crossings and the supply cases. `lagtune.crossings` then writes `doc/crossings.md` from signoff's table of values. The crossings are slow transistors against fast passives and the reverse, and slow HBT against fast MOS and the reverse, each at -40, 27 and 125 C, and the MOS corners sf and fs at -40 and 125 C. The report lists every miss of a binding row, every missing value, and every crossing that is worse for a binding row than all the sign-off corners, and the target fails on any of them. The run recorded in `doc/crossings.md` found none.
+The study runs outside CI. `make crossings` runs `signoff sim` with the op, sp, noise, twotone and loop benches at every corner of `signoff/crossings.toml`, which includes `signoff/lna.toml` and adds the crossings and the supply cases. `lagtune.crossings` then writes `doc/crossings.md` from signoff's table of values. The crossings are slow transistors against fast passives and the reverse, and slow HBT against fast MOS and the reverse, each at -40, 27 and 125 C, and the MOS corners sf and fs at -40 and 125 C. The report lists every miss of a binding row, every missing value, and every crossing that is worse for a binding row than all the sign-off corners, and the target fails on any of them. The run recorded in `doc/crossings.md`, on 7e3f8aa, found two. IIP3 misses at fast_slow_m40, as in CI. VCE at slow_fast_m40 is 1.038 V, 5 mV above the 1.033 V of ff_m40 and far inside the 1.5 V limit, and it is listed in `signoff/pending` rather than kept as a corner, which would cost CI about four CPU minutes. No crossing reads IIP3 below fast_slow_m40. The least is -7.90 dBm at fast HBT with slow MOS at -40 C.
 
-The supply is not a range of the specification, which holds VCC at 3.3 V. The supply cases at 3.0 and 3.6 V, at ss_m40, ss_125 and ff_125, are therefore printed and bind nothing. In the recorded run they held every row. The highest VCE was 1.39 V, at ss_m40 with 3.6 V.
+The supply is not a range of the specification, which holds VCC at 3.3 V. The supply cases at 3.0 and 3.6 V, at ss_m40, ss_125 and ff_125, are therefore printed and bind nothing. In the recorded run they held every row. The highest VCE was 1.26 V, at ss_m40 with 3.6 V.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit d65c586, restricted to two cores with `taskset -c 0,1`, on the extracted netlist with `parasitics = "rc"`. There `signoff run signoff/lna.toml` took 2530 s and the whole CI run 2633 s, against 1264 s and 1405 s for 5a7e2f4 before the servo. The runs themselves took 76 CPU minutes, of which the startup bench took 20 at 109 s a corner and the twotone bench 19 at 101 s a corner. The run of 1874d04, the same design point, gave the same figures. After any run the same figures are in `build/signoff/lna/spec/table.md` and `values.csv` beside it.
+The figures below come from `.ci/run` on a clean clone of commit 7e3f8aa, restricted to two cores with `taskset`, on the extracted netlist with `parasitics = "rc"`. Its layout is that of d65c586 and cde666c, and the CI runs of those commits gave the same figures to the digits given. The section on simulation time gives the time of the run. After any run the same figures are in `build/signoff/lna/spec/table.md` and `values.csv` beside it.
 
 | row | limit | tt_27 | worst | at |
 |---|---|---|---|---|
@@ -170,7 +170,7 @@ One corner of the twotone bench took 60 s of ngspice time on one core, and 71 s 
 
 ## Substrate-tie rings
 
-The layout draws three rings of p+ active with contacts and Metal1 on VSS, following the conductive path to ground the substrate of section 3.4 of the dissertation. One runs around the whole block. A second runs around the Q1 row with its emitter resistors, in the gap between the row and the input caps, and joins the VSS column on Metal3. A third runs around Q2 and joins the second on Metal2. Every signal leaves the inner rings on Metal2 or above, so no Metal1 crosses them. The VSS tracks of the bias rows meet on the spine, and only the track of the top row joins the block's ring, because with fewer joins the extracted VSS network came out about a fifth smaller on average (`doc/vss_network.md`).
+The layout draws three rings of p+ active with contacts and Metal1 on VSS, following the conductive path to ground the substrate of section 3.4 of the dissertation. One runs around the whole block. A second runs around the Q1 row with its emitter resistors, in the gap between the row and the input caps, and joins the VSS column on Metal3. A third runs around Q2 and joins the second on Metal2. Every signal leaves the inner rings on Metal2 or above, so no Metal1 crosses them.
 
 `make ring` runs `lagtune.ring` on `build/gds/lna.gds`, and CI runs it after the build. The check reads the GDS alone. It takes p+ active outside any n-well that holds contacts, so the npn13G2 PCell's own p+ ring, which has none, does not count (review R23). It finds every npn13G2 from the PCell's own text, and Q1 and Q2 from the connectivity of the metal stack, as the HBTs on the net labelled base and those on their collectors. Its limits are these.
 
@@ -198,13 +198,91 @@ signoff notes that Magic extracts no resistance in the wires to an npn13G2. The 
 | ss_125, the worst corner for S11 | +0.013 | +0.038 | +0.119 |
 
 NF moves by less than 0.04 dB at every corner, so the design point stands. S11 moves the most, and at ss_125 it comes to -10.67 dB against the -10 dB limit. The resistor at the Q2 base overstates its share, because the extracted netlist already puts that base at the mirror drain, 62.7 ohm of wire from CCAS.
+## Simulation time
+
+CI must end within 60 minutes on two cores, and the benches take most of it. Every ngspice run has one thread, so the time from the first file that signoff writes in a run folder to the last is the run's CPU time. `lagtune.timing` adds these up for each bench, and CI prints the table at its end. The table compares a CI run on a clean clone of cde666c with one of 7e3f8aa, each on two cores of its own (`taskset`) with an empty HOME, while other runs used the other cores of the machine.
+
+| bench | runs | one run, cde666c (s) | one run, 7e3f8aa (s) | CPU minutes, cde666c | CPU minutes, 7e3f8aa |
+|---|---|---|---|---|---|
+| twotone | 11 | 113.4 | 123.4 | 20.8 | 22.6 |
+| op | 101 | 7.7 | 7.5 | 13.0 | 12.7 |
+| startup | 11 | 117.2 | 46.8 | 21.5 | 8.6 |
+| band | 60 | 6.5 | 6.6 | 6.5 | 6.6 |
+| supply_step | 11 | 30.1 | 32.0 | 5.5 | 5.9 |
+| restart | 11 | 28.1 | 31.4 | 5.1 | 5.8 |
+| noise | 41 | 7.3 | 7.7 | 5.0 | 5.2 |
+| sp | 11 | 15.4 | 17.9 | 2.8 | 3.3 |
+| loop | 11 | 15.9 | 16.2 | 2.9 | 3.0 |
+| all | 268 | | | 83.2 | 73.6 |
+
+The CI run of cde666c took 2,859 s, 2,774 s of them in signoff, and that of 7e3f8aa took 2,617 s, 2,506 s of them in signoff. The fault startup_removed adds 11 restart runs, 7.1 and 7.4 CPU minutes, which the table leaves out. Only the startup bench changed its solving, and the benches that did not change read up to 16% slower in the second run, which is the spread that the load of the other cores gave. So the repair takes about 13 CPU minutes off the startup bench and little else, and CI still takes about 44 minutes on two cores. The targets of the issue, 40 CPU minutes for the benches, 50 s for a twotone corner and 30 minutes for CI, were not reached. The attempts below each reached part of that and were taken out again.
+
+The operating points and the transients take the time. Every operating point first runs 500 plain Newton iterations, which failed in all 268 runs of a sign-off on cde666c, and gmin stepping then found the point at tt_27 in about 2,700 more. The transients of the startup, twotone, restart and supply_step benches take most of the rest. Both run slowly on the extracted netlist, whose VSS network fills in the matrix.
+
+### Solvers
+
+ngspice 45 uses Sparse 1.3 unless a run asks for KLU, which it has built in. KLU solved each Newton iteration of our netlist about three and a half times as fast as Sparse, but on the twotone deck of cde666c at tt_27 its operating point took 11,130 iterations against Sparse's 3,169, in the same time. It refuses .noise, and in a full run of 1f66acd it failed the operating point that the twotone bench's transient solves at ff_125, after gmin stepping, source stepping and optran. So only the startup ramps run on KLU. They start from zero with uic and solve no operating point on it.
+
+| bench | solver | reason |
+|---|---|---|
+| startup | Sparse for the operating point, KLU for the ramps | the ramps solve no operating point |
+| twotone, restart, supply_step | Sparse | each transient solves an operating point of its own |
+| op, sp, band, noise, loop | Sparse | the operating point is most of the run |
+
+The review's run with KLU throughout failed in two ways. At tt_m40 the startup deck's operating point did not converge and the deck went on with VCC at zero. That point is now solved on Sparse, and a failed point stops the run. supply_step at tt_27 read 0.078% against 0.00003% with Sparse. On the extraction of our own sign-off run of cde666c, supply_step with KLU throughout read 0.000028% at tt_27 against 0.000035% with Sparse, so the disagreement did not recur, and we have not traced it.
+
+The comparison ran `signoff run signoff/lna.toml` on a clean clone of 7e3f8aa and on a copy of it with the `option klu` line of the startup deck taken out, and `python -m lagtune.compare` on the two spec folders. It compares every run folder, every corner and every mismatch sample, and holds each figure that the README quotes to half of the last digit quoted. No fault run uses the startup bench.
+
+| figure | runs | largest difference | half the README's digit |
+|---|---|---|---|
+| startup.bias_error_pct | 11 | 0.0000019% | 0.00005% |
+| startup.startup_pct | 11 | 0.0003% | 0.005% |
+| twotone.iip3_dbm | 11 | 0.00096 dB | 0.005 dB |
+| twotone.fom | 11 | 0.00018 per mW | 0.005 per mW |
+| supply_step.step_error_pct | 11 | 0.0000058% | 0.00005% |
+| restart.bias_error_pct | 11 | 0.0000011% | 0.00005% |
+| sp.s21_db, band.s21_db, band.s11_db, noise.nf_db | 11 to 60 | 0.00001 dB | 0.005 dB |
+| op.supply_ma, op.vce_max_v, sp.k_min, sp.delta_max, loop figures | 11 to 101 | 0.001 kHz of crossover, far less for the rest | 0.005 and less |
+
+Every figure that the README quotes agreed. The benches on Sparse differ a little too, because the two runs extracted the layout apart and Magic wrote the netlist's lines in another order. Earlier runs on the layout of cde666c with KLU for the twotone and restart transients as well, made while choosing, agreed in the same way, and KLU failed only on the layout of 1f66acd.
+
+### Operating points that fail
+
+Every deck that solves an operating point of its own compares the solved VCC with its source and stops with an error and exit 1 when they differ or when no point was solved (review R27). The twotone deck also holds the drop across RL at the first point of each transient within 20% of its operating point's, since each transient solves its point anew. The sp, band and noise decks solve their point inside the analysis, and ngspice aborts the analysis with an error of its own when it fails. `tests/test_operating_point.py` runs each deck on a stand-in whose operating point has no solution.
+
+### Attempts
+
+| attempt | run | what it gave | why it was taken out |
+|---|---|---|---|
+| KLU for the twotone and restart transients as well | full runs of 1f66acd, one on KLU and one on Sparse, each with two cores of the machine | twotone 31.6 s a run against 57.4 s, restart 8.9 s against 23.9 s | KLU failed the operating point of the twotone transient at ff_125, and the deck stopped on its own check |
+| `noopiter`, which skips the plain Newton iteration, with optran lines that start with 0 | CI of 07fddf6 on two cores | the operating point at tt_27 in 4.7 s against 7.7 s, and 50.9 CPU minutes of benches and 1,816 s of CI | in the crossings run of 07fddf6 the op bench found no operating point at ff_125 with VCC at 3.0 V, and with the plain Newton iteration in place the same deck found it |
+| the VSS redraw GW below | full runs of 1f66acd | a twotone corner at tt_27 in about 95 s against 120 s | the startup bench stopped at ff_125 in both runs |
+
+`signoff/lna.toml` says why `noopiter` is not set, and each deck says why it keeps its solver.
+
+### The VSS network
+
+signoff extracts every net with its resistance, and the VSS net, which is also the substrate, is reduced onto the places where devices meet it. On cde666c that network holds 1,433 resistors among 102 nodes, out of 1,701 resistors in the netlist, and 717 of them are above 1 Mohm. `python -m lagtune.network build/extracted/lna.spice VSS`, after `signoff extract signoff/lna.toml`, counts it and solves each node's resistance to the VSS port. `doc/vss_network.md` records every variant of the drawing that we tried, with its count. The count moves by a third when the block ring moves out by 0.1 um, so only the mean over such moves says much, and drawings in which fewer bias-row tracks meet the block ring came out near 1,000 against about 1,280. One of them, with 1,059 resistors among 96 nodes, took a twotone corner at tt_27 from about 120 s to about 95 s. But in both full runs of that layout the startup bench stopped at ff_125, 27.9 us into its 100 us ramp, with "Timestep too small" at an instance of QA, so the block keeps the layout of cde666c. A second round found that the time of the operating point moves by up to a factor of two between two extractions of one layout, with the lines of the netlist in another order, and that no variant gained more than that spread. Joining every VSS node to the port in an edited copy of the netlist of 1f66acd, only as a probe, cut the fill-in from 9,815 to 3,131 entries and a cut twotone run from 8.3 to 3.4 s, so the network still costs about half of the time.
+
+### Rows still to come
+
+We timed cut copies of the twotone deck at fast_slow_m40, the worst IIP3 corner, with `signoff sim` on 7e3f8aa, two runs at once on two cores while other runs used the rest. The 30 samples of iip3_3sigma can run on one level and one window, with the slope and drift checks kept on the nominal runs, so that copy holds the operating point and one transient of 10 ns after 20 ns of settling, and no .ac or .noise. The HD3 copy holds one tone and a window of 20 ns after 20 ns. The compression sweep is an estimate, eight levels in one deck, each a transient like the sample's with an operating point of its own.
+
+| row | runs | one run | CPU minutes |
+|---|---|---|---|
+| iip3_3sigma, 30 samples at one corner | 30 | 52 s, timed | 26 |
+| HD3 cross-check at every corner | 11 | 64 s, timed | 12 |
+| compression sweep at every corner | 11 | about 6 minutes, estimated from eight levels of 45 s | about 66 |
+
+With today's 74 CPU minutes these would come to about 178, or some 90 minutes of CI on two cores, against 60. They fit only with transients that solve no operating point of their own on Sparse, fewer levels and corners, or a faster operating point, and the rows that bring them must settle which.
+
 ## Files
 
 | path | what it holds |
 |---|---|
 | `design/lna.toml` | the design point |
 | `characterisation/npn13G2.csv` | the npn13G2 sweep at the nine corners, written by `lagtune.device` |
-| `lagtune/` | the design-point reader, circuit, netlist writer, probe lists, layout generator, tie-ring check, device characterisation and optimum search, crossings report, start-up study, wiring estimate, the benches' post-processing in `measure.py`, the two-tone study, the servo's loop-break bench in `loop.py`, and the size of one extracted net's resistor network in `network.py` |
+| `lagtune/` | the design-point reader, circuit, netlist writer, probe lists, layout generator, tie-ring check, device characterisation and optimum search, crossings report, start-up study, wiring estimate, the benches' post-processing in `measure.py`, the two-tone study, the servo's loop-break bench in `loop.py`, the size of one extracted net's resistor network in `network.py`, the bench times in `timing.py` and the comparison of two runs in `compare.py` |
 | `benches/` | ngspice decks that signoff runs on the extracted netlist: op, sp, band, noise, startup, restart, supply_step, twotone |
 | `signoff/lna.toml` | the sign-off configuration, which includes the specification `signoff/lna.limits.toml` |
 | `signoff/crossings.toml` | the crossings study, run by `make crossings` |
@@ -213,7 +291,7 @@ NF moves by less than 0.04 dB at every corner, so the design point stands. S11 m
 | `doc/wiring.md` | the wiring estimate and its shift of S21, NF and S11, written by `lagtune.wiring` |
 | `doc/twotone_study.md` | the step and window study of the twotone bench, written by `lagtune.twotone_study` |
 | `doc/bias_split.md` | the bias spread of the schematic by source, written by `lagtune.split` |
-| `doc/vss_network.md` | the study of the extracted VSS network and the redraw of the VSS tracks |
+| `doc/vss_network.md` | the study of the extracted VSS network and the variants of its drawing |
 | `signoff/pending` | every row not yet met and every part not yet built |
 | `doc/design_review.rst` | how each finding of the plan's review is answered |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
