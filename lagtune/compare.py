@@ -2,10 +2,11 @@
 
 import argparse
 import math
-import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from .measure import PRINTED
 
 # The last digit that the README gives for each figure it quotes. A figure agrees when the two
 # runs differ by at most half of it. Figures that the README does not quote are listed and not judged.
@@ -32,7 +33,6 @@ DIGITS = {
 }
 
 LOGS = ("run.log", "post.log", "command.log")
-PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
 class CompareError(Exception):
