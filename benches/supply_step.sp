@@ -34,6 +34,8 @@ if solved = 0
 end
 let drop = v(vcc) - v(xdut.out)
 set drop_high = $&drop
+let drop_high_v = drop
+print drop_high_v > supply_step.txt
 alter vdd dc = $supply_v
 
 * Step at 1 us, then 10 us to settle. The stop time is 0.3 ns past a round time for the
@@ -45,5 +47,10 @@ let deviation = abs(drop/$drop_high - 1)*100
 meas tran step_peak_pct max deviation from=1u to=11u
 meas tran step_error_pct max deviation from=6u to=11u
 print step_peak_pct step_error_pct
+
+* The drop and the step's time for lagtune.measure, which reads the ringing after the step
+let edge_s = 1e-6
+wrdata supply_step.data drop
+print edge_s >> supply_step.txt
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Post-processing of the benches: two-tone IIP3 and the figure of merit."""
+"""Post-processing of the benches: two-tone IIP3, the figure of merit and the supply step."""
 
 import argparse
 import math
@@ -281,9 +281,53 @@ def measure_folder(folder, with_fom=True):
     return figures
 
 
+# Supply step
+STEP_SETTINGS = "supply_step.txt"
+STEP_WAVEFORM = "supply_step.data"
+STEP_NEEDED = ("edge_s", "drop_high_v")
+
+# A loop of 28 degrees still rings at about a tenth of the step 2 to 4 us after it, where one
+# of 70 degrees has long settled (python -m lagtune.servo). Ringing near 1 MHz needs some 20
+# points a period, so a coarser step in the window fails the run.
+RING_WINDOW_S = (2e-6, 4e-6)
+RING_MAX_STEP_S = 50e-9
+
+
+def step_ringing(time, drop, edge_s, drop_high_v, window=RING_WINDOW_S):
+    """Largest |drop/drop_high - 1| in percent over the window after the step's edge."""
+    if not drop_high_v > 0:
+        raise MeasureError(f"the drop across RL at the higher supply is {drop_high_v} V, not positive")
+    start, stop = edge_s + window[0], edge_s + window[1]
+    if time[0] > edge_s:
+        raise MeasureError(f"the waveform starts at {time[0]:g} s, after the step at {edge_s:g} s")
+    if time[-1] < stop:
+        raise MeasureError(f"the waveform ends at {time[-1]:g} s, before the window ends at {stop:g} s")
+
+    inside = (time > start) & (time < stop)
+    times = np.concatenate([[start], time[inside], [stop]])
+    drops = np.concatenate([[np.interp(start, time, drop)], drop[inside], [np.interp(stop, time, drop)]])
+    largest = float(np.max(np.diff(times)))
+    if largest > RING_MAX_STEP_S:
+        raise MeasureError(f"a step of {largest:g} s in the window, more than {RING_MAX_STEP_S:g} s")
+    return float(np.max(np.abs(drops / drop_high_v - 1)) * 100)
+
+
+def measure_supply_step(folder):
+    folder = Path(folder)
+    settings = read_settings(folder / STEP_SETTINGS)
+    missing = [name for name in STEP_NEEDED if name not in settings]
+    if missing:
+        raise MeasureError(f"{folder / STEP_SETTINGS}: no {', '.join(missing)}")
+    time, drop = read_waveform(folder / STEP_WAVEFORM)
+    return {"step_ring_pct": step_ringing(time, drop, settings["edge_s"], settings["drop_high_v"])}
+
+
+BENCHES = {"twotone": measure_folder, "supply_step": measure_supply_step}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m lagtune.measure")
-    parser.add_argument("bench", choices=["twotone"])
+    parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("folder", nargs="?", help="run folder; default $SIGNOFF_DIR")
     args = parser.parse_args(argv)
 
@@ -292,7 +336,7 @@ def main(argv=None):
         print("measure: no run folder and no SIGNOFF_DIR", file=sys.stderr)
         return 2
     try:
-        figures = measure_folder(folder)
+        figures = BENCHES[args.bench](folder)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1
