@@ -168,8 +168,10 @@ Third round, R25 to R27
        ``tests/test_timing.py``, ``tests/test_compare.py`` and ``tests/test_network.py`` hold the three scripts to hand figures and refuse missing and garbled inputs.
    * - R26
      - the supply-step row cannot catch a poorly damped servo
-     - Not answered yet.
-       The step row that depends on the servo's damping and the fault ``rzero_shorted`` are held by ``lagtune:servo_damping`` in ``signoff/pending``.
+     - The row ``supply_settling`` holds the bias within 0.5% from 2 to 4 us after the supply step, where ``lagtune.servo``, the two-pole model, puts 15% of the step for a loop of 28 degrees crossing over at 541 kHz.
+       On the extracted netlist at fast_slow_m40 the design point reads 0.128%, and a copy with RZERO shorted, at 27.3 degrees, reads 1.65%, while ``supply_step`` passes it at 0.387%.
+       ``tests/test_supply_step.py`` runs the figure on waveforms of the model at 72 and 28 degrees, on decays just either side of the limit, on a missing, garbled, short or coarse waveform and on bad settings, and checks the deck against a stand-in with one known lag.
+       The fault ``rzero_shorted`` in ``signoff/lna.toml`` was caught by ``spec:phase_margin`` in our sign-off run of b563ce0, at 27.3 degrees.
    * - R27
      - a deck goes on after its operating point fails
      - Every deck that solves an operating point of its own, the op, twotone, restart, startup and supply_step benches and the deck that ``lagtune.loop`` writes, compares the solved VCC with the source's value and stops with an error and exit 1 when they differ or when no point was solved.

@@ -86,7 +86,8 @@ The project's own rows in `signoff/lna.toml` came out as follows in the same run
 | startup_current | at most 1% | 0.60% | fast_slow_m40 |
 | stability_k, K from 10 MHz to 200 GHz | at least 1 | 1.028 | ff_m40 |
 | stability_delta | at most 1 | 0.976 | fast_slow_m40 |
-| supply_step | at most 0.5% | 0.0006% | fast_slow_m40 |
+| supply_step, bias 5 to 10 us after a supply step | at most 0.5% | 0.0006% | fast_slow_m40 |
+| supply_settling, bias 2 to 4 us after a supply step | at most 0.5% | 0.128% | fast_slow_m40 |
 | phase_margin of the bias servo | at least 45 degrees | 71.8 degrees | ff_m40 |
 | vce_3sigma | at most 1.5 V | 1.05 V | ss_m40 |
 | supply_3sigma | at most 10 mA | 9.09 mA | ff_125 |
@@ -98,7 +99,7 @@ The bias spreads 2.33% (sigma over mean of 30 samples at tt_27), which is the st
 
 IIP3 misses at fast_slow_m40, at -8.72 dBm, the cold corner with slow passives, where the servo gives the least current at the most gain. ss_m40, which missed before the servo, now reads -7.87 dBm. The stretch row fom is 1.03 per mW at tt_27 and 0.71 per mW at ss_125, its worst corner, and it is under 1 at the 125 C corners and at ss_27. The stretch row s22 is met, at -10.15 dB at ff_m40.
 
-DRC, LVS, extraction and the lock comparison pass, and the planted faults bc_short, metal_spacing, tie_ring_removed and startup_removed fail their checks. The run ends in SIGNOFF OPEN, which is not a sign-off. The row behind that is iip3, listed with its reason in `signoff/pending` together with a tool row, the stretch rows, a ramp fault that cannot catch reliably, and the parts of the plan that are not built yet.
+DRC, LVS, extraction and the lock comparison pass, and the planted faults bc_short, metal_spacing, tie_ring_removed, rzero_shorted and startup_removed fail their checks. The run ends in SIGNOFF OPEN, which is not a sign-off. The row behind that is iip3, listed with its reason in `signoff/pending` together with a tool row, the stretch rows, a ramp fault that cannot catch reliably, and the parts of the plan that are not built yet.
 
 The startup bench also prints vce_q2_peak_v. Q2 sees about 3.3 V for the first microseconds of a ramp, before the cascode bias is up. Its base is then near ground, so the junction that must hold is collector to base (vbc_max of 5.1 V in the model), not the open-base collector-emitter rating.
 
@@ -121,6 +122,28 @@ The loop has its dominant pole at the pair's output and a second pole at the bas
 These come from a signoff run on eight cores of the design point of 1874d04, and the CI runs of 1874d04 and d65c586 gave the same phase margins.
 
 The row `supply_step` steps VCC from 3.3 to 3.4 V in 10 ns and holds the drop across RL, 5 to 10 us later, within 0.5% of the operating point at 3.4 V. It reads 0.0006% at most. The drop leaps by 5 to 7.5% at the edge itself, because COUT holds the output node, and comes back within a few microseconds.
+
+By 5 us even a poorly damped servo has rung down, so that row cannot tell a loop of 28 degrees from ours (review R26). The row `supply_settling` reads the same drop 2 to 4 us after the step and holds its largest deviation within the same 0.5%. The deck writes the drop and the step's time, and `lagtune.measure supply_step` reads the figure from them. The run fails when the waveform is missing or garbled, ends before the window, or takes a step longer than 50 ns in it.
+
+We chose the window on `lagtune.servo`, a loop of two poles with 45 dB of gain whose poles are set for a given crossover and phase margin. `python -m lagtune.servo` prints the largest deviation in the window as a share of the step. With about 7.4% at the edge, a loop of 28 degrees crossing over at 541 kHz, as fast_slow_m40 does, then reads about 1.1% of the drop, and one of 72 degrees reads nothing measurable.
+
+| crossover | 28 degrees | 45 degrees | 72 degrees |
+|---|---|---|---|
+| 541 kHz | 15.4% | 3.1% | 0.005% |
+| 700 kHz | 8.9% | 1.3% | 0.0001% |
+
+We then shortened RZERO in copies of b563ce0, ran `signoff sim signoff/lna.toml loop supply_step` at fast_slow_m40 on each extraction, and read the ringing with `python -m lagtune.measure supply_step` in its run folder. The shorted point is the circuit of the fault rzero_shorted.
+
+| RZERO | crossover | phase margin | supply_settling | supply_step |
+|---|---|---|---|---|
+| 116 um, the design point | 542 kHz | 72.1 degrees | 0.128% | 0.0006% |
+| 46.4 um, 0.4 times | 441 kHz | 48.6 degrees | 0.376% | 0.019% |
+| 29 um, 0.25 times | 431 kHz | 40.3 degrees | 0.695% | 0.068% |
+| shorted | 416 kHz | 27.3 degrees | 1.65% | 0.387% |
+
+The extracted netlist rings more than the model at the design point. At fast_slow_m40 the drop undershoots by 0.41% about 1.5 us after the step and reads 0.13% at the window's start, where the model of 72 degrees has long settled. We have not traced the path that the model leaves out. The design point still reads 0.128% at its worst corner, four times inside the limit, and 0.016% at tt_27, in our sign-off run of b563ce0 on eight cores. The loop of 27 degrees reads 1.65%, three times over it, while the old row passes it at 0.387%.
+
+The fault rzero_shorted shorts RZERO in the circuit that both the netlist and the layout come from. In the same sign-off run it was caught by phase_margin, at 27.3 degrees at fast_slow_m40, with nine of the eleven corners under 45 degrees.
 
 We also scaled each compensation part by 0.5 and 1.5, one at a time, in a copy of 1874d04, and ran `signoff sim signoff/lna.toml loop` on its extracted netlist at the eleven corners. The least phase margin stays above 45 degrees.
 
@@ -282,7 +305,7 @@ With today's 74 CPU minutes these would come to about 178, or some 90 minutes of
 |---|---|
 | `design/lna.toml` | the design point |
 | `characterisation/npn13G2.csv` | the npn13G2 sweep at the nine corners, written by `lagtune.device` |
-| `lagtune/` | the design-point reader, circuit, netlist writer, probe lists, layout generator, tie-ring check, device characterisation and optimum search, crossings report, start-up study, wiring estimate, the benches' post-processing in `measure.py`, the two-tone study, the servo's loop-break bench in `loop.py`, the size of one extracted net's resistor network in `network.py`, the bench times in `timing.py` and the comparison of two runs in `compare.py` |
+| `lagtune/` | the design-point reader, circuit, netlist writer, probe lists, layout generator, tie-ring check, device characterisation and optimum search, crossings report, start-up study, wiring estimate, the benches' post-processing in `measure.py`, the two-pole model of the servo in `servo.py`, the two-tone study, the servo's loop-break bench in `loop.py`, the size of one extracted net's resistor network in `network.py`, the bench times in `timing.py` and the comparison of two runs in `compare.py` |
 | `benches/` | ngspice decks that signoff runs on the extracted netlist: op, sp, band, noise, startup, restart, supply_step, twotone |
 | `signoff/lna.toml` | the sign-off configuration, which includes the specification `signoff/lna.limits.toml` |
 | `signoff/crossings.toml` | the crossings study, run by `make crossings` |
