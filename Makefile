@@ -46,6 +46,12 @@ crossings: all
 study: | $(PYTHON)
 	$(PYTHON) -m lagtune.study build/study doc/startup_study.md
 
+# Layout study on single sizes scaled, outside CI. Each point is drawn and judged by DRC, LVS
+# and the ring check in its own copy of the tracked files, and the report is written even when
+# a point fails.
+layout-study: | $(PYTHON)
+	$(PYTHON) -m lagtune.layout_study build/layout_study doc/layout_study.md --workers 4
+
 # npn13G2 against current density at the nine corners. The table is rerun only when the
 # HBT model files or the sweep's settings change, and the optima are printed from it.
 characterise: | $(PYTHON)
@@ -67,4 +73,4 @@ timing: | $(PYTHON)
 clean:
 	rm -rf build
 
-.PHONY: all test signoff ring characterise crossings study split twotone-study timing clean
+.PHONY: all test signoff ring characterise crossings study layout-study split twotone-study timing clean

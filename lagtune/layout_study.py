@@ -1,0 +1,533 @@
+"""Layout study: DRC, LVS and the tie ring on single layout sizes scaled."""
+
+import argparse
+import json
+import math
+import os
+import re
+import shlex
+import shutil
+import signal
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import revision, study
+from .study import Point, StudyError
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIGURATION = study.CONFIGURATION
+DESIGN = study.DESIGN
+GDS = "build/gds/lna.gds"
+REPORT = "build/signoff/lna/report.json"
+CHECKS = ("drc", "lvs")
+FACTORS = (0.5, 1.5)
+WORKERS = 4
+
+# Every section that lagtune.layout draws, with the part it is and the sizes that change its
+# drawing, in the order of lagtune.circuit
+HBT = ("instances", "nx")
+RESISTOR = ("w", "l")
+CAPACITOR = ("w", "l", "pieces")
+MOS = ("w", "l", "ng")
+SECTIONS = {
+    "q1": ("Q1, the input device", HBT),
+    "re": ("RE, the emitter resistor of each Q1 instance", RESISTOR),
+    "q2": ("Q2, the cascode", HBT),
+    "rl": ("RL, the load", RESISTOR),
+    "rf": ("RF, the feedback resistor", RESISTOR),
+    "cf": ("CF, the feedback capacitor", CAPACITOR),
+    "cin": ("CIN, the DC block at RFIN", CAPACITOR),
+    "cout": ("COUT, the DC block at RFOUT", CAPACITOR),
+    "rstab": ("RSTAB, from RFOUT to ground", RESISTOR),
+    "qr": ("QR, the reference device", HBT),
+    "rer": ("the emitter resistor of QR", RESISTOR),
+    "rbc": ("RBC, the base-current compensation of QR", RESISTOR),
+    "rb": ("RB, the isolation resistor from vref to the base of Q1", RESISTOR),
+    "cref": ("CREF, on the reference node vref", CAPACITOR),
+    "rcas": ("RCAS, from vcas to the qcas stack", RESISTOR),
+    "qcas": ("the two devices of the qcas stack", ("nx",)),
+    "ccas": ("CCAS, on the cascode bias vcas", CAPACITOR),
+    "pmirror": ("the PMOS mirror, with its reference, cascode and sink outputs",
+                MOS + ("ref_units", "cas_units", "sink_units")),
+    "ncascode": ("xn1, the NMOS cascode of the PTAT core", MOS),
+    "qa": ("QA, the side of the PTAT pair with one emitter", HBT),
+    "qb": ("QB, the side of the PTAT pair with eight emitters", HBT),
+    "rptat": ("the rppd part of the PTAT resistor", RESISTOR),
+    "rptat_sil": ("the rsil part of the PTAT resistor", RESISTOR),
+    "sink": ("the NMOS sink that feeds RSET", MOS),
+    "rset": ("RSET, from VCC to the servo's reference input", RESISTOR),
+    "rsense": ("RSENSE, from the output to the servo's sensing input", RESISTOR),
+    "servo_tail": ("the tail of the servo pair", MOS),
+    "servo_pair": ("the NMOS pair of the servo", MOS),
+    "servo_load": ("the PMOS load of the servo pair", MOS),
+    "rzero": ("RZERO, in series with CCOMP", RESISTOR),
+    "ccomp": ("CCOMP, the integrating capacitor of the servo", CAPACITOR),
+    "injector": ("the PMOS injector of the servo into vref", MOS),
+    "rinject": ("the source resistor of the injector", RESISTOR),
+    "startup_pullup": ("the pull-up of the start-up sense node", MOS),
+    "qsense": ("the start-up sense device", ("nx",)),
+    "startup_inject": ("the start-up injector into the mirror gate", MOS),
+}
+SIZES = [f"{section}.{key}" for section, (_, keys) in SECTIONS.items() for key in keys]
+
+# Counts, which are rounded after scaling
+WHOLE = ("instances", "nx", "ng", "pieces", "ref_units", "cas_units", "sink_units")
+
+# Outcomes already known on the generator this study was written against
+KNOWN = {
+    "re.w:0.5": "`[re] w = 13` is known to fail LVS on the current generator, with mid and out shorted, "
+                "and another branch mends lagtune.layout for it.",
+}
+
+# A point on its own took about 25 s, so these limits only catch a step that hangs.
+LAYOUT_MINUTES = 20
+BUILD_MINUTES = 10
+SIGNOFF_MINUTES = 30
+RING_MINUTES = 10
+
+# lagtune.layout also exits with these messages when KLayout or the kit fails, which is no
+# judgement of the point's sizes, so they count as a crash and not as a refusal.
+NOT_REFUSALS = ("klayout ", "PDK_ROOT")
+
+COUNTS = re.compile(r" \(\d+ [^()]*\)")
+REASON_LENGTH = 200
+
+
+@dataclass(frozen=True)
+class Scaled:
+    point: Point
+    value: float | int | None
+    text: str
+
+
+@dataclass
+class Outcome:
+    point: Point
+    value: float | int | None = None
+    refusal: str | None = None
+    failures: dict = field(default_factory=dict)
+    seconds: dict = field(default_factory=dict)
+
+    @property
+    def verdict(self):
+        if self.refusal is not None:
+            return "refused"
+        return "failing" if self.failures else "clean"
+
+    @property
+    def total_seconds(self):
+        return sum(self.seconds.values())
+
+
+# Points
+def whole(value):
+    """The nearest whole number of at least 1, halves rounded up."""
+    return max(1, math.floor(value + 0.5))
+
+
+def scaled(design_text, size, factor):
+    """The design point with one size scaled, or None where a count rounds back to the design's value."""
+    if size not in SIZES:
+        raise StudyError(f"{size!r} is not a size of the study")
+    old = study.size_value(design_text, size)
+    if old is None:
+        raise StudyError(f"{DESIGN} has no {size}")
+    if size.split(".")[1] not in WHOLE:
+        edited = study.edit(design_text, size, factor)
+        return edited, study.size_value(edited, size)
+
+    if isinstance(old, bool) or not isinstance(old, int):
+        raise StudyError(f"{DESIGN}: {size} = {old!r} is not a whole number")
+    new = whole(old * factor)
+    if new == old:
+        return None
+
+    # study.edit writes a float, which the design check refuses for a count, so the one line
+    # that it changed is written again with the whole number.
+    lines = design_text.splitlines(keepends=True)
+    edited = study.edit(design_text, size, new / old).splitlines(keepends=True)
+    changed = [number for number, (before, after) in enumerate(zip(lines, edited)) if before != after]
+    if len(lines) != len(edited) or len(changed) != 1:
+        raise StudyError(f"{DESIGN}: scaling {size} did not change one line")
+    match = study.ASSIGNMENT.match(edited[changed[0]])
+    edited[changed[0]] = match.group("lead") + str(new) + match.group("tail")
+    text = "".join(edited)
+    if study.size_value(text, size) != new:
+        raise StudyError(f"{DESIGN}: {size} does not read back as {new}")
+    return text, new
+
+
+def plan(design_text, names=None):
+    """The points to run, each with its design text, and the points of the list left out with the reason."""
+    every = [Point()] + [Point(size, factor) for size in SIZES for factor in FACTORS]
+    if names:
+        wanted = []
+        for text in names:
+            if text == "design":
+                selected = [Point()]
+            else:
+                size, colon, factor_text = text.partition(":")
+                if size not in SIZES:
+                    raise StudyError(f"{size!r} is not a size of the study")
+                try:
+                    factors = [float(factor_text)] if colon else list(FACTORS)
+                except ValueError:
+                    raise StudyError(f"{text}: {factor_text!r} is not a factor") from None
+                if any(factor not in FACTORS for factor in factors):
+                    raise StudyError(f"{text}: the factors of the study are {' and '.join(map(str, FACTORS))}")
+                selected = [Point(size, factor) for factor in factors]
+            wanted += [point for point in selected if point not in wanted]
+    else:
+        wanted = every
+
+    points, left_out = [], []
+    for point in wanted:
+        if point.size is None:
+            points.append(Scaled(point, None, design_text))
+            continue
+        result = scaled(design_text, point.size, point.factor)
+        if result is None:
+            value = study.size_value(design_text, point.size)
+            left_out.append((point, f"rounds to {value}, the design's own value"))
+        else:
+            points.append(Scaled(point, result[1], result[0]))
+    return points, left_out
+
+
+# Judging a point
+def brief(text):
+    """One line of at most REASON_LENGTH characters, without the device counts of an LVS mismatch."""
+    text = " ".join(COUNTS.sub("", str(text)).split())
+    if len(text) <= REASON_LENGTH:
+        return text
+    return text[:REASON_LENGTH].rsplit(" ", 1)[0] + " ..."
+
+
+def judge(path):
+    """Each of drc and lvs from signoff's report.json: None where it passed, else the reason it failed."""
+    path = Path(path)
+    try:
+        report = json.loads(path.read_text())
+    except FileNotFoundError:
+        return {check: f"signoff wrote no {REPORT}" for check in CHECKS}
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        return {check: brief(f"{REPORT} cannot be read: {error}") for check in CHECKS}
+
+    checks = report.get("checks") if isinstance(report, dict) else None
+    if not isinstance(checks, dict):
+        return {check: f"{REPORT} holds no checks" for check in CHECKS}
+    result = {}
+    for check in CHECKS:
+        entry = checks.get(check)
+        if not isinstance(entry, dict):
+            result[check] = f"{REPORT} does not judge {check}"
+        elif entry.get("status") == "pass":
+            result[check] = None
+        else:
+            result[check] = _failure(entry)
+    return result
+
+
+def _failure(entry):
+    items = entry.get("items") if isinstance(entry.get("items"), list) else []
+    failed = [item for item in items if not isinstance(item, dict) or item.get("status") != "pass"]
+    if not failed:
+        return f"status {entry.get('status')!r} with no failing item"
+    first = failed[0] if isinstance(failed[0], dict) else {}
+    reason = brief(f"{first.get('name', 'an item')}: {first.get('text', 'no text')}")
+    if len(failed) > 1:
+        reason += f" (and {len(failed) - 1} more failing items)"
+    return reason
+
+
+def ring_outcome(status, output):
+    """None when make ring found the rings met, else the reason it did not."""
+    if status is None:
+        return f"make ring ran past {RING_MINUTES} minutes"
+    lines = [line.strip() for line in output.splitlines()]
+    misses = [line[len("miss: "):] for line in lines if line.startswith("miss: ")]
+    errors = [line for line in lines if line.startswith("lagtune.ring: ")]
+    if misses:
+        return brief("; ".join(_short_miss(miss) for miss in misses))
+    if status == 0 and "ring: met" in lines:
+        return None
+    if errors:
+        return brief(errors[0])
+    return f"make ring exited with {status} and printed no verdict"
+
+
+def _short_miss(miss):
+    """A miss of the ring check without the list of devices that follows its colon."""
+    if len(miss) > 80 and ": " in miss:
+        return miss.split(": ", 1)[0]
+    return miss
+
+
+def refusal_of(status, output):
+    """The message of lagtune.layout when it refused the point's sizes, else None."""
+    if status != 2:
+        return None
+    for line in output.splitlines():
+        if line.startswith("lagtune.layout: "):
+            message = line[len("lagtune.layout: "):].strip()
+            return None if message.startswith(NOT_REFUSALS) else message
+    return None
+
+
+def _last_line(path):
+    lines = [line.strip() for line in Path(path).read_text(errors="replace").splitlines() if line.strip()]
+    return brief(lines[-1]) if lines else "no output"
+
+
+# Running
+def commands():
+    python = str(Path(sys.executable).absolute())
+    # -o keeps make from rebuilding the shared environment when pyproject.toml is newer than it.
+    make = ["make", "-o", python, f"PYTHON={python}"]
+    return {
+        "layout": ([python, "-m", "lagtune.layout", DESIGN, GDS], LAYOUT_MINUTES),
+        "build": (make + ["all"], BUILD_MINUTES),
+        "signoff": (["signoff", "run", CONFIGURATION, "--only", ",".join(CHECKS)], SIGNOFF_MINUTES),
+        "ring": (make + ["ring"], RING_MINUTES),
+    }
+
+
+def execute(step, folder, processes):
+    """Exit status of one step in the point's copy, or None past its limit; the log is STEP.log."""
+    command, minutes = commands()[step]
+    return processes.run(command, folder, folder / f"{step}.log", minutes)
+
+
+def _timed(outcome, step, folder, processes):
+    started = time.monotonic()
+    status = execute(step, folder, processes)
+    outcome.seconds[step] = outcome.seconds.get(step, 0.0) + time.monotonic() - started
+    log = folder / f"{step}.log"
+    return status, log.read_text(errors="replace") if log.is_file() else ""
+
+
+def check_point(scaled_point, source, out_dir, processes):
+    point = scaled_point.point
+    outcome = Outcome(point, scaled_point.value)
+    folder = out_dir / point.folder
+    try:
+        if folder.exists():
+            shutil.rmtree(folder)
+        shutil.copytree(source, folder, symlinks=True)
+        (folder / DESIGN).write_text(scaled_point.text)
+    except OSError as error:
+        outcome.failures["copy"] = brief(f"the copy could not be made: {error}")
+        return outcome
+
+    # Layout, then the netlist beside it
+    status, output = _timed(outcome, "layout", folder, processes)
+    outcome.refusal = refusal_of(status, output)
+    if outcome.refusal is not None:
+        return outcome
+    if status != 0:
+        ending = f"ran past {LAYOUT_MINUTES} minutes" if status is None else f"exited with {status}"
+        outcome.failures["layout"] = f"lagtune.layout {ending}: {_last_line(folder / 'layout.log')}"
+        return outcome
+    status, _ = _timed(outcome, "build", folder, processes)
+    if status != 0:
+        ending = f"ran past {BUILD_MINUTES} minutes" if status is None else f"exited with {status}"
+        outcome.failures["build"] = f"make all {ending}: {_last_line(folder / 'build.log')}"
+        return outcome
+
+    # DRC and LVS
+    status, _ = _timed(outcome, "signoff", folder, processes)
+    for check, reason in judge(folder / REPORT).items():
+        if reason is None and status is None:
+            reason = f"signoff ran past {SIGNOFF_MINUTES} minutes"
+        elif reason is None and status not in (0, 1):
+            reason = f"signoff exited with {status}: {_last_line(folder / 'signoff.log')}"
+        if reason is not None:
+            outcome.failures[check] = reason
+
+    # Tie rings
+    status, output = _timed(outcome, "ring", folder, processes)
+    reason = ring_outcome(status, output)
+    if reason is not None:
+        outcome.failures["ring"] = reason
+    return outcome
+
+
+# Report
+def _value(value):
+    return "" if value is None else f"{value:g}"
+
+
+def _cell(text):
+    return str(text).replace("|", "\\|")
+
+
+def _listed(points):
+    names = [f"`{point.name}`" for point in points]
+    if len(names) < 2:
+        return "".join(names)
+    return ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def text(command, run_name, workers, cores, design_text, outcomes, every_point):
+    ran = {outcome.point for outcome in outcomes}
+    all_points, all_left_out = plan(design_text)
+    whole_list = {scaled_point.point for scaled_point in all_points}
+    counts = {verdict: sum(outcome.verdict == verdict for outcome in outcomes)
+              for verdict in ("clean", "failing", "refused")}
+
+    lines = [f"<!-- Written by {command}; make layout-study runs every point. -->",
+             "# Layout study of lna", "",
+             f"We draw the layout of lna with one size of `{DESIGN}` scaled by "
+             f"{' or '.join(f'{factor:g}' for factor in FACTORS)}, and judge each drawing by DRC, LVS and its "
+             f"substrate-tie rings. Each point is a copy of the tracked files with that one size changed. "
+             f"`python -m lagtune.layout` draws it and `make all` writes its netlist, "
+             f"`signoff run {CONFIGURATION} --only {','.join(CHECKS)}` runs DRC and LVS, and `make ring` checks "
+             f"the rings. Counts are rounded to the nearest whole number of at least 1, with halves rounded up.",
+             "",
+             "A point is clean when DRC, LVS and the ring check all pass. It is refused when lagtune.layout "
+             "rejects its sizes and exits with its message, and failing otherwise. signoff's verdict with --only "
+             f"is SIGNOFF PARTIAL, so we read each check from `{REPORT}` in the point's copy. A missing or "
+             "unreadable report, a report that does not judge a check, a crash and a time-out all make the point "
+             "failing.", "",
+             "## Sizes", "",
+             f"The list holds the design point and every size below at both factors, {len(whole_list)} points "
+             f"in all. Widths and lengths are in um.", "",
+             "| size | design | at 0.5 | at 1.5 | part |",
+             "|---|---|---|---|---|"]
+    values = {scaled_point.point: scaled_point.value for scaled_point in all_points}
+    for size in SIZES:
+        cells = [size, _value(study.size_value(design_text, size))]
+        for factor in FACTORS:
+            point = Point(size, factor)
+            cells.append(_value(values[point]) if point in values else "left out")
+        cells.append(SECTIONS[size.split(".")[0]][0])
+        lines.append("| " + " | ".join(cells) + " |")
+    lines += ["", "A count that rounds back to the design's own value would only run the design point again, "
+              "so these points are left out of the list.", ""]
+    lines += [f"- `{point.name}` {reason}." for point, reason in all_left_out]
+
+    # Results
+    lines += ["", "## Results", "",
+              f"The results come from `{command}` on {run_name}, with {workers} "
+              f"worker{'s' if workers != 1 else ''} on {cores} cores. Each worker runs one point at a time "
+              f"in the point's own copy."]
+    if every_point:
+        lines[-1] += " The run holds every point of the list."
+    else:
+        lines[-1] += (f" This is a partial run. It holds {len(outcomes)} of the {len(whole_list)} points of the "
+                      f"list, {_listed([outcome.point for outcome in outcomes])}.")
+    lines[-1] += (f" The run has {counts['clean']} clean point{'s' if counts['clean'] != 1 else ''}, "
+                  f"{counts['failing']} failing and {counts['refused']} refused.")
+    lines += ["",
+              "| point | value | outcome | failing checks | build (s) | signoff (s) | ring (s) |",
+              "|---|---|---|---|---|---|---|"]
+    for outcome in outcomes:
+        seconds = [f"{outcome.seconds[step]:.0f}" if step in outcome.seconds else ""
+                   for step in ("build", "signoff", "ring")]
+        if "layout" in outcome.seconds:
+            seconds[0] = f"{outcome.seconds['layout'] + outcome.seconds.get('build', 0.0):.0f}"
+        lines.append("| " + " | ".join([outcome.point.name, _value(outcome.value), outcome.verdict,
+                                        ", ".join(outcome.failures)] + seconds) + " |")
+
+    # Time
+    timed = [outcome.total_seconds for outcome in outcomes if outcome.verdict != "refused"]
+    if timed:
+        mean = sum(timed) / len(timed)
+        lines += ["", f"The build column holds lagtune.layout and `make all`. A point that was not refused "
+                  f"took {mean:.0f} s on average from its build to the end of its ring check, and "
+                  f"{max(timed):.0f} s at most. At that pace the {len(whole_list)} points of the list would take "
+                  f"about {len(whole_list) * mean / WORKERS / 60:.0f} minutes on {WORKERS} workers."]
+
+    # Reasons
+    lines += ["", "## Reasons", ""]
+    reasons = []
+    for outcome in outcomes:
+        if outcome.refusal is not None:
+            reasons.append(f"- `{outcome.point.name}` is refused: {outcome.refusal}")
+        for check, reason in outcome.failures.items():
+            reasons.append(f"- `{outcome.point.name}` fails {check}: {reason}")
+    lines += reasons or ["None. Every point of the run is clean."]
+
+    known = [(name, note) for name, note in KNOWN.items() if any(point.name == name for point in ran)]
+    if known:
+        lines += ["", "## Known failures", ""]
+        for name, note in known:
+            outcome = next(outcome for outcome in outcomes if outcome.point.name == name)
+            found = f" at {', '.join(outcome.failures)}" if outcome.failures else ""
+            lines.append(f"- `{name}`: {note} In this run it is {outcome.verdict}{found}.")
+    return "\n".join(lines) + "\n"
+
+
+def _interrupt(number, frame):
+    raise KeyboardInterrupt
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    parser = argparse.ArgumentParser(prog="python -m lagtune.layout_study")
+    parser.add_argument("out_dir", help="folder for the copies, each point in its own")
+    parser.add_argument("report", help="the Markdown report to write")
+    parser.add_argument("--points", nargs="+", metavar="NAME",
+                        help="design, a size of the study for both factors, or SIZE:FACTOR (default: all)")
+    parser.add_argument("--workers", type=int, default=WORKERS, help=f"points at once (default {WORKERS})")
+    args = parser.parse_args(argv)
+    command = "python -m lagtune.layout_study " + " ".join(shlex.quote(arg) for arg in argv)
+    if args.workers < 1:
+        parser.error("--workers must be at least 1")
+
+    # Refusals, before anything runs, then again on the copy that every point starts from
+    out_dir = Path(args.out_dir).resolve()
+    source = out_dir / "source"
+    try:
+        plan((ROOT / DESIGN).read_text(), args.points)
+        run_name = revision.name(ROOT)
+        study.snapshot(ROOT, source)
+        design_text = (source / DESIGN).read_text()
+        points, left_out = plan(design_text, args.points)
+    except (StudyError, OSError) as error:
+        print(f"lagtune.layout_study: {error}", file=sys.stderr)
+        return 2
+    for point, reason in left_out:
+        print(f"lagtune.layout_study: {point.name} is left out: it {reason}", file=sys.stderr)
+
+    # Each step has a session of its own, so that a hung one ends as a group. A terminal's
+    # interrupt then reaches none of them, and the study must end them itself.
+    processes = study.Processes()
+    previous = signal.signal(signal.SIGTERM, _interrupt)
+    print(f"lagtune.layout_study: {len(points)} points, {args.workers} at once, in {out_dir}", flush=True)
+
+    def one(scaled_point):
+        outcome = check_point(scaled_point, source, out_dir, processes)
+        if not processes.stopped:
+            detail = outcome.refusal if outcome.refusal is not None else ", ".join(outcome.failures)
+            print(f"lagtune.layout_study: {outcome.point.name}: {outcome.verdict}"
+                  + (f" ({detail})" if detail else "") + f", {outcome.total_seconds:.0f} s", flush=True)
+        return outcome
+
+    with ThreadPoolExecutor(max_workers=args.workers) as pool:
+        futures = [pool.submit(one, scaled_point) for scaled_point in points]
+        try:
+            outcomes = [future.result() for future in futures]
+        except KeyboardInterrupt:
+            processes.stop()
+            pool.shutdown(cancel_futures=True)
+            print("lagtune.layout_study: stopped; no report written", file=sys.stderr)
+            return 130
+        finally:
+            signal.signal(signal.SIGTERM, previous)
+
+    report = Path(args.report)
+    report.parent.mkdir(parents=True, exist_ok=True)
+    cores = len(os.sched_getaffinity(0))
+    report.write_text(text(command, run_name, args.workers, cores, design_text, outcomes, not args.points))
+    failing = [outcome for outcome in outcomes if outcome.verdict == "failing"]
+    print(f"lagtune.layout_study: {len(outcomes) - len(failing)} of {len(outcomes)} points clean or refused; "
+          f"report in {report}")
+    return 1 if failing else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

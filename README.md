@@ -38,7 +38,7 @@ Only a last line of SIGNOFF PASS from `signoff run signoff/lna.toml` is signed o
 
 `make characterise` runs the device characterisation described below. CI runs it too, and it returns at once while the committed table matches the HBT model files and its generator.
 
-`make study` runs the start-up study, `make twotone-study` the study of the two-tone bench's step and windows, and `python -m lagtune.wiring doc/wiring.md` the estimate of the wiring that extraction leaves out, all described below. `make split` splits the bias spread of the schematic by its sources into `doc/bias_split.md`. None of them is part of CI.
+`make study` runs the start-up study, `make layout-study` the layout study, `make twotone-study` the study of the two-tone bench's step and windows, and `python -m lagtune.wiring doc/wiring.md` the estimate of the wiring that extraction leaves out, all described below. `make split` splits the bias spread of the schematic by its sources into `doc/bias_split.md`. None of them is part of CI.
 
 ## Device characterisation
 
@@ -282,12 +282,13 @@ With today's 74 CPU minutes these would come to about 178, or some 90 minutes of
 |---|---|
 | `design/lna.toml` | the design point |
 | `characterisation/npn13G2.csv` | the npn13G2 sweep at the nine corners, written by `lagtune.device` |
-| `lagtune/` | the design-point reader, circuit, netlist writer, probe lists, layout generator, tie-ring check, device characterisation and optimum search, crossings report, start-up study, wiring estimate, the benches' post-processing in `measure.py`, the two-tone study, the servo's loop-break bench in `loop.py`, the size of one extracted net's resistor network in `network.py`, the bench times in `timing.py` and the comparison of two runs in `compare.py` |
+| `lagtune/` | the design-point reader, circuit, netlist writer, probe lists, layout generator, tie-ring check, device characterisation and optimum search, crossings report, start-up study, layout study in `layout_study.py`, wiring estimate, the benches' post-processing in `measure.py`, the two-tone study, the servo's loop-break bench in `loop.py`, the size of one extracted net's resistor network in `network.py`, the bench times in `timing.py` and the comparison of two runs in `compare.py` |
 | `benches/` | ngspice decks that signoff runs on the extracted netlist: op, sp, band, noise, startup, restart, supply_step, twotone |
 | `signoff/lna.toml` | the sign-off configuration, which includes the specification `signoff/lna.limits.toml` |
 | `signoff/crossings.toml` | the crossings study, run by `make crossings` |
 | `doc/crossings.md` | the report of the last crossings run, written by `lagtune.crossings` |
 | `doc/startup_study.md` | the report of the last start-up study, written by `lagtune.study` |
+| `doc/layout_study.md` | the report of the last layout study, written by `lagtune.layout_study` |
 | `doc/wiring.md` | the wiring estimate and its shift of S21, NF and S11, written by `lagtune.wiring` |
 | `doc/twotone_study.md` | the step and window study of the twotone bench, written by `lagtune.twotone_study` |
 | `doc/bias_split.md` | the bias spread of the schematic by source, written by `lagtune.split` |
