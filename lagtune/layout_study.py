@@ -82,7 +82,7 @@ KNOWN = {
                 "and another branch mends lagtune.layout for it.",
 }
 
-# A point on its own took about 25 s, so these limits only catch a step that hangs.
+# A point on its own took about 22 s, so these limits only catch a step that hangs.
 LAYOUT_MINUTES = 20
 BUILD_MINUTES = 10
 SIGNOFF_MINUTES = 30

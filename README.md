@@ -185,6 +185,12 @@ In the CI run of 5a7e2f4 the check found three closed rings and no break. The la
 
 The fault `tie_ring_removed` is a patch to the generator that draws no ring at all. signoff plants it, runs `make ring` on the copy and expects the check to print "no closed tie ring".
 
+## Layout study
+
+`make layout-study` draws the layout with one size of `design/lna.toml` scaled by 0.5 or 1.5 and judges each drawing by DRC, LVS and `make ring`. The list in `lagtune.layout_study` holds every size that the generator draws, 88 of them, and leaves out the 16 counts that round back to the design's value, so it runs the design point and 160 scaled points. Each point is built and judged in its own copy of the tracked files. signoff runs with `--only drc,lvs`, whose verdict is SIGNOFF PARTIAL, so the study reads each check from the point's `report.json`, and a missing report, a crash or a time-out fails the point. The study is not part of CI.
+
+A point took about 22 s on its own, with the layout and netlist in 11 s, DRC and LVS in 11 s and the ring check in 1 s. So the whole list fits in well under the 100 minutes that we allow for 4 workers, and no size is left out for time. `doc/layout_study.md` holds a partial run of six points on 4d45cc3 with 3 workers. The design point and the mirror's cascode output at 8 units are clean. `[re] w` at 13 um fails LVS with mid and out shorted, which is known, and another branch mends the generator for it. At 39 um it fails DRC on Slt.c.M5, a Metal5 wider than 30 um without a slit. The generator refuses Q1 at 15 instances, with no room for RF over the CF bottom plate, and Q2 at 15 emitters, over the model's 10.
+
 ## Wiring outside the extraction
 
 signoff notes that Magic extracts no resistance in the wires to an npn13G2. The base and collector of every Q1 instance and of Q2 are therefore one node each in the extracted netlist, and this stays open in `signoff/pending` as `lagtune:pex:hbt_wiring`, a row that starts with 'tool:'. The emitter straps are extracted, with about 2.1 ohm from each Q1 emitter to its RE.
