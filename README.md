@@ -38,7 +38,7 @@ Only a last line of SIGNOFF PASS from `signoff run signoff/lna.toml` is signed o
 
 `make characterise` runs the device characterisation described below. CI runs it too, and it returns at once while the committed table matches the HBT model files and its generator.
 
-`make study` runs the start-up study, `make twotone-study` the study of the two-tone bench's step and windows, and `python -m lagtune.wiring doc/wiring.md` the estimate of the wiring that extraction leaves out, all described below. `make split` splits the bias spread of the schematic by its sources into `doc/bias_split.md`. None of them is part of CI.
+`make study` runs the start-up study, `make layout-study` the layout study, `make twotone-study` the study of the two-tone bench's step and windows, and `python -m lagtune.wiring doc/wiring.md` the estimate of the wiring that extraction leaves out, all described below. `make split` splits the bias spread of the schematic by its sources into `doc/bias_split.md`. None of them is part of CI.
 
 ## Device characterisation
 
@@ -208,6 +208,12 @@ In the CI run of 5a7e2f4 the check found three closed rings and no break. The la
 
 The fault `tie_ring_removed` is a patch to the generator that draws no ring at all. signoff plants it, runs `make ring` on the copy and expects the check to print "no closed tie ring".
 
+## Layout study
+
+`make layout-study` draws the layout with one size of `design/lna.toml` scaled by 0.5 or 1.5 and judges each drawing by DRC, LVS and `make ring`. The list in `lagtune.layout_study` holds every size that the generator draws, 88 of them, and leaves out the 16 counts that round back to the design's value, so it runs the design point and 160 scaled points. Each point is built and judged in its own copy of the tracked files. signoff runs with `--only drc,lvs`, whose verdict is SIGNOFF PARTIAL, so the study reads each check from the point's `report.json`, and a missing report, a crash or a time-out fails the point. The study is not part of CI.
+
+A point took about 22 s on its own, with the layout and netlist in 11 s, DRC and LVS in 11 s and the ring check in 1 s. So the whole list fits in well under the 100 minutes that we allow for 4 workers, and no size is left out for time. `doc/layout_study.md` holds a partial run of six points on 4d45cc3 with 3 workers. The design point and the mirror's cascode output at 8 units are clean. `[re] w` at 13 um fails LVS with mid and out shorted, which is known, and another branch mends the generator for it. At 39 um it fails DRC on Slt.c.M5, a Metal5 wider than 30 um without a slit. The generator refuses Q1 at 15 instances, with no room for RF over the CF bottom plate, and Q2 at 15 emitters, over the model's 10.
+
 ## Wiring outside the extraction
 
 signoff notes that Magic extracts no resistance in the wires to an npn13G2. The base and collector of every Q1 instance and of Q2 are therefore one node each in the extracted netlist, and this stays open in `signoff/pending` as `lagtune:pex:hbt_wiring`, a row that starts with 'tool:'. The emitter straps are extracted, with about 2.1 ohm from each Q1 emitter to its RE.
@@ -305,12 +311,13 @@ With today's 74 CPU minutes these would come to about 178, or some 90 minutes of
 |---|---|
 | `design/lna.toml` | the design point |
 | `characterisation/npn13G2.csv` | the npn13G2 sweep at the nine corners, written by `lagtune.device` |
-| `lagtune/` | the design-point reader, circuit, netlist writer, probe lists, layout generator, tie-ring check, device characterisation and optimum search, crossings report, start-up study, wiring estimate, the benches' post-processing in `measure.py`, the two-pole model of the servo in `servo.py`, the two-tone study, the servo's loop-break bench in `loop.py`, the size of one extracted net's resistor network in `network.py`, the bench times in `timing.py` and the comparison of two runs in `compare.py` |
+| `lagtune/` | the design-point reader, circuit, netlist writer, probe lists, layout generator, tie-ring check, device characterisation and optimum search, crossings report, start-up study, layout study in `layout_study.py`, wiring estimate, the benches' post-processing in `measure.py`, the two-pole model of the servo in `servo.py`, the two-tone study, the servo's loop-break bench in `loop.py`, the size of one extracted net's resistor network in `network.py`, the bench times in `timing.py` and the comparison of two runs in `compare.py` |
 | `benches/` | ngspice decks that signoff runs on the extracted netlist: op, sp, band, noise, startup, restart, supply_step, twotone |
 | `signoff/lna.toml` | the sign-off configuration, which includes the specification `signoff/lna.limits.toml` |
 | `signoff/crossings.toml` | the crossings study, run by `make crossings` |
 | `doc/crossings.md` | the report of the last crossings run, written by `lagtune.crossings` |
 | `doc/startup_study.md` | the report of the last start-up study, written by `lagtune.study` |
+| `doc/layout_study.md` | the report of the last layout study, written by `lagtune.layout_study` |
 | `doc/wiring.md` | the wiring estimate and its shift of S21, NF and S11, written by `lagtune.wiring` |
 | `doc/twotone_study.md` | the step and window study of the twotone bench, written by `lagtune.twotone_study` |
 | `doc/bias_split.md` | the bias spread of the schematic by source, written by `lagtune.split` |
