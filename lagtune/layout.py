@@ -62,6 +62,8 @@ RING_INSET = 0.6
 RING_CLEAR = 0.5
 ACCESS = 0.5
 ACCESS_GAP = 0.25
+TOPMETAL1_MIN_WIDTH = 1.64
+SLIT_FREE_WIDTH = 30.0
 RF_NETS = ("RFIN", "base", "mid", "out", "fb", "RFOUT")
 POWER_NETS = ("VSS", "VCC")
 PORTS = circuit.PORTS
@@ -262,6 +264,7 @@ def bound(boxes):
 class Shape:
     layer: str
     box: Box
+    net: str | None = None
 
 
 @dataclass
@@ -326,22 +329,22 @@ def via_array(box, cut, space, margin):
     return cuts
 
 
-def stack(box, lower, upper):
-    """Pads and via arrays from metal `lower` up to metal `upper` inside `box`."""
+def stack(box, lower, upper, net):
+    """Pads and via arrays of `net` from metal `lower` up to metal `upper` inside `box`."""
     shapes = []
     first, last = METALS.index(lower), METALS.index(upper)
     for index in range(first, last):
         below, above = METALS[index], METALS[index + 1]
         name, cut, space, enclosure_below, enclosure_above = CUTS[(below, above)]
         margin = max(enclosure_below, enclosure_above)
-        shapes += [Shape(name, cut_box) for cut_box in via_array(box, cut, space, margin)]
-        shapes.append(Shape(below, box))
-        shapes.append(Shape(above, box))
+        shapes += [Shape(name, cut_box, net) for cut_box in via_array(box, cut, space, margin)]
+        shapes.append(Shape(below, box, net))
+        shapes.append(Shape(above, box, net))
     return shapes
 
 
-def contacts(box):
-    return [Shape("Cont", cut) for cut in via_array(box, CONT, CONT_SPACE, CONT_ENCLOSURE)]
+def contacts(box, net):
+    return [Shape("Cont", cut, net) for cut in via_array(box, CONT, CONT_SPACE, CONT_ENCLOSURE)]
 
 
 def tie_ring(outer):
@@ -351,10 +354,10 @@ def tie_ring(outer):
              Box(outer.x0, outer.y0, outer.x1, inner.y0), Box(outer.x0, inner.y1, outer.x1, outer.y1)]
     shapes = []
     for side in sides:
-        shapes += [Shape("Activ", side), Shape("Metal1", side), Shape("pSD", side.grown(0.1))]
-    shapes += contacts(sides[2]) + contacts(sides[3])
+        shapes += [Shape("Activ", side, "VSS"), Shape("Metal1", side, "VSS"), Shape("pSD", side.grown(0.1))]
+    shapes += contacts(sides[2], "VSS") + contacts(sides[3], "VSS")
     for side in sides[:2]:
-        shapes += contacts(Box(side.x0, inner.y0, side.x1, inner.y1))
+        shapes += contacts(Box(side.x0, inner.y0, side.x1, inner.y1), "VSS")
     return shapes, sides
 
 
@@ -388,9 +391,10 @@ def up_access(foot, terminal, layer, pin, slot, above):
     else:
         pad = Box(x0, snap(pin.y0 - ACCESS_GAP - ACCESS), x1, snap(pin.y0 - ACCESS_GAP))
         strap = Box(x0, pad.y0, x1, pin.y1)
-    foot.shapes.append(Shape(layer, strap))
-    foot.shapes += stack(pad, layer, "Metal3")
-    foot.accesses.append(Access(terminal, foot.device.nets[terminal], "Metal3", pad))
+    net = foot.device.nets[terminal]
+    foot.shapes.append(Shape(layer, strap, net))
+    foot.shapes += stack(pad, layer, "Metal3", net)
+    foot.accesses.append(Access(terminal, net, "Metal3", pad))
     foot.ends.append(End(foot.device.name, terminal, layer, Box(x0, pin.y0, x1, pin.y1)))
 
 
@@ -401,13 +405,14 @@ def side_access(foot, terminal, layer, pin, right):
     else:
         pad = Box(snap(pin.x0 - ACCESS_GAP - ACCESS), pin.y0, snap(pin.x0 - ACCESS_GAP), pin.y1)
         strap = Box(pad.x0, pin.y0, pin.x1, pin.y1)
+    net = foot.device.nets[terminal]
     if pad.height < 0.38:
         grow = snap((0.38 - pad.height) / 2 + GRID)
         pad = Box(pad.x0, pad.y0 - grow, pad.x1, pad.y1 + grow)
-        foot.shapes.append(Shape(layer, pad))
-    foot.shapes.append(Shape(layer, strap))
-    foot.shapes += stack(pad, layer, "Metal3")
-    foot.accesses.append(Access(terminal, foot.device.nets[terminal], "Metal3", pad))
+        foot.shapes.append(Shape(layer, pad, net))
+    foot.shapes.append(Shape(layer, strap, net))
+    foot.shapes += stack(pad, layer, "Metal3", net)
+    foot.accesses.append(Access(terminal, net, "Metal3", pad))
     foot.ends.append(End(foot.device.name, terminal, layer, pin))
 
 
@@ -424,7 +429,7 @@ def npn_access(foot):
     up_access(foot, "c", "Metal1", c, cx, above=True)
     up_access(foot, "b", "Metal1", b, bx, above=False)
     pad = Box(ex[0], snap(e.y0 + 0.1), ex[1], snap(e.y1 - 0.1))
-    foot.shapes += stack(pad, "Metal2", "Metal3")
+    foot.shapes += stack(pad, "Metal2", "Metal3", foot.device.nets["e"])
     foot.accesses.append(Access("e", foot.device.nets["e"], "Metal3", pad))
     foot.ends.append(End(foot.device.name, "e", "Metal2", pad))
 
@@ -460,41 +465,44 @@ def mos_access(foot):
     for terminal, strip in strips:
         middle = (strip.x0 + strip.x1) / 2
         pad = Box(snap(middle - 0.19), snap(top + 0.3), snap(middle + 0.19), snap(top + 0.3 + ACCESS))
-        foot.shapes.append(Shape("Metal1", Box(strip.x0, strip.y0, strip.x1, pad.y0 + 0.1)))
-        foot.shapes += stack(pad, "Metal1", "Metal3")
-        foot.accesses.append(Access(terminal, foot.device.nets[terminal], "Metal3", pad))
+        net = foot.device.nets[terminal]
+        foot.shapes.append(Shape("Metal1", Box(strip.x0, strip.y0, strip.x1, pad.y0 + 0.1), net))
+        foot.shapes += stack(pad, "Metal1", "Metal3", net)
+        foot.accesses.append(Access(terminal, net, "Metal3", pad))
         foot.ends.append(End(foot.device.name, terminal, "Metal1", strip))
 
     # Gate strap under the fingers, contacted left of the device
     contact = Box(snap(pcell.x0 - 1.0), snap(bottom - 0.5), snap(pcell.x0 - 0.5), bottom)
     strap = Box(contact.x0, contact.y0, gates[-1].x1, bottom)
-    foot.shapes.append(Shape("GatPoly", strap))
+    gate_net = foot.device.nets["g"]
+    foot.shapes.append(Shape("GatPoly", strap, gate_net))
     for gate in gates:
         foot.ends.append(End(foot.device.name, "g", "GatPoly", Box(gate.x0, gate.y0, gate.x1, gate.y0)))
-    foot.shapes += contacts(contact)
-    foot.shapes += stack(contact, "Metal1", "Metal3")
-    foot.accesses.append(Access("g", foot.device.nets["g"], "Metal3", contact))
+    foot.shapes += contacts(contact, gate_net)
+    foot.shapes += stack(contact, "Metal1", "Metal3", gate_net)
+    foot.accesses.append(Access("g", gate_net, "Metal3", contact))
     marks = [strap.grown(0.4), Box.of(foot.record["layers"]["ThickGateOx"][0])]
 
     # Body tie along the right side and under the gate strap, so that no diffusion of a long or
     # many-fingered device is far from a tie: n+ in the PMOS's own well (LU.a), and p+ beside the
     # NMOS, since a row can hold an NMOS farther than LU.b allows from the block's ring
     pmos = foot.device.cell == "sg13_hv_pmos"
+    body = foot.device.nets["b"]
     side = Box(snap(activ.x1 + 0.7), snap(strap.y0 - 0.6 - 0.78), snap(activ.x1 + 0.7 + 0.78),
                snap(activ.y0 + max(activ.height, 0.78)))
     under = Box(activ.x0, side.y0, side.x1, snap(side.y0 + 0.78))
     for tie in (side, under):
-        foot.shapes += [Shape("Activ", tie), Shape("Metal1", tie)] + ([] if pmos else [Shape("pSD", tie.grown(0.1))])
-    foot.shapes += contacts(under) + contacts(Box(side.x0, snap(under.y1 + 0.13), side.x1, side.y1))
+        foot.shapes += [Shape("Activ", tie, body), Shape("Metal1", tie, body)] + ([] if pmos else [Shape("pSD", tie.grown(0.1))])
+    foot.shapes += contacts(under, body) + contacts(Box(side.x0, snap(under.y1 + 0.13), side.x1, side.y1), body)
     pad = Box(side.x0, snap(top + 0.3), side.x1, snap(top + 0.3 + ACCESS))
-    foot.shapes.append(Shape("Metal1", Box(side.x0, side.y0, side.x1, pad.y1)))
-    foot.shapes += stack(pad, "Metal1", "Metal3")
-    foot.accesses.append(Access("b", foot.device.nets["b"], "Metal3", pad))
+    foot.shapes.append(Shape("Metal1", Box(side.x0, side.y0, side.x1, pad.y1), body))
+    foot.shapes += stack(pad, "Metal1", "Metal3", body)
+    foot.accesses.append(Access("b", body, "Metal3", pad))
     foot.pins.append(End(foot.device.name, "b", "Metal1", side))
     foot.ends.append(End(foot.device.name, "b", "Metal1", side))
     if pmos:
         well = bound([Box.of(box) for box in foot.record["layers"]["NWell"]] + [side.grown(0.7), under.grown(0.7)])
-        foot.shapes.append(Shape("NWell", well))
+        foot.shapes.append(Shape("NWell", well, body))
         marks.append(well)
     else:
         marks += [side.grown(0.3), under.grown(0.3)]
@@ -600,8 +608,9 @@ class Block:
             join = Box(pin.x0, pin.y0, pin.x1, snap(pad.y0 + 0.5))
         else:
             join = Box(pin.x0, snap(pad.y1 - 0.5), pin.x1, pin.y1)
-        self.shapes.append(Shape("Metal1", join))
-        self.shapes += stack(pad, "Metal1", layer)
+        net = foot.device.nets[terminal]
+        self.shapes.append(Shape("Metal1", join, net))
+        self.shapes += stack(pad, "Metal1", layer, net)
         self.end(foot, terminal, "Metal1", pin)
 
     def _draw(self):
@@ -630,6 +639,7 @@ class Block:
                 and collector in f.device.nets.values()]
         stabiliser = next(f for f in feet if f.device.cell in RESISTOR_MIN
                           and outputs[0].device.nets["MINUS"] in f.device.nets.values())
+        mid_net = cascodes[0].device.nets["e"]
 
         # Caps in a row, the top plates of CIN and CF joined by the base strap
         x = 0.0
@@ -652,7 +662,7 @@ class Block:
         for left, right in zip(inputs, inputs[1:]):
             a, b = bottoms[left.device.name], bottoms[right.device.name]
             bridge = Box(a.x1, snap(a.y0 + a.height / 4), b.x0, snap(a.y1 - a.height / 4))
-            self.shapes.append(Shape("Metal5", bridge))
+            self.shapes.append(Shape("Metal5", bridge, left.device.nets["MINUS"]))
             self.end(left, "MINUS", "Metal5", Box(snap(a.x1 - 0.5), bridge.y0, a.x1, bridge.y1))
             self.end(right, "MINUS", "Metal5", Box(b.x0, bridge.y0, snap(b.x0 + 0.5), bridge.y1))
         first = bottoms[inputs[0].device.name]
@@ -683,6 +693,22 @@ class Block:
         row_top = snap(row_bottom + re_box.height)
         plane_y0 = snap(strap_top + PLANE_CLEAR)
         tm1_y0 = snap(strap_top + HALO)
+
+        # The TopMetal1 ground plane runs from HALO above the base strap to the row top, which
+        # moves with the RE width. It joins the RE grounds, so it must stay whole.
+        room = snap(row_top - tm1_y0)
+        w = um(re_foot.device.params["w"])
+        if room < TOPMETAL1_MIN_WIDTH - 1e-6:
+            least = round(math.ceil((w + TOPMETAL1_MIN_WIDTH - room) / GRID - 1e-6) * GRID, 3)
+            raise LayoutError(f"with RE w = {w:g}u the Q1 row ends {room:.2f} um above the foot of its TopMetal1 "
+                              f"ground plane, less than the {TOPMETAL1_MIN_WIDTH} um minimum width of TopMetal1. "
+                              f"RE needs w of at least {least:g}u.")
+        if room > SLIT_FREE_WIDTH + 1e-6:
+            most = round(math.floor((w + SLIT_FREE_WIDTH - room) / GRID + 1e-6) * GRID, 3)
+            raise LayoutError(f"with RE w = {w:g}u the TopMetal1 ground plane over the Q1 row is {room:.2f} um tall, "
+                              f"over the {SLIT_FREE_WIDTH:g} um that rule Slt.c allows without a slit. "
+                              f"RE needs w of at most {most:g}u.")
+
         risers, base_pads = [], []
         for index, foot in enumerate(q1):
             ox = snap(start + index * pitch)
@@ -700,25 +726,27 @@ class Block:
 
             # Base down to the strap
             pad = Box(b.x0, snap(b.y0 - PAD), b.x1, b.y0)
-            self.shapes.append(Shape("Metal1", Box(b.x0, pad.y0, b.x1, b.y1)))
-            self.shapes += stack(pad, "Metal1", "TopMetal1")
+            self.shapes.append(Shape("Metal1", Box(b.x0, pad.y0, b.x1, b.y1), "base"))
+            self.shapes += stack(pad, "Metal1", "TopMetal1", "base")
             self.end(foot, "b", "Metal1", b)
             base_pads.append(pad)
 
             # Emitter across to its RE
             plate = Box(near_box.x0, near_box.y0, snap(near_box.x1 + 0.6), near_box.y1)
-            self.shapes += stack(plate, "Metal1", "Metal2")
-            self.shapes.append(Shape("Metal2", Box(plate.x0, e.y0, e.x1, e.y1)))
-            self.shapes.append(Shape("Metal2", Box(plate.x0, snap(e.y0 - 1.0), snap(ox - 1.6), snap(e.y1 + 1.0))))
+            emitter = foot.device.nets["e"]
+            self.shapes += stack(plate, "Metal1", "Metal2", emitter)
+            self.shapes.append(Shape("Metal2", Box(plate.x0, e.y0, e.x1, e.y1), emitter))
+            self.shapes.append(Shape("Metal2", Box(plate.x0, snap(e.y0 - 1.0), snap(ox - 1.6), snap(e.y1 + 1.0)), emitter))
             self.end(foot, "e", "Metal2", e)
             self.end(resistor, near_terminal, "Metal1", near_box)
 
             # RE to the ground planes
             bar = Box(snap(far_box.x0 - 0.75), far_box.y0, far_box.x1, far_box.y1)
-            self.shapes.append(Shape("Metal1", bar))
-            self.shapes += stack(Box(bar.x0, plane_y0, bar.x1, bar.y1), "Metal1", "Metal4")
-            self.shapes += cut_array(Box(bar.x0, plane_y0, snap(bar.x0 + 4.0), row_top), "Metal4", "Metal5")
-            self.shapes += cut_array(Box(bar.x0, tm1_y0, snap(bar.x0 + 4.0), row_top), "Metal5", "TopMetal1")
+            ground = resistor.device.nets[far_terminal]
+            self.shapes.append(Shape("Metal1", bar, ground))
+            self.shapes += stack(Box(bar.x0, plane_y0, bar.x1, bar.y1), "Metal1", "Metal4", ground)
+            self.shapes += cut_array(Box(bar.x0, plane_y0, snap(bar.x0 + 4.0), row_top), "Metal4", "Metal5", ground)
+            self.shapes += cut_array(Box(bar.x0, tm1_y0, snap(bar.x0 + 4.0), row_top), "Metal5", "TopMetal1", ground)
             self.end(resistor, far_terminal, "Metal1", far_box)
 
             # Collector up to the mid strap
@@ -730,7 +758,7 @@ class Block:
         last = plates[caps[-1].device.name]
         strap = Box(min(p.x0 for p in plates.values()), strap_y0,
                     min(last.x1, max(snap(base_pads[-1].x1 + 1.0), snap(last.x0 + 2 * STRAP))), strap_top)
-        self.shapes.append(Shape("TopMetal1", strap))
+        self.shapes.append(Shape("TopMetal1", strap, "base"))
         for foot in caps:
             plate = plates[foot.device.name]
             self.end(foot, "PLUS", "TopMetal1", Box(plate.x0, strap.y0, min(plate.x1, strap.x1), plate.y1))
@@ -743,13 +771,21 @@ class Block:
 
         # Ground planes over the row, Metal4 slotted over the mid risers
         plane = Box(vss_x0, plane_y0, snap(row_x1 + 0.5), row_top)
-        self.shapes += [Shape("Metal5", plane), Shape("TopMetal1", Box(vss_x0, tm1_y0, plane.x1, row_top))]
-        x = plane.x0
+        pieces, x = [], plane.x0
         for c in risers:
-            self.shapes.append(Shape("Metal4", Box(x, plane.y0, snap(c.x0 - SLOT), plane.y1)))
+            pieces.append((x, snap(c.x0 - SLOT)))
             x = snap(c.x1 + SLOT)
+        self.shapes += [Shape("Metal4", Box(x0, plane.y0, x1, plane.y1), "VSS") for x0, x1 in pieces]
+
+        # Metal5 is slotted as Metal4 is once tall RE rows make it wider than rule Slt.c allows
+        # without a slit. Each piece then joins TopMetal1 through the via arrays of its own RE.
+        if plane.height > SLIT_FREE_WIDTH:
+            self.shapes += [Shape("Metal5", Box(x0, plane.y0, x1, plane.y1), "VSS") for x0, x1 in pieces]
+        else:
+            self.shapes.append(Shape("Metal5", plane, "VSS"))
+        self.shapes.append(Shape("TopMetal1", Box(vss_x0, tm1_y0, plane.x1, row_top), "VSS"))
         vss_column = Box(vss_x0, tm1_y0, snap(vss_x0 + COLUMN), row_top)
-        self.shapes += stack(vss_column, "Metal3", "TopMetal1")
+        self.shapes += stack(vss_column, "Metal3", "TopMetal1", "VSS")
         self.labels.append(("VSS", "TopMetal1", (snap((vss_x0 + plane.x1) / 2), snap((tm1_y0 + row_top) / 2))))
 
         # Tie ring around the Q1 row, in the gap above the caps and under the VSS column, which
@@ -760,15 +796,7 @@ class Block:
             raise LayoutError("no room for the tie ring between the input caps and the Q1 row")
         shapes, row_sides = tie_ring(row_ring)
         self.shapes += shapes
-        self.shapes += stack(Box(row_sides[0].x0, tm1_y0, row_sides[0].x1, row_top), "Metal1", "Metal3")
-
-        # Mid strap above the row
-        mid = Box(snap(risers[0].x0), snap(row_top + 1.0), snap(risers[-1].x1), snap(row_top + 5.0))
-        self.shapes += stack(mid, "Metal2", "Metal3")
-        for c in risers:
-            self.shapes.append(Shape("Metal1", Box(c.x0, c.y0, c.x1, snap(c.y1 + PAD))))
-            self.shapes += stack(Box(c.x0, c.y1, c.x1, snap(c.y1 + PAD)), "Metal1", "Metal2")
-            self.shapes += stack(Box(c.x0, c.y1, c.x1, mid.y0), "Metal2", "Metal3")
+        self.shapes += stack(Box(row_sides[0].x0, tm1_y0, row_sides[0].x1, row_top), "Metal1", "Metal3", "VSS")
 
         leaving = []
 
@@ -781,20 +809,31 @@ class Block:
         if rf_x + LANDING / 2 > cf.x1 - 1.0:
             raise LayoutError("no room for RF over the CF bottom plate right of the Q1 row")
         fb_pad = Box(snap(rf_x - LANDING / 2), snap(cf.y1 + 0.3), snap(rf_x + LANDING / 2), snap(cf.y1 + 0.3 + LANDING))
-        self.shapes += stack(fb_pad, "Metal1", "Metal5")
-        self.shapes.append(Shape("Metal5", Box(fb_pad.x0, snap(cf.y1 - 0.6), fb_pad.x1, fb_pad.y0)))
+        fb_net = feedback[0].device.nets["MINUS"]
+        self.shapes += stack(fb_pad, "Metal1", "Metal5", fb_net)
+        self.shapes.append(Shape("Metal5", Box(fb_pad.x0, snap(cf.y1 - 0.6), fb_pad.x1, fb_pad.y0), fb_net))
         self.end(feedback[0], "MINUS", "Metal5", Box(fb_pad.x0, snap(cf.y1 - 0.6), fb_pad.x1, cf.y1))
         rf = feedback_resistor
         fb_terminal = next(t for t in ("1", "2") if rf.device.nets[t] == "fb")
         out_terminal = "2" if fb_terminal == "1" else "1"
         self.put(rf, 2 if fb_terminal == "2" else 0, fb_terminal, rf_x, snap(fb_pad.y1 - 0.3))
         pin = self.pin(rf, fb_terminal)
-        self.shapes.append(Shape("Metal1", Box(pin.x0, fb_pad.y1 - 0.3, pin.x1, pin.y1)))
+        self.shapes.append(Shape("Metal1", Box(pin.x0, fb_pad.y1 - 0.3, pin.x1, pin.y1), fb_net))
         self.end(rf, fb_terminal, "Metal1", pin)
 
         out_y0 = snap(max(strap_top + HALO, self.pin(rf, out_terminal).y1 + 0.5))
         out_pad = Box(fb_pad.x0, out_y0, fb_pad.x1, snap(out_y0 + LANDING))
         self.landing(rf, out_terminal, out_pad, "TopMetal1")
+
+        # Mid strap above the row. Its run to the Q2 emitter column crosses the RF out landing,
+        # which stays put when the RE row gets shorter, so the strap is lifted clear of it.
+        mid_y0 = snap(max(row_top + 1.0, out_pad.y1 + 1.0))
+        mid = Box(snap(risers[0].x0), mid_y0, snap(risers[-1].x1), snap(mid_y0 + 4.0))
+        self.shapes += stack(mid, "Metal2", "Metal3", mid_net)
+        for c in risers:
+            self.shapes.append(Shape("Metal1", Box(c.x0, c.y0, c.x1, snap(c.y1 + PAD)), mid_net))
+            self.shapes += stack(Box(c.x0, c.y1, c.x1, snap(c.y1 + PAD)), "Metal1", "Metal2", mid_net)
+            self.shapes += stack(Box(c.x0, c.y1, c.x1, mid.y0), "Metal2", "Metal3", mid_net)
 
         # Q2 on the out strap, its emitter across to a mid column
         column = Box(snap(out_pad.x1 + 1.0), 0.0, snap(out_pad.x1 + 1.0 + COLUMN), 0.0)
@@ -806,12 +845,14 @@ class Block:
             self.put(foot, 2, "c", x - box.x0 + (collector.x0 + collector.x1) / 2, snap(out_y0 + PAD))
             c, b, e = (self.pin(foot, t) for t in "cbe")
             pad = Box(c.x0, out_y0, c.x1, c.y0)
-            self.shapes += [Shape("Metal1", Box(c.x0, pad.y0, c.x1, c.y1))] + stack(pad, "Metal1", "TopMetal1")
+            self.shapes += [Shape("Metal1", Box(c.x0, pad.y0, c.x1, c.y1), out_net)] + stack(pad, "Metal1", "TopMetal1", out_net)
             self.end(foot, "c", "Metal1", c)
             self.end(foot, "e", "Metal2", e)
             emitters.append(e)
             base_pad = Box(snap(b.x1 - COLUMN), snap(b.y1 + ACCESS_GAP), b.x1, snap(b.y1 + ACCESS_GAP + PAD))
-            self.shapes += [Shape("Metal1", Box(base_pad.x0, b.y0, base_pad.x1, base_pad.y1))] + stack(base_pad, "Metal1", "Metal3")
+            cascode_base = foot.device.nets["b"]
+            self.shapes += ([Shape("Metal1", Box(base_pad.x0, b.y0, base_pad.x1, base_pad.y1), cascode_base)] +
+                            stack(base_pad, "Metal1", "Metal3", cascode_base))
             self.end(foot, "b", "Metal1", Box(base_pad.x0, b.y0, base_pad.x1, b.y1))
             leaving.append((foot.device.nets["b"], base_pad.x0, base_pad.x1, base_pad.y0))
             x = snap(x + box.width + UNIT_GAP)
@@ -824,15 +865,15 @@ class Block:
         left, right = row_sides[1], cascode_sides[0]
         if not (left.y0 <= bottom.y0 and bottom.y1 <= left.y1):
             raise LayoutError("the ring around Q2 has no level in common with the ring of the Q1 row")
-        self.shapes.append(Shape("Metal2", Box(left.x0, bottom.y0, right.x1, bottom.y1)))
+        self.shapes.append(Shape("Metal2", Box(left.x0, bottom.y0, right.x1, bottom.y1), "VSS"))
         for end in (Box(left.x0, bottom.y0, left.x1, bottom.y1), Box(right.x0, bottom.y0, right.x1, bottom.y1)):
-            self.shapes += stack(end, "Metal1", "Metal2")
+            self.shapes += stack(end, "Metal1", "Metal2", "VSS")
         x = max(x, snap(cascode_sides[1].x1 + UNIT_GAP))
         e = emitters[0]
-        self.shapes.append(Shape("Metal2", Box(column.x0, e.y0, max(f.x1 for f in emitters), e.y1)))
+        self.shapes.append(Shape("Metal2", Box(column.x0, e.y0, max(f.x1 for f in emitters), e.y1), mid_net))
         column = Box(column.x0, e.y0, column.x1, mid.y1)
-        self.shapes += stack(column, "Metal2", "Metal3")
-        self.shapes += [Shape(layer, Box(mid.x1, mid.y0, column.x1, mid.y1)) for layer in ("Metal2", "Metal3")]
+        self.shapes += stack(column, "Metal2", "Metal3", mid_net)
+        self.shapes += [Shape(layer, Box(mid.x1, mid.y0, column.x1, mid.y1), mid_net) for layer in ("Metal2", "Metal3")]
 
         # RL from the out strap up to VCC
         load_x = snap(x + LANDING / 2)
@@ -859,7 +900,8 @@ class Block:
             self.landing(foot, near_terminal, tap_pad, "TopMetal1")
             far = self.pin(foot, far_terminal)
             pad = Box(far.x1, far.y0, snap(far.x1 + PAD), snap(far.y0 + PAD))
-            self.shapes += [Shape("Metal1", Box(far.x0, far.y0, pad.x1, far.y1))] + stack(pad, "Metal1", "Metal3")
+            far_net = foot.device.nets[far_terminal]
+            self.shapes += [Shape("Metal1", Box(far.x0, far.y0, pad.x1, far.y1), far_net)] + stack(pad, "Metal1", "Metal3", far_net)
             self.end(foot, far_terminal, "Metal1", far)
             leaving.append((foot.device.nets[far_terminal], pad.x0, pad.x1, pad.y0))
             strap_x1 = max(tap_pad.x1, pad.x1)
@@ -867,22 +909,22 @@ class Block:
         # Out strap, down onto the COUT top plate
         drop = Box(out_plate.x0, snap(out_plate.y1 - STRAP), snap(min(out_plate.x1, out_plate.x0 + DROP)), out_y0)
         strap_out = Box(out_pad.x0, out_y0, max(strap_x1, drop.x1), out_pad.y1)
-        self.shapes += [Shape("TopMetal1", strap_out), Shape("TopMetal1", drop)]
+        self.shapes += [Shape("TopMetal1", strap_out, out_net), Shape("TopMetal1", drop, out_net)]
         self.end(outputs[0], "PLUS", "TopMetal1", Box(drop.x0, drop.y0, drop.x1, out_plate.y1))
 
         # RSTAB from the COUT bottom plate, where RFOUT is labelled, up to VSS
         cout = bottoms[outputs[0].device.name]
         stab_x = snap(max(strap_x1 + 1.0 + LANDING / 2, cout.x0 + 1.0 + LANDING / 2))
         rfout_pad = Box(snap(stab_x - LANDING / 2), snap(cout.y1 + 0.3), snap(stab_x + LANDING / 2), snap(cout.y1 + 0.3 + LANDING))
-        self.shapes += stack(rfout_pad, "Metal1", "Metal5")
-        self.shapes.append(Shape("Metal5", Box(rfout_pad.x0, snap(cout.y1 - 0.6), rfout_pad.x1, rfout_pad.y0)))
-        self.end(outputs[0], "MINUS", "Metal5", Box(rfout_pad.x0, snap(cout.y1 - 0.6), rfout_pad.x1, cout.y1))
         rfout = outputs[0].device.nets["MINUS"]
+        self.shapes += stack(rfout_pad, "Metal1", "Metal5", rfout)
+        self.shapes.append(Shape("Metal5", Box(rfout_pad.x0, snap(cout.y1 - 0.6), rfout_pad.x1, rfout_pad.y0), rfout))
+        self.end(outputs[0], "MINUS", "Metal5", Box(rfout_pad.x0, snap(cout.y1 - 0.6), rfout_pad.x1, cout.y1))
         stab_near = next(t for t in ("1", "2") if stabiliser.device.nets[t] == rfout)
         stab_far = "2" if stab_near == "1" else "1"
         self.put(stabiliser, 2 if stab_near == "2" else 0, stab_near, stab_x, snap(rfout_pad.y1 - 0.3))
         pin = self.pin(stabiliser, stab_near)
-        self.shapes.append(Shape("Metal1", Box(pin.x0, rfout_pad.y1 - 0.3, pin.x1, pin.y1)))
+        self.shapes.append(Shape("Metal1", Box(pin.x0, rfout_pad.y1 - 0.3, pin.x1, pin.y1), rfout))
         self.end(stabiliser, stab_near, "Metal1", pin)
         far = self.pin(stabiliser, stab_far)
         ground_pad = Box(snap(stab_x - COLUMN / 2), snap(far.y1 + 0.5), snap(stab_x + COLUMN / 2), snap(far.y1 + 0.5 + PAD))
@@ -891,7 +933,7 @@ class Block:
         self.labels.append((rfout, "Metal5", (snap(stab_x), snap((rfout_pad.y0 + rfout_pad.y1) / 2))))
 
         # Base feed resistor beside the base column, so that the feed joins the strap there
-        self.shapes += stack(base_column, "Metal3", "TopMetal1")
+        self.shapes += stack(base_column, "Metal3", "TopMetal1", "base")
         for foot in feeds:
             base_terminal = next(t for t in ("1", "2") if foot.device.nets[t] == "base")
             other = "2" if base_terminal == "1" else "1"
@@ -901,10 +943,11 @@ class Block:
             middle = (base_column.y0 + base_column.y1) / 2
             self.placed(foot, base_column.x0 - UNIT_GAP - box.x1, middle - (box.y0 + box.y1) / 2)
             near, far = self.pin(foot, base_terminal), self.pin(foot, other)
-            self.shapes.append(Shape("Metal1", Box(near.x0, near.y0, base_column.x1, near.y1)))
-            self.shapes += stack(base_column, "Metal1", "Metal3")
+            self.shapes.append(Shape("Metal1", Box(near.x0, near.y0, base_column.x1, near.y1), "base"))
+            self.shapes += stack(base_column, "Metal1", "Metal3", "base")
             pad = Box(snap(far.x0 - PAD), snap(middle - PAD / 2), far.x0, snap(middle + PAD / 2))
-            self.shapes += [Shape("Metal1", Box(pad.x0, far.y0, far.x1, far.y1))] + stack(pad, "Metal1", "Metal3")
+            feed = foot.device.nets[other]
+            self.shapes += [Shape("Metal1", Box(pad.x0, far.y0, far.x1, far.y1), feed)] + stack(pad, "Metal1", "Metal3", feed)
             self.end(foot, base_terminal, "Metal1", near)
             self.end(foot, other, "Metal1", far)
             leaving.append((foot.device.nets[other], pad.x0, pad.x1, pad.y0))
@@ -915,13 +958,13 @@ class Block:
         if "base" in self.outside:
             leaving.append(("base", base_column.x0, base_column.x1, base_column.y0))
         for net, x0, x1, y0 in [("VSS", vss_column.x0, vss_column.x1, vss_column.y0)] + leaving:
-            self.shapes.append(Shape("Metal3", Box(x0, y0, x1, top)))
+            self.shapes.append(Shape("Metal3", Box(x0, y0, x1, top), net))
             self.accesses.append(Access(net, net, "Metal3", Box(x0, snap(top - ACCESS), x1, top)))
 
 
-def cut_array(box, lower, upper):
+def cut_array(box, lower, upper, net):
     name, cut, space, below, above = CUTS[(lower, upper)]
-    return [Shape(name, c) for c in via_array(box, cut, space, max(below, above))]
+    return [Shape(name, c, net) for c in via_array(box, cut, space, max(below, above))]
 
 
 def bare(device, record):
@@ -1099,7 +1142,7 @@ class Plan:
         self._spines()
         self._stack_rows()
         self.block.settle()
-        self.shapes += [Shape(shape.layer, self.block.moved(shape.box)) for shape in self.block.shapes]
+        self.shapes += [Shape(shape.layer, self.block.moved(shape.box), shape.net) for shape in self.block.shapes]
         self._draw()
 
     def _spines(self):
@@ -1176,34 +1219,34 @@ class Plan:
                 for access in foot.accesses:
                     track = tracks[access.net]
                     pad = foot.moved(access.box)
-                    self.shapes.append(Shape("Metal3", Box(pad.x0, pad.y0, pad.x1, track.y1)))
-                    self.shapes += cut_array(Box(pad.x0, track.y0, pad.x1, track.y1), "Metal3", "Metal4")
+                    self.shapes.append(Shape("Metal3", Box(pad.x0, pad.y0, pad.x1, track.y1), access.net))
+                    self.shapes += cut_array(Box(pad.x0, track.y0, pad.x1, track.y1), "Metal3", "Metal4", access.net)
             for foot in channel["upper"]:
                 for access in foot.accesses:
-                    self._land(access.layer, foot.moved(access.box), tracks[access.net])
+                    self._land(access.layer, foot.moved(access.box), tracks[access.net], access.net)
             for track in channel["tracks"]:
                 if track.net != "VSS":
-                    self.shapes.append(Shape("Metal4", track.box))
+                    self.shapes.append(Shape("Metal4", track.box, track.net))
                 if track.net in self.spines:
                     x0, x1 = self.spines[track.net]
-                    self.shapes += cut_array(Box(x0, track.box.y0, x1, track.box.y1), "Metal3", "Metal4")
+                    self.shapes += cut_array(Box(x0, track.box.y0, x1, track.box.y1), "Metal3", "Metal4", track.net)
         for net, (x0, x1) in self.spines.items():
             boxes = [t.box for c in self.channels for t in c["tracks"] if t.net == net]
-            self.shapes.append(Shape("Metal3", Box(x0, min(b.y0 for b in boxes), x1, max(b.y1 for b in boxes))))
+            self.shapes.append(Shape("Metal3", Box(x0, min(b.y0 for b in boxes), x1, max(b.y1 for b in boxes)), net))
 
-    def _land(self, layer, stub, track):
+    def _land(self, layer, stub, track, net):
         if layer == "Metal5":
-            self.shapes.append(Shape("Metal5", Box(stub.x0, track.y0, stub.x1, stub.y1)))
-            self.shapes += cut_array(Box(stub.x0, track.y0, stub.x1, track.y1), "Metal4", "Metal5")
+            self.shapes.append(Shape("Metal5", Box(stub.x0, track.y0, stub.x1, stub.y1), net))
+            self.shapes += cut_array(Box(stub.x0, track.y0, stub.x1, track.y1), "Metal4", "Metal5", net)
             return
         middle = (track.y0 + track.y1) / 2
         via_row = Box(snap(stub.x0 + 0.42), snap(middle - 0.21), snap(stub.x1 - 0.42), snap(middle + 0.21))
         pad = Box(snap(stub.x0 + 0.3), min(track.y0, snap(via_row.y0 - 0.1)),
                   snap(stub.x1 - 0.3), max(track.y1, snap(via_row.y1 + 0.1)))
-        self.shapes.append(Shape("TopMetal1", Box(stub.x0, snap(via_row.y0 - 0.42), stub.x1, stub.y1)))
-        self.shapes.append(Shape("Metal5", pad))
-        self.shapes += [Shape("TopVia1", cut) for cut in via_array(via_row, 0.42, 0.42, 0.0)]
-        self.shapes += cut_array(Box(pad.x0, track.y0, pad.x1, track.y1), "Metal4", "Metal5")
+        self.shapes.append(Shape("TopMetal1", Box(stub.x0, snap(via_row.y0 - 0.42), stub.x1, stub.y1), net))
+        self.shapes.append(Shape("Metal5", pad, net))
+        self.shapes += [Shape("TopVia1", cut, net) for cut in via_array(via_row, 0.42, 0.42, 0.0)]
+        self.shapes += cut_array(Box(pad.x0, track.y0, pad.x1, track.y1), "Metal4", "Metal5", net)
 
     def moved_boxes(self):
         for foot in self.feet.values():
@@ -1223,9 +1266,9 @@ class Plan:
                 if track.net != "VSS":
                     continue
                 track.box = Box(outer.x0, track.box.y0, outer.x1, track.box.y1)
-                self.shapes.append(Shape("Metal4", track.box))
+                self.shapes.append(Shape("Metal4", track.box, "VSS"))
                 for side in sides[:2]:
-                    self.shapes += stack(Box(side.x0, track.box.y0, side.x1, track.box.y1), "Metal1", "Metal4")
+                    self.shapes += stack(Box(side.x0, track.box.y0, side.x1, track.box.y1), "Metal1", "Metal4", "VSS")
 
     def _label(self):
         for port, layer, (x, y) in self.block.labels:
@@ -1259,7 +1302,7 @@ class Plan:
     def all_shapes(self):
         for foot in self.feet.values():
             for shape in foot.shapes:
-                yield Shape(shape.layer, foot.moved(shape.box))
+                yield Shape(shape.layer, foot.moved(shape.box), shape.net)
         yield from self.shapes
 
     def size(self):

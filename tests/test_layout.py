@@ -75,6 +75,63 @@ def test_every_wire_end_lies_on_a_pin_of_its_layer(pins, changes):
             assert (device.name, terminal) in reached, f"{device.name}.{terminal} has no wire"
 
 
+# No two nets meet in the drawn shapes
+
+MARKS = ("pSD", "ThickGateOx")
+CUT_METALS = {cut: metals for metals, (cut, *_) in layout.CUTS.items()}
+
+
+def touching(first, second):
+    return (first.x0 <= second.x1 + 1e-6 and second.x0 <= first.x1 + 1e-6
+            and first.y0 <= second.y1 + 1e-6 and second.y0 <= first.y1 + 1e-6)
+
+
+def meetings(shapes, layers):
+    found, open_shapes = [], []
+    for shape in sorted(shapes, key=lambda shape: shape.box.x0):
+        open_shapes = [other for other in open_shapes if other.box.x1 + 1e-6 >= shape.box.x0]
+        found += [(other, shape) for other in open_shapes
+                  if other.net != shape.net and {other.layer, shape.layer} == layers and touching(other.box, shape.box)]
+        open_shapes.append(shape)
+    return found
+
+
+def nets_that_meet(plan):
+    nets = {device.name: device.nets for device in plan.devices}
+    shapes = [shape for shape in plan.all_shapes() if shape.layer not in MARKS]
+    unrecorded = [shape for shape in shapes if shape.net is None]
+    assert not unrecorded, f"{len(unrecorded)} drawn shapes have no net, the first {unrecorded[0]}"
+    shapes += [layout.Shape(pin.layer, pin.box, nets[pin.device][pin.terminal]) for pin in plan.pins()]
+
+    found = []
+    for layer in {shape.layer for shape in shapes}:
+        found += meetings([shape for shape in shapes if shape.layer == layer], {layer})
+    for cut, metals in CUT_METALS.items():
+        for metal in metals:
+            found += meetings([shape for shape in shapes if shape.layer in (cut, metal)], {cut, metal})
+    return found
+
+
+# At RE 13 um the mid strap's run to the Q2 emitter column fell onto the RF out landing
+@pytest.mark.layout
+@pytest.mark.parametrize("width", [26.0, 13.0, 39.0], ids=["design_point", "re_13", "re_39"])
+def test_no_shapes_of_two_nets_meet(pins, width):
+    plan = layout.plan(design.check(point({("re", "w"): width})), pins)
+    found = nets_that_meet(plan)
+    assert not found, "\n".join(f"{first.net} on {first.layer} {first.box} meets {second.net} on {second.layer} {second.box}"
+                                 for first, second in found[:8])
+
+
+@pytest.mark.layout
+@pytest.mark.parametrize("width, message", [
+    (12.0, r"RE needs w of at least 12\.31u"),
+    (41.0, r"RE needs w of at most 40\.67u"),
+], ids=["re_12", "re_41"])
+def test_re_outside_the_ground_plane_limits_is_refused(pins, width, message):
+    with pytest.raises(layout.LayoutError, match=message):
+        layout.plan(design.check(point({("re", "w"): width})), pins)
+
+
 # Sizes under a PCell minimum (R5)
 
 def test_resistor_at_049_is_refused():

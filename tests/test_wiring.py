@@ -34,7 +34,7 @@ def test_via_array_of_a_drawn_pad():
     pad = Box(0.0, 0.0, 3.8, 2.0)
     pin = Box(0.0, 2.0, 3.8, 2.24)
     shapes = [Shape("Metal1", pin), Shape("Metal1", Box(0.0, 0.0, 3.8, 2.24))]
-    shapes += layout.stack(pad, "Metal1", "TopMetal1")
+    shapes += layout.stack(pad, "Metal1", "TopMetal1", "base")
     path, _ = wiring.stacked(wiring.Drawing(shapes), pin, "TopMetal1", "test pad")
 
     cuts = [(element.layer, element.count) for element in path if isinstance(element, Cuts)]
