@@ -76,12 +76,6 @@ SIZES = [f"{section}.{key}" for section, (_, keys) in SECTIONS.items() for key i
 # Counts, which are rounded after scaling
 WHOLE = ("instances", "nx", "ng", "pieces", "ref_units", "cas_units", "sink_units")
 
-# Outcomes already known on the generator this study was written against
-KNOWN = {
-    "re.w:0.5": "`[re] w = 13` is known to fail LVS on the current generator, with mid and out shorted, "
-                "and another branch mends lagtune.layout for it.",
-}
-
 # A point on its own took about 22 s, so these limits only catch a step that hangs.
 LAYOUT_MINUTES = 20
 BUILD_MINUTES = 10
@@ -451,13 +445,6 @@ def text(command, run_name, workers, cores, design_text, outcomes, every_point):
             reasons.append(f"- `{outcome.point.name}` fails {check}: {reason}")
     lines += reasons or ["None. Every point of the run is clean."]
 
-    known = [(name, note) for name, note in KNOWN.items() if any(point.name == name for point in ran)]
-    if known:
-        lines += ["", "## Known failures", ""]
-        for name, note in known:
-            outcome = next(outcome for outcome in outcomes if outcome.point.name == name)
-            found = f" at {', '.join(outcome.failures)}" if outcome.failures else ""
-            lines.append(f"- `{name}`: {note} In this run it is {outcome.verdict}{found}.")
     return "\n".join(lines) + "\n"
 
 

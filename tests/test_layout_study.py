@@ -248,6 +248,5 @@ def test_partial_run_report(tmp_path, monkeypatch):
     assert "This is a partial run. It holds 1 of the 161 points of the list, `re.w:0.5`." in text
     assert "| re.w:0.5 | 13 | failing | lvs |" in text
     assert "- `re.w:0.5` fails lvs: lna: 37 nets in the layout, 38 in the schematic;" in text
-    assert "- `re.w:0.5`: `[re] w = 13` is known to fail LVS" in text
     assert "| pmirror.cas_units | 5 | 3 | 8 |" in text
     assert "- `qr.instances:0.5` rounds to 1, the design's own value." in text
