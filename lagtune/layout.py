@@ -641,30 +641,43 @@ class Block:
                           and outputs[0].device.nets["MINUS"] in f.device.nets.values())
         mid_net = cascodes[0].device.nets["e"]
 
-        # Caps in a row, the top plates of CIN and CF joined by the base strap
+        # Caps in a row, the top plates of CIN and CF joined by the base strap. The caps hang
+        # from one top edge, since the strap runs along it and a shorter cap must still reach it.
         x = 0.0
         caps = inputs + feedback
+        cap_height = max(foot.box.height for foot in caps + outputs)
         for foot in caps + outputs:
             box = foot.box
             if foot is outputs[0]:
                 inset = next(b for t, _, b in pins_of(foot.record, 0) if t == "PLUS").x0 - box.x0
                 x = max(x, snap(self.pin(caps[-1], "PLUS").x1 + HALO - inset))
-            self.placed(foot, x - box.x0, -box.y0)
+            self.placed(foot, x - box.x0, cap_height - box.y1)
             x = snap(x + box.width + CAP_GAP)
-        plates = {f.device.name: self.pin(f, "PLUS") for f in caps}
+        plates = {f.device.name: self.pin(f, "PLUS") for f in caps + outputs}
         bottoms = {f.device.name: self.pin(f, "MINUS") for f in caps + outputs}
         cap_top = max(b.y1 for b in bottoms.values())
-        plate_top = max(p.y1 for p in plates.values())
+        plate_top = max(plates[f.device.name].y1 for f in caps)
         strap_top = snap(cap_top + STRAP)
         strap_y0 = snap(plate_top - 4.0)
 
-        # RFIN joins the bottom plates of the input caps
-        for left, right in zip(inputs, inputs[1:]):
-            a, b = bottoms[left.device.name], bottoms[right.device.name]
-            bridge = Box(a.x1, snap(a.y0 + a.height / 4), b.x0, snap(a.y1 - a.height / 4))
-            self.shapes.append(Shape("Metal5", bridge, left.device.nets["MINUS"]))
-            self.end(left, "MINUS", "Metal5", Box(snap(a.x1 - 0.5), bridge.y0, a.x1, bridge.y1))
-            self.end(right, "MINUS", "Metal5", Box(b.x0, bridge.y0, snap(b.x0 + 0.5), bridge.y1))
+        # Pieces of one cap joined across the gap, bottom plates on Metal5 and the COUT top
+        # plates on TopMetal1 along their top edge, as the base strap joins those of CIN and CF
+        for group in (inputs, feedback, outputs):
+            for left, right in zip(group, group[1:]):
+                a, b = bottoms[left.device.name], bottoms[right.device.name]
+                bridge = Box(a.x1, snap(a.y0 + a.height / 4), b.x0, snap(a.y1 - a.height / 4))
+                self.shapes.append(Shape("Metal5", bridge, left.device.nets["MINUS"]))
+                self.end(left, "MINUS", "Metal5", Box(snap(a.x1 - 0.5), bridge.y0, a.x1, bridge.y1))
+                self.end(right, "MINUS", "Metal5", Box(b.x0, bridge.y0, snap(b.x0 + 0.5), bridge.y1))
+                if group is outputs:
+                    a, b = plates[left.device.name], plates[right.device.name]
+                    top = min(a.y1, b.y1)
+                    bridge = Box(a.x1, snap(top - STRAP), b.x0, top)
+                    self.shapes.append(Shape("TopMetal1", bridge, left.device.nets["PLUS"]))
+                    self.end(left, "PLUS", "TopMetal1", Box(snap(a.x1 - 0.5), bridge.y0, a.x1, bridge.y1))
+                    self.end(right, "PLUS", "TopMetal1", Box(b.x0, bridge.y0, snap(b.x0 + 0.5), bridge.y1))
+
+        # RFIN is labelled on the bottom plates of the input caps
         first = bottoms[inputs[0].device.name]
         if len(inputs) > 1:
             second = bottoms[inputs[1].device.name]
@@ -756,7 +769,7 @@ class Block:
 
         # Base strap from the first plate to the last base pad, and far enough onto the last plate to join it
         last = plates[caps[-1].device.name]
-        strap = Box(min(p.x0 for p in plates.values()), strap_y0,
+        strap = Box(plates[caps[0].device.name].x0, strap_y0,
                     min(last.x1, max(snap(base_pads[-1].x1 + 1.0), snap(last.x0 + 2 * STRAP))), strap_top)
         self.shapes.append(Shape("TopMetal1", strap, "base"))
         for foot in caps:

@@ -40,6 +40,20 @@ def pins(tmp_path_factory):
     return tmp_path_factory.mktemp("pins")
 
 
+# A plan takes 5 to 10 s, so the net tests share each point's plan
+@pytest.fixture(scope="session")
+def drawn(pins):
+    plans = {}
+
+    def draw(changes):
+        key = tuple(sorted(changes.items()))
+        if key not in plans:
+            plans[key] = layout.plan(design.check(point(changes)), pins)
+        return plans[key]
+
+    return draw
+
+
 # Every wire end on a pin (R2)
 
 def reaches(plan):
@@ -66,9 +80,8 @@ def wired_terminals(device):
      ("cin", "pieces"): 3, ("cin", "w"): 30.0, ("cin", "l"): 45.0, ("rl", "w"): 0.6,
      ("pmirror", "ng"): 3, ("pmirror", "l"): 0.4, ("ncascode", "ng"): 4},
 ], ids=["design_point", "other_sizes"])
-def test_every_wire_end_lies_on_a_pin_of_its_layer(pins, changes):
-    data = point(changes)
-    plan = layout.plan(design.check(data), pins)
+def test_every_wire_end_lies_on_a_pin_of_its_layer(drawn, changes):
+    plan = drawn(changes)
     reached = reaches(plan)
     for device in plan.devices:
         for terminal in wired_terminals(device):
@@ -112,14 +125,111 @@ def nets_that_meet(plan):
     return found
 
 
-# At RE 13 um the mid strap's run to the Q2 emitter column fell onto the RF out landing
+# The design point and points of the layout study that the generator once drew wrong. At RE
+# 13 um the mid strap's run to the Q2 emitter column fell onto the RF out landing. CF or CIN
+# 35 um long left its top plates under the base strap, and a second COUT piece was joined to
+# nothing.
+DRAWN_POINTS = {
+    "design_point": {},
+    "re_13": {("re", "w"): 13.0},
+    "re_39": {("re", "w"): 39.0},
+    "cf_l_35": {("cf", "l"): 35.0},
+    "cin_l_35": {("cin", "l"): 35.0},
+    "cout_2_pieces": {("cout", "pieces"): 2},
+}
+
+
 @pytest.mark.layout
-@pytest.mark.parametrize("width", [26.0, 13.0, 39.0], ids=["design_point", "re_13", "re_39"])
-def test_no_shapes_of_two_nets_meet(pins, width):
-    plan = layout.plan(design.check(point({("re", "w"): width})), pins)
+@pytest.mark.parametrize("name", list(DRAWN_POINTS))
+def test_no_shapes_of_two_nets_meet(drawn, name):
+    plan = drawn(DRAWN_POINTS[name])
     found = nets_that_meet(plan)
     assert not found, "\n".join(f"{first.net} on {first.layer} {first.box} meets {second.net} on {second.layer} {second.box}"
                                  for first, second in found[:8])
+
+
+# Each net is one piece in the drawn shapes
+
+# Wells are left out, since a well is reached through its tie and is drawn only around it
+WIRES = ("Activ", "GatPoly") + layout.METALS
+CUT_LAYERS = dict(CUT_METALS, Cont=("Activ", "GatPoly", "Metal1"))
+
+
+def overlapping(first, second):
+    return (min(first.x1, second.x1) - max(first.x0, second.x0) > 1e-6
+            and min(first.y1, second.y1) - max(first.y0, second.y0) > 1e-6)
+
+
+def joined(first, second):
+    if first.layer == second.layer:
+        # Abutting shapes merge, shapes that meet at a corner alone do not
+        x = min(first.box.x1, second.box.x1) - max(first.box.x0, second.box.x0)
+        y = min(first.box.y1, second.box.y1) - max(first.box.y0, second.box.y0)
+        return x > -1e-6 and y > -1e-6 and max(x, y) > 1e-6
+    if second.layer in CUT_LAYERS.get(first.layer, ()) or first.layer in CUT_LAYERS.get(second.layer, ()):
+        return overlapping(first.box, second.box)
+    return False
+
+
+def pieces(members):
+    """Groups of (shape, name) that the drawn shapes join, each a list."""
+    parent = list(range(len(members)))
+
+    def root(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    order = sorted(range(len(members)), key=lambda index: members[index][0].box.x0)
+    reaching = []
+    for index in order:
+        shape = members[index][0]
+        reaching = [other for other in reaching if members[other][0].box.x1 + 1e-6 >= shape.box.x0]
+        for other in reaching:
+            if joined(members[other][0], shape):
+                parent[root(index)] = root(other)
+        reaching.append(index)
+
+    groups = {}
+    for index, member in enumerate(members):
+        groups.setdefault(root(index), []).append(member)
+    return sorted(groups.values(), key=len, reverse=True)
+
+
+def split_nets(plan):
+    """Nets whose drawn shapes and device pins fall apart, with every piece but the largest."""
+    nets = {device.name: device.nets for device in plan.devices}
+    members = {}
+    for shape in plan.all_shapes():
+        if shape.layer in WIRES or shape.layer in CUT_LAYERS:
+            members.setdefault(shape.net, []).append((shape, None))
+    for pin in plan.pins():
+        net = nets[pin.device][pin.terminal]
+        members.setdefault(net, []).append((layout.Shape(pin.layer, pin.box, net), f"{pin.device}.{pin.terminal}"))
+    return {net: found[1:] for net, found in ((net, pieces(group)) for net, group in members.items()) if len(found) > 1}
+
+
+def described(piece):
+    named = sorted({name for _, name in piece if name})
+    if named:
+        return ", ".join(named)
+    shape = piece[0][0]
+    return f"{len(piece)} shapes from {shape.layer} {shape.box}"
+
+
+@pytest.mark.layout
+@pytest.mark.parametrize("name", ["design_point", "cf_l_35", "cin_l_35", "cout_2_pieces"])
+def test_each_net_is_one_piece(drawn, name):
+    plan = drawn(DRAWN_POINTS[name])
+    split = split_nets(plan)
+    assert not split, "\n".join(f"{net}: cut off {described(piece)}" for net, rest in split.items() for piece in rest)
+
+    # Each label on a shape of its own net and layer
+    shapes = list(plan.all_shapes())
+    for text, layer, (x, y) in plan.labels:
+        assert any(shape.net == text and shape.layer == layer and shape.box.contains(layout.Box(x, y, x, y))
+                   for shape in shapes), f"label {text} at ({x}, {y}) lies on no {layer} shape of its net"
 
 
 @pytest.mark.layout
