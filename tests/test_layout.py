@@ -61,6 +61,8 @@ def reaches(plan):
     for pin in plan.pins():
         pins.setdefault((pin.device, pin.terminal, pin.layer), []).append(pin.box)
     for end in plan.ends():
+        assert end.box.x0 <= end.box.x1 and end.box.y0 <= end.box.y1, \
+            f"{end.device}.{end.terminal}: wire end {end.box} on {end.layer} is upside down"
         boxes = pins.get((end.device, end.terminal, end.layer), [])
         assert any(box.contains(end.box) for box in boxes), \
             f"{end.device}.{end.terminal}: wire end {end.box} on {end.layer} lies on no pin of that layer"
