@@ -7,6 +7,7 @@ Each row below names the test or run in this repository that answers it, or the 
 Another review of the plan added three cases, C1 to C3, which follow the tables in their own section.
 Two more cases, C4 and C5, came from a random draw of sizes and from a note of the sign-off run.
 C6 came from the review of the first block, the mismatch case that R19 to R21 work through.
+C7 came from a random draw of sizes at the third review.
 
 First round, R1 to R18
 ----------------------
@@ -180,7 +181,7 @@ Third round, R25 to R27
        ``tests/test_operating_point.py`` runs every deck on a stand-in whose operating point has no solution and requires the error, and checks that a solved point that does not hold the supply fails as well.
        ``tests/test_loop.py::test_an_unsolvable_operating_point_fails_the_command`` does the same for ``lagtune.loop``.
 
-Review cases C1 to C6
+Review cases C1 to C7
 ---------------------
 
 **C1. Mismatch against the binding rows.**
@@ -277,3 +278,14 @@ The nominal S21 at slow_fast_125 rose from 12.43 to 12.86 dB, because the servo 
 The nominal supply at ff_125 rose from 8.34 to 8.55 mA, and ``supply_3sigma`` still fell by about 1 mA, because the spread of the supply is now mostly the pair's.
 IIP3 at fast_slow_m40 fell from -8.53 to -8.72 dBm, since the current there is a PTAT unit times RSET over RL at slow passives and -40 C.
 That row stays open for the cold-corner repair.
+
+**C7. A generator that shorts mid and out at a size it accepts.**
+This case held.
+With ``[re] w`` at 13 um the mid strap, which sits 1 um above the Q1 row, ran onto the landing of RF's out end on Metal2 and Metal3, and LVS found mid and out as one net.
+The strap now keeps 1 um above that landing too.
+Every shape that the generator draws records its net, and ``tests/test_layout.py::test_no_shapes_of_two_nets_meet`` fails at RE 13 um, naming the two shapes, when the strap's repair is taken out.
+RE under 12.31 um and over 40.67 um is refused with a message that gives the limit, which ``tests/test_layout.py::test_re_outside_the_ground_plane_limits_is_refused`` checks.
+``make layout-study`` answers the wider question of sizes that are accepted but drawn badly.
+It draws every layout size of the design point at 0.5 and 1.5 times and runs signoff's DRC and LVS and ``make ring`` on each.
+Its first full run found four more failing points, RE at 39 um on DRC and three capacitor sizes on LVS, which are mended, and ``tests/test_layout.py::test_each_net_is_one_piece`` holds the capacitor opens.
+The run of 5c37f3c in ``doc/layout_study.md`` found 138 points clean, 23 refused and none failing.

@@ -212,7 +212,11 @@ The fault `tie_ring_removed` is a patch to the generator that draws no ring at a
 
 `make layout-study` draws the layout with one size of `design/lna.toml` scaled by 0.5 or 1.5 and judges each drawing by DRC, LVS and `make ring`. The list in `lagtune.layout_study` holds every size that the generator draws, 88 of them, and leaves out the 16 counts that round back to the design's value, so it runs the design point and 160 scaled points. Each point is built and judged in its own copy of the tracked files. signoff runs with `--only drc,lvs`, whose verdict is SIGNOFF PARTIAL, so the study reads each check from the point's `report.json`, and a missing report, a crash or a time-out fails the point. The study is not part of CI.
 
-A point took about 22 s on its own, with the layout and netlist in 11 s, DRC and LVS in 11 s and the ring check in 1 s. So the whole list fits in well under the 100 minutes that we allow for 4 workers, and no size is left out for time. `doc/layout_study.md` holds a partial run of six points on 4d45cc3 with 3 workers. The design point and the mirror's cascode output at 8 units are clean. `[re] w` at 13 um fails LVS with mid and out shorted, which is known, and another branch mends the generator for it. At 39 um it fails DRC on Slt.c.M5, a Metal5 wider than 30 um without a slit. The generator refuses Q1 at 15 instances, with no room for RF over the CF bottom plate, and Q2 at 15 emitters, over the model's 10.
+A point took about 22 s on its own, with the layout and netlist in 11 s, DRC and LVS in 11 s and the ring check in 1 s, so the whole list runs in about 18 minutes on 4 workers. `doc/layout_study.md` holds the run of 5c37f3c, which took every point of the list. It found 138 points clean, 23 refused and none failing. The refusals name a size under a PCell minimum, an HBT over the model's 10 emitters, a MIM piece over the PCell's 8 pF, or no room for RF over the CF bottom plate, which stops Q1 at 15 instances, CF in 2 pieces and CIN at half width or in one piece.
+
+The study found four faults of the generator, which are mended. With `[re] w` at 13 um, half of the design's, the mid strap's run to the Q2 emitter column fell onto the landing of RF's out end on Metal2 and Metal3, because the strap follows the top of the Q1 row, which moves with RE, and the landing does not. mid and out were then one net. The strap now keeps 1 um above the landing as well. At 39 um the Metal5 ground plane over the Q1 row stood 34 um tall and needed slits by rule Slt.c.M5, so it is now slotted like Metal4 once it passes 30 um. The TopMetal1 plane cannot be slotted that way without cutting RE grounds off from VSS, so the generator refuses RE wider than 40.67 um, and narrower than 12.31 um, where the plane would be under the least TopMetal1 width. CF or CIN shorter than the other capacitors left their top plates below the base strap, and a second COUT piece was joined to nothing. The capacitors now hang from one top edge, and neighbouring pieces are bridged on both plates.
+
+Every shape that the generator draws records its net. `tests/test_layout.py` checks on that record that no two nets touch and that each net is one piece, at the design point and at the failing points above. The touch check fails at RE 13 um with the strap's repair taken out, and the one-piece check fails at the three capacitor points on the generator before their repair. The slits over the Q1 row are left to signoff's DRC in the study, and a test holds the two RE refusals. LVS stays with signoff, which the study runs.
 
 ## Wiring outside the extraction
 

@@ -1,4 +1,4 @@
-<!-- Written by python -m lagtune.layout_study build/layout_study doc/layout_study.md --points design re.w q1.instances:1.5 q2.nx:1.5 pmirror.cas_units:1.5 --workers 3; make layout-study runs every point. -->
+<!-- Written by python -m lagtune.layout_study build/layout_study doc/layout_study.md --workers 4; make layout-study runs every point. -->
 # Layout study of lna
 
 We draw the layout of lna with one size of `design/lna.toml` scaled by 0.5 or 1.5, and judge each drawing by DRC, LVS and its substrate-tie rings. Each point is a copy of the tracked files with that one size changed. `python -m lagtune.layout` draws it and `make all` writes its netlist, `signoff run signoff/lna.toml --only drc,lvs` runs DRC and LVS, and `make ring` checks the rings. Counts are rounded to the nearest whole number of at least 1, with halves rounded up.
@@ -121,26 +121,196 @@ A count that rounds back to the design's own value would only run the design poi
 
 ## Results
 
-The results come from `python -m lagtune.layout_study build/layout_study doc/layout_study.md --points design re.w q1.instances:1.5 q2.nx:1.5 pmirror.cas_units:1.5 --workers 3` on commit 4d45cc3, with 3 workers on 3 cores. Each worker runs one point at a time in the point's own copy. This is a partial run. It holds 6 of the 161 points of the list, `design`, `re.w:0.5`, `re.w:1.5`, `q1.instances:1.5`, `q2.nx:1.5` and `pmirror.cas_units:1.5`. The run has 2 clean points, 2 failing and 2 refused.
+The results come from `python -m lagtune.layout_study build/layout_study doc/layout_study.md --workers 4` on commit 5c37f3c, with 4 workers on 6 cores. Each worker runs one point at a time in the point's own copy. The run holds every point of the list. The run has 138 clean points, 0 failing and 23 refused.
 
 | point | value | outcome | failing checks | build (s) | signoff (s) | ring (s) |
 |---|---|---|---|---|---|---|
-| design |  | clean |  | 15 | 29 | 2 |
-| re.w:0.5 | 13 | failing | lvs | 10 | 28 | 2 |
-| re.w:1.5 | 39 | failing | drc | 14 | 33 | 2 |
-| q1.instances:1.5 | 15 | refused |  | 5 |  |  |
-| q2.nx:1.5 | 15 | refused |  | 1 |  |  |
-| pmirror.cas_units:1.5 | 8 | clean |  | 11 | 13 | 1 |
+| design |  | clean |  | 15 | 26 | 2 |
+| q1.instances:0.5 | 5 | clean |  | 13 | 23 | 1 |
+| q1.instances:1.5 | 15 | refused |  | 4 |  |  |
+| q1.nx:0.5 | 1 | clean |  | 14 | 24 | 1 |
+| q1.nx:1.5 | 3 | clean |  | 13 | 24 | 1 |
+| re.w:0.5 | 13 | clean |  | 12 | 19 | 1 |
+| re.w:1.5 | 39 | clean |  | 13 | 22 | 1 |
+| re.l:0.5 | 0.25 | refused |  | 0 |  |  |
+| re.l:1.5 | 0.75 | clean |  | 13 | 21 | 1 |
+| q2.instances:1.5 | 2 | clean |  | 13 | 21 | 2 |
+| q2.nx:0.5 | 5 | clean |  | 12 | 16 | 2 |
+| q2.nx:1.5 | 15 | refused |  | 0 |  |  |
+| rl.w:0.5 | 2 | clean |  | 12 | 16 | 1 |
+| rl.w:1.5 | 6 | clean |  | 16 | 16 | 1 |
+| rl.l:0.5 | 1.65 | clean |  | 13 | 18 | 2 |
+| rl.l:1.5 | 4.95 | clean |  | 12 | 16 | 1 |
+| rf.w:0.5 | 1 | clean |  | 13 | 18 | 1 |
+| rf.w:1.5 | 3 | clean |  | 12 | 17 | 1 |
+| rf.l:0.5 | 1.1 | clean |  | 13 | 17 | 1 |
+| rf.l:1.5 | 3.3 | clean |  | 12 | 13 | 1 |
+| cf.w:0.5 | 35 | clean |  | 13 | 16 | 1 |
+| cf.w:1.5 | 105 | refused |  | 0 |  |  |
+| cf.l:0.5 | 35 | clean |  | 13 | 15 | 1 |
+| cf.l:1.5 | 105 | refused |  | 0 |  |  |
+| cf.pieces:1.5 | 2 | refused |  | 3 |  |  |
+| cin.w:0.5 | 35 | refused |  | 4 |  |  |
+| cin.w:1.5 | 105 | refused |  | 0 |  |  |
+| cin.l:0.5 | 35 | clean |  | 14 | 15 | 1 |
+| cin.l:1.5 | 105 | refused |  | 0 |  |  |
+| cin.pieces:0.5 | 1 | refused |  | 4 |  |  |
+| cin.pieces:1.5 | 3 | clean |  | 13 | 14 | 1 |
+| cout.w:0.5 | 35 | clean |  | 10 | 14 | 1 |
+| cout.w:1.5 | 105 | refused |  | 0 |  |  |
+| cout.l:0.5 | 35 | clean |  | 13 | 12 | 1 |
+| cout.l:1.5 | 105 | refused |  | 0 |  |  |
+| cout.pieces:1.5 | 2 | clean |  | 11 | 11 | 1 |
+| rstab.w:0.5 | 0.25 | refused |  | 0 |  |  |
+| rstab.w:1.5 | 0.75 | clean |  | 11 | 13 | 1 |
+| rstab.l:0.5 | 4 | clean |  | 11 | 14 | 1 |
+| rstab.l:1.5 | 12 | clean |  | 11 | 14 | 1 |
+| qr.instances:1.5 | 2 | clean |  | 11 | 11 | 1 |
+| qr.nx:1.5 | 2 | clean |  | 11 | 11 | 1 |
+| rer.w:0.5 | 4.75 | clean |  | 11 | 11 | 1 |
+| rer.w:1.5 | 14.25 | clean |  | 11 | 12 | 1 |
+| rer.l:0.5 | 0.25 | refused |  | 0 |  |  |
+| rer.l:1.5 | 0.75 | clean |  | 10 | 12 | 1 |
+| rbc.w:0.5 | 0.25 | refused |  | 0 |  |  |
+| rbc.w:1.5 | 0.75 | clean |  | 10 | 12 | 2 |
+| rbc.l:0.5 | 42.5 | clean |  | 11 | 14 | 1 |
+| rbc.l:1.5 | 127.5 | clean |  | 10 | 13 | 1 |
+| rb.w:0.5 | 0.5 | clean |  | 12 | 11 | 1 |
+| rb.w:1.5 | 1.5 | clean |  | 11 | 10 | 1 |
+| rb.l:0.5 | 4.1 | clean |  | 10 | 12 | 1 |
+| rb.l:1.5 | 12.3 | clean |  | 10 | 12 | 1 |
+| cref.w:0.5 | 25 | clean |  | 12 | 12 | 1 |
+| cref.w:1.5 | 75 | clean |  | 10 | 11 | 1 |
+| cref.l:0.5 | 25 | clean |  | 10 | 11 | 1 |
+| cref.l:1.5 | 75 | clean |  | 11 | 12 | 1 |
+| cref.pieces:1.5 | 2 | clean |  | 11 | 11 | 1 |
+| rcas.w:0.5 | 0.5 | clean |  | 10 | 13 | 1 |
+| rcas.w:1.5 | 1.5 | clean |  | 10 | 12 | 1 |
+| rcas.l:0.5 | 1.25 | clean |  | 11 | 13 | 1 |
+| rcas.l:1.5 | 3.75 | clean |  | 12 | 13 | 1 |
+| qcas.nx:1.5 | 2 | clean |  | 11 | 14 | 1 |
+| ccas.w:0.5 | 25 | clean |  | 11 | 12 | 1 |
+| ccas.w:1.5 | 75 | clean |  | 12 | 11 | 1 |
+| ccas.l:0.5 | 25 | clean |  | 11 | 10 | 1 |
+| ccas.l:1.5 | 75 | clean |  | 11 | 13 | 1 |
+| ccas.pieces:1.5 | 2 | clean |  | 10 | 13 | 1 |
+| pmirror.w:0.5 | 4 | clean |  | 11 | 13 | 1 |
+| pmirror.w:1.5 | 12 | clean |  | 11 | 13 | 1 |
+| pmirror.l:0.5 | 1 | clean |  | 11 | 12 | 1 |
+| pmirror.l:1.5 | 3 | clean |  | 11 | 13 | 1 |
+| pmirror.ng:0.5 | 1 | clean |  | 11 | 13 | 1 |
+| pmirror.ng:1.5 | 3 | clean |  | 14 | 11 | 1 |
+| pmirror.ref_units:0.5 | 2 | clean |  | 11 | 16 | 1 |
+| pmirror.ref_units:1.5 | 5 | clean |  | 11 | 13 | 1 |
+| pmirror.cas_units:0.5 | 3 | clean |  | 11 | 12 | 1 |
+| pmirror.cas_units:1.5 | 8 | clean |  | 13 | 12 | 1 |
+| pmirror.sink_units:1.5 | 2 | clean |  | 11 | 14 | 1 |
+| ncascode.w:0.5 | 5 | clean |  | 10 | 14 | 1 |
+| ncascode.w:1.5 | 15 | clean |  | 10 | 13 | 1 |
+| ncascode.l:0.5 | 0.5 | clean |  | 10 | 11 | 1 |
+| ncascode.l:1.5 | 1.5 | clean |  | 12 | 14 | 1 |
+| ncascode.ng:0.5 | 1 | clean |  | 11 | 17 | 1 |
+| ncascode.ng:1.5 | 3 | clean |  | 10 | 14 | 1 |
+| qa.instances:0.5 | 6 | clean |  | 10 | 12 | 1 |
+| qa.instances:1.5 | 18 | clean |  | 10 | 13 | 1 |
+| qa.nx:1.5 | 2 | clean |  | 11 | 15 | 1 |
+| qb.instances:0.5 | 6 | clean |  | 11 | 16 | 1 |
+| qb.instances:1.5 | 18 | clean |  | 11 | 13 | 1 |
+| qb.nx:0.5 | 4 | clean |  | 10 | 11 | 1 |
+| qb.nx:1.5 | 12 | refused |  | 0 |  |  |
+| rptat.w:0.5 | 1 | clean |  | 10 | 16 | 2 |
+| rptat.w:1.5 | 3 | clean |  | 11 | 15 | 1 |
+| rptat.l:0.5 | 1 | clean |  | 11 | 15 | 1 |
+| rptat.l:1.5 | 3 | clean |  | 12 | 15 | 1 |
+| rptat_sil.w:0.5 | 0.25 | refused |  | 0 |  |  |
+| rptat_sil.w:1.5 | 0.75 | clean |  | 13 | 20 | 1 |
+| rptat_sil.l:0.5 | 21.25 | clean |  | 15 | 15 | 1 |
+| rptat_sil.l:1.5 | 63.75 | clean |  | 11 | 17 | 1 |
+| sink.w:0.5 | 10 | clean |  | 13 | 11 | 1 |
+| sink.w:1.5 | 30 | clean |  | 13 | 17 | 1 |
+| sink.l:0.5 | 4 | clean |  | 13 | 17 | 1 |
+| sink.l:1.5 | 12 | clean |  | 11 | 16 | 1 |
+| sink.ng:0.5 | 2 | clean |  | 14 | 13 | 1 |
+| sink.ng:1.5 | 6 | clean |  | 10 | 12 | 1 |
+| rset.w:0.5 | 0.5 | clean |  | 11 | 13 | 2 |
+| rset.w:1.5 | 1.5 | clean |  | 12 | 15 | 1 |
+| rset.l:0.5 | 54 | clean |  | 10 | 13 | 1 |
+| rset.l:1.5 | 162 | clean |  | 10 | 10 | 1 |
+| rsense.w:0.5 | 0.25 | refused |  | 0 |  |  |
+| rsense.w:1.5 | 0.75 | clean |  | 10 | 12 | 1 |
+| rsense.l:0.5 | 19 | clean |  | 10 | 12 | 1 |
+| rsense.l:1.5 | 57 | clean |  | 10 | 15 | 1 |
+| servo_tail.w:0.5 | 0.25 | refused |  | 0 |  |  |
+| servo_tail.w:1.5 | 0.75 | clean |  | 10 | 11 | 1 |
+| servo_tail.l:0.5 | 2 | clean |  | 10 | 16 | 1 |
+| servo_tail.l:1.5 | 6 | clean |  | 12 | 16 | 1 |
+| servo_tail.ng:1.5 | 2 | refused |  | 0 |  |  |
+| servo_pair.w:0.5 | 5 | clean |  | 11 | 14 | 1 |
+| servo_pair.w:1.5 | 15 | clean |  | 12 | 11 | 1 |
+| servo_pair.l:0.5 | 1 | clean |  | 10 | 10 | 1 |
+| servo_pair.l:1.5 | 3 | clean |  | 10 | 13 | 1 |
+| servo_pair.ng:0.5 | 1 | clean |  | 10 | 13 | 1 |
+| servo_pair.ng:1.5 | 3 | clean |  | 10 | 13 | 1 |
+| servo_load.w:0.5 | 2 | clean |  | 10 | 11 | 1 |
+| servo_load.w:1.5 | 6 | clean |  | 11 | 14 | 1 |
+| servo_load.l:0.5 | 2 | clean |  | 12 | 15 | 1 |
+| servo_load.l:1.5 | 6 | clean |  | 11 | 14 | 1 |
+| servo_load.ng:1.5 | 2 | clean |  | 11 | 13 | 1 |
+| rzero.w:0.5 | 0.25 | refused |  | 0 |  |  |
+| rzero.w:1.5 | 0.75 | clean |  | 11 | 12 | 1 |
+| rzero.l:0.5 | 58 | clean |  | 11 | 14 | 1 |
+| rzero.l:1.5 | 174 | clean |  | 10 | 14 | 1 |
+| ccomp.w:0.5 | 27.5 | clean |  | 10 | 12 | 1 |
+| ccomp.w:1.5 | 82.5 | clean |  | 10 | 13 | 1 |
+| ccomp.l:0.5 | 32 | clean |  | 10 | 16 | 1 |
+| ccomp.l:1.5 | 96 | clean |  | 10 | 15 | 1 |
+| ccomp.pieces:1.5 | 2 | clean |  | 11 | 13 | 1 |
+| injector.w:0.5 | 16 | clean |  | 11 | 10 | 1 |
+| injector.w:1.5 | 48 | clean |  | 11 | 14 | 1 |
+| injector.l:0.5 | 0.5 | clean |  | 11 | 14 | 1 |
+| injector.l:1.5 | 1.5 | clean |  | 11 | 14 | 1 |
+| injector.ng:0.5 | 4 | clean |  | 10 | 11 | 1 |
+| injector.ng:1.5 | 12 | clean |  | 12 | 16 | 1 |
+| rinject.w:0.5 | 0.5 | clean |  | 11 | 16 | 1 |
+| rinject.w:1.5 | 1.5 | clean |  | 11 | 16 | 1 |
+| rinject.l:0.5 | 3 | clean |  | 11 | 14 | 1 |
+| rinject.l:1.5 | 9 | clean |  | 11 | 16 | 1 |
+| startup_pullup.w:0.5 | 0.15 | refused |  | 0 |  |  |
+| startup_pullup.w:1.5 | 0.45 | clean |  | 10 | 17 | 1 |
+| startup_pullup.l:0.5 | 40 | clean |  | 11 | 17 | 1 |
+| startup_pullup.l:1.5 | 120 | clean |  | 10 | 15 | 1 |
+| startup_pullup.ng:1.5 | 2 | refused |  | 0 |  |  |
+| qsense.nx:1.5 | 2 | clean |  | 11 | 15 | 1 |
+| startup_inject.w:0.5 | 0.5 | clean |  | 15 | 16 | 1 |
+| startup_inject.w:1.5 | 1.5 | clean |  | 10 | 15 | 1 |
+| startup_inject.l:0.5 | 0.5 | clean |  | 12 | 16 | 1 |
+| startup_inject.l:1.5 | 1.5 | clean |  | 10 | 10 | 1 |
+| startup_inject.ng:1.5 | 2 | clean |  | 11 | 10 | 1 |
 
-The build column holds lagtune.layout and `make all`. A point that was not refused took 39 s on average from its build to the end of its ring check, and 48 s at most. At that pace the 161 points of the list would take about 26 minutes on 4 workers.
+The build column holds lagtune.layout and `make all`. A point that was not refused took 26 s on average from its build to the end of its ring check, and 42 s at most. At that pace the 161 points of the list would take about 18 minutes on 4 workers.
 
 ## Reasons
 
-- `re.w:0.5` fails lvs: lna: 37 nets in the layout, 38 in the schematic; unmatched nets of the layout: (emitter)@(189.64,87.66); unmatched nets of the schematic: mid, out
-- `re.w:1.5` fails drc: lna/Slt.c.M5: KLayout: 1 of 'Max. Metal5 width without requiring a slit = 30.00' at (92.59, 95.365)
 - `q1.instances:1.5` is refused: no room for RF over the CF bottom plate right of the Q1 row
+- `re.l:0.5` is refused: [re].l = 0.25 is under the minimum 0.5
 - `q2.nx:1.5` is refused: [q2].nx = 15 is over the model's 10
-
-## Known failures
-
-- `re.w:0.5`: `[re] w = 13` is known to fail LVS on the current generator, with mid and out shorted, and another branch mends lagtune.layout for it. In this run it is failing at lvs.
+- `cf.w:1.5` is refused: [cf]: a piece of 11.03 pF is over the PCell's 8.0 pF; split it
+- `cf.l:1.5` is refused: [cf]: a piece of 11.03 pF is over the PCell's 8.0 pF; split it
+- `cf.pieces:1.5` is refused: no room for RF over the CF bottom plate right of the Q1 row
+- `cin.w:0.5` is refused: no room for RF over the CF bottom plate right of the Q1 row
+- `cin.w:1.5` is refused: [cin]: a piece of 11.03 pF is over the PCell's 8.0 pF; split it
+- `cin.l:1.5` is refused: [cin]: a piece of 11.03 pF is over the PCell's 8.0 pF; split it
+- `cin.pieces:0.5` is refused: no room for RF over the CF bottom plate right of the Q1 row
+- `cout.w:1.5` is refused: [cout]: a piece of 11.03 pF is over the PCell's 8.0 pF; split it
+- `cout.l:1.5` is refused: [cout]: a piece of 11.03 pF is over the PCell's 8.0 pF; split it
+- `rstab.w:0.5` is refused: [rstab].w = 0.25 is under the minimum 0.5
+- `rer.l:0.5` is refused: [rer].l = 0.25 is under the minimum 0.5
+- `rbc.w:0.5` is refused: [rbc].w = 0.25 is under the minimum 0.5
+- `qb.nx:1.5` is refused: [qb].nx = 12 is over the model's 10
+- `rptat_sil.w:0.5` is refused: [rptat_sil].w = 0.25 is under the minimum 0.5
+- `rsense.w:0.5` is refused: [rsense].w = 0.25 is under the minimum 0.5
+- `servo_tail.w:0.5` is refused: [servo_tail].w = 0.25 is under the minimum 0.3
+- `servo_tail.ng:1.5` is refused: xnt (sg13_hv_nmos): a finger of 0.25u is under the PCell Wmin of 0.3u
+- `rzero.w:0.5` is refused: [rzero].w = 0.25 is under the minimum 0.5
+- `startup_pullup.w:0.5` is refused: [startup_pullup].w = 0.15 is under the minimum 0.3
+- `startup_pullup.ng:1.5` is refused: xsp (sg13_hv_pmos): a finger of 0.15u is under the PCell Wmin of 0.3u
