@@ -287,5 +287,5 @@ Every shape that the generator draws records its net, and ``tests/test_layout.py
 RE under 12.31 um and over 40.67 um is refused with a message that gives the limit, which ``tests/test_layout.py::test_re_outside_the_ground_plane_limits_is_refused`` checks.
 ``make layout-study`` answers the wider question of sizes that are accepted but drawn badly.
 It draws every layout size of the design point at 0.5 and 1.5 times and runs signoff's DRC and LVS and ``make ring`` on each.
-Its first full run found four more failing points, RE at 39 um on DRC and three capacitor sizes on LVS, which are mended, and ``tests/test_layout.py::test_each_net_is_one_piece`` holds the capacitor opens.
+Its first full run, on 67c83a3, found four more failing points, RE at 39 um on DRC and three capacitor sizes on LVS, which are mended, and ``tests/test_layout.py::test_each_net_is_one_piece`` holds the capacitor opens.
 The run of 5c37f3c in ``doc/layout_study.md`` found 138 points clean, 23 refused and none failing.
