@@ -77,7 +77,7 @@ The figures below come from `.ci/run` on a clean clone of commit 7e3f8aa, restri
 | supply | at most 10 mA | 6.70 | 8.55 | ff_125 |
 | vce | at most 1.5 V | 0.99 | 1.03 | ff_m40 |
 
-The project's own rows in `signoff/lna.toml` came out as follows in the same run. The three-sigma rows are mean plus or minus three sigma of 30 samples at the corner named.
+The project's own rows in `signoff/lna.toml` came out as follows in the same run, but for supply_settling, which came later and whose figure is from the CI run of d84d3dc on two cores. The three-sigma rows are mean plus or minus three sigma of 30 samples at the corner named.
 
 | row | limit | worst | at |
 |---|---|---|---|
@@ -249,6 +249,8 @@ CI must end within 60 minutes on two cores, and the benches take most of it. Eve
 | all | 268 | | | 83.2 | 73.6 |
 
 The CI run of cde666c took 2,859 s, 2,774 s of them in signoff, and that of 7e3f8aa took 2,617 s, 2,506 s of them in signoff. The fault startup_removed adds 11 restart runs, 7.1 and 7.4 CPU minutes, which the table leaves out. Only the startup bench changed its solving, and the benches that did not change read up to 16% slower in the second run, which is the spread that the load of the other cores gave. So the repair takes about 13 CPU minutes off the startup bench and little else, and CI still takes about 44 minutes on two cores. The targets of the issue, 40 CPU minutes for the benches, 50 s for a twotone corner and 30 minutes for CI, were not reached. The attempts below each reached part of that and were taken out again.
+
+The CI run of d84d3dc, which adds the row supply_settling and the fault rzero_shorted, took 2,890 s on two cores, 2,740 s of them in signoff, with 80.6 CPU minutes in the benches. supply_step read 40.1 s a run against 32.0 s. Its deck now writes the waveform for a post script, but the load of the other cores also moved twotone to 131.5 s a run with no change to its deck, and we have not split the two. The fault rzero_shorted builds and extracts a copy and runs the loop bench at the eleven corners, which the table leaves out like the other faults.
 
 The operating points and the transients take the time. Every operating point first runs 500 plain Newton iterations, which failed in all 268 runs of a sign-off on cde666c, and gmin stepping then found the point at tt_27 in about 2,700 more. The transients of the startup, twotone, restart and supply_step benches take most of the rest. Both run slowly on the extracted netlist, whose VSS network fills in the matrix.
 
