@@ -41,6 +41,10 @@ crossings: all
 		--benches $(CROSSING_BENCHES) || exit $$?; \
 	exit $$status
 
+# IIP3 at three sigma of mismatch at its worst corner, outside CI
+iip3-3sigma: all
+	signoff sim signoff/iip3_3sigma.toml twotone --corner fast_slow_m40 --samples 30 --out build/iip3_3sigma
+
 # Start-up study on perturbed design points, outside CI. Each point is built and simulated
 # in its own copy of the tracked files, and the report is written even when a run misses.
 study: | $(PYTHON)
@@ -73,4 +77,4 @@ timing: | $(PYTHON)
 clean:
 	rm -rf build
 
-.PHONY: all test signoff ring characterise crossings study layout-study split twotone-study timing clean
+.PHONY: all test signoff ring characterise crossings study layout-study split twotone-study iip3-3sigma timing clean

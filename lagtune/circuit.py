@@ -9,6 +9,7 @@ TERMINALS = {
     "npn13G2": ("c", "b", "e", "bn"),
     "rppd": ("1", "2", "bn"),
     "rsil": ("1", "2", "bn"),
+    "rhigh": ("1", "2", "bn"),
     "cap_cmim": ("PLUS", "MINUS"),
     "sg13_hv_nmos": ("d", "g", "s", "b"),
     "sg13_hv_pmos": ("d", "g", "s", "b"),
@@ -119,7 +120,11 @@ def devices(design):
                     mirror["sink_units"]))
     out.append(_mos("xns1", "sg13_hv_nmos", d["sink"], "nsink", "nsink", "VSS", "VSS", "servo"))
     out.append(_mos("xns2", "sg13_hv_nmos", d["sink"], "set", "nsink", "VSS", "VSS", "servo"))
-    out.append(_resistor("xrset", d["rset"], "VCC", "set", "servo"))
+    if "rset_high" in d:
+        out.append(_resistor("xrset", d["rset"], "VCC", "seth", "servo"))
+        out.append(_resistor("xrset_high", d["rset_high"], "seth", "set", "servo", cell="rhigh"))
+    else:
+        out.append(_resistor("xrset", d["rset"], "VCC", "set", "servo"))
     out.append(_resistor("xrsense", d["rsense"], "out", "sense", "servo"))
     out.append(_mos("xnt", "sg13_hv_nmos", d["servo_tail"], "tail", "nsink", "VSS", "VSS", "servo"))
     out.append(_mos("xna", "sg13_hv_nmos", d["servo_pair"], "pd", "set", "tail", "VSS", "servo"))

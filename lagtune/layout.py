@@ -39,9 +39,9 @@ CUTS = {
 CONT, CONT_SPACE, CONT_ENCLOSURE = 0.16, 0.20, 0.07
 
 # Kit cell to PCell, and the PCell limits the generator refuses to pass (R5)
-PCELLS = {"npn13G2": "npn13G2", "rppd": "rppd", "rsil": "rsil", "cap_cmim": "cmim",
+PCELLS = {"npn13G2": "npn13G2", "rppd": "rppd", "rsil": "rsil", "rhigh": "rhigh", "cap_cmim": "cmim",
           "sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
-RESISTOR_MIN = {"rppd": 0.5, "rsil": 0.5}
+RESISTOR_MIN = {"rppd": {"w": 0.5, "l": 0.5}, "rsil": {"w": 0.5, "l": 0.5}, "rhigh": {"w": 0.5, "l": 0.96}}
 CMIM_MIN = 1.14
 CMIM_MAX_PF = 8.0
 CMIM_FF_PER_UM2 = 1.5
@@ -98,8 +98,7 @@ def check_sizes(devices):
         if device.cell not in PCELLS:
             raise LayoutError(f"{where}: no PCell for this kit cell")
         if device.cell in RESISTOR_MIN:
-            minimum = RESISTOR_MIN[device.cell]
-            for key in ("w", "l"):
+            for key, minimum in RESISTOR_MIN[device.cell].items():
                 if um(p[key]) < minimum - 1e-9:
                     raise LayoutError(f"{where}: {key} = {p[key]} is under the {device.cell} PCell minimum "
                                       f"of {minimum}u, which the PCell would silently widen")
@@ -132,7 +131,7 @@ def pcell_params(device):
     p = device.params
     if device.cell == "npn13G2":
         return {"Nx": p["Nx"], "Ny": 1, "le": p["le"], "we": p["we"]}
-    if device.cell in ("rppd", "rsil", "cap_cmim"):
+    if device.cell in RESISTOR_MIN or device.cell == "cap_cmim":
         return {"w": p["w"], "l": p["l"]}
     return {"w": p["w"], "l": p["l"], "ng": p["ng"]}
 

@@ -91,7 +91,7 @@ def measure(path):
     network = Network(wires)
     hbts = [e for e in elements if e.model.startswith("npn13g2")]
     caps = [e for e in elements if e.model == "cap_cmim"]
-    resistors = [e for e in elements if e.model in ("rppd", "rsil")]
+    resistors = [e for e in elements if e.model in ("rppd", "rsil", "rhigh")]
     q1 = [e for e in hbts if net(e.nodes[1]) == "base"]
     q2 = [e for e in hbts if net(e.nodes[2]) == "mid"]
     cin = [e for e in caps if net(e.nodes[0]) == "base" and net(e.nodes[1]) == "RFIN"]

@@ -32,8 +32,8 @@ PARTS = {
     "servo_reference": ("the PMOS output and NMOS mirror that feed RSET",
                         lambda device: device.name in ("xp5", "xns1", "xns2")),
     "servo_amplifier": ("the servo's pair, load and tail", lambda device: device.name in ("xna", "xnb", "xpa", "xpb", "xnt")),
-    "load_and_set": ("RL and RSET, whose ratio sets the bias", lambda device: device.name in ("xrl", "xrset")),
-    "resistors": ("every resistor", lambda device: device.cell in ("rppd", "rsil")),
+    "load_and_set": ("RL and RSET, whose ratio sets the bias", lambda device: device.name in ("xrl", "xrset", "xrset_high")),
+    "resistors": ("every resistor", lambda device: device.cell in ("rppd", "rsil", "rhigh")),
     "all": ("every device", lambda device: True),
 }
 

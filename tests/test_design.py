@@ -93,6 +93,8 @@ LIMITS = [
     ("rf", "w", 1.0, 0.99, "at least 1.0 um"),
     ("rb", "w", 0.5, 0.49, "[rb].w = 0.49 is under the minimum 0.5"),
     ("rbc", "l", 0.5, 0.49, "[rbc].l = 0.49 is under the minimum 0.5"),
+    ("rset_high", "l", 0.96, 0.95, "[rset_high].l = 0.95 is under the minimum 0.96"),
+    ("rset_high", "w", 0.5, 0.49, "[rset_high].w = 0.49 is under the minimum 0.5"),
     ("cin", "w", 1.14, 1.13, "[cin].w = 1.13 is under the minimum 1.14"),
     ("q1", "nx", 10, 11, "over the model's 10"),
     ("q2", "instances", 1, 0, "[q2].instances = 0 is under the minimum 1"),

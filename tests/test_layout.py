@@ -280,6 +280,8 @@ def test_size_under_a_minimum_writes_nothing(tmp_path, changes, message):
     ("sg13_hv_pmos", {"w": "1u", "l": "0.39u", "ng": 1}, "Lmin"),
     ("sg13_hv_nmos", {"w": "0.5u", "l": "1u", "ng": 2}, "Wmin"),
     ("npn13G2", {"Nx": 0, "le": "0.9u", "we": "0.07u"}, "Nx"),
+    ("rhigh", {"w": "2u", "l": "0.95u"}, "l = 0.95u is under the rhigh PCell minimum of 0.96u"),
+    ("rhigh", {"w": "0.49u", "l": "20u"}, "w = 0.49u is under the rhigh PCell minimum of 0.5u"),
 ])
 def test_layout_checks_each_device(cell, params, message):
     nets = {terminal: "n" for terminal in circuit.TERMINALS[cell]}

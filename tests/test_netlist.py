@@ -10,6 +10,9 @@ from lagtune import circuit, design, netlist
 # The device table of the architecture
 KIT_CELLS = {"npn13G2", "rppd", "rsil", "cap_cmim", "sg13_hv_nmos", "sg13_hv_pmos"}
 
+# Departures from that table, by instance, which the README gives with their reasons
+DEPARTURES = {"xrset_high": "rhigh"}
+
 
 def emitter_resistor_toggled():
     """The committed point with RE taken out, or put in where it has none, and CIN in three pieces."""
@@ -64,9 +67,10 @@ def kit_subcircuits():
     return names
 
 
-def foreign(body, cells=KIT_CELLS):
+def foreign(body, cells=KIT_CELLS, departures=DEPARTURES):
     return [line for line in element_lines(body)
-            if line[0].lower() != "x" or parse(line)[1] not in cells]
+            if line[0].lower() != "x"
+            or (parse(line)[1] not in cells and departures.get(parse(line)[0]) != parse(line)[1])]
 
 
 def multiplied(body):
@@ -76,8 +80,8 @@ def multiplied(body):
 def test_only_kit_subcircuits(written):
     _, body = written
     cells = kit_subcircuits()
-    assert KIT_CELLS <= cells
-    assert foreign(body, cells) == []
+    assert KIT_CELLS | set(DEPARTURES.values()) <= cells
+    assert foreign(body, cells, {}) == []
 
 
 def test_only_the_cells_of_the_architecture(written):
@@ -92,7 +96,7 @@ def test_no_multiplier(written):
 
 @pytest.mark.parametrize("line", ["rshunt base VSS 50", "cbypass vref VSS 1p", "vbias base VSS 0.8",
                                   "bsource mid VSS i=1m", "xq1_9 mid base VSS VSS myhbt Nx=10",
-                                  "Rfb out fb 320"])
+                                  "Rfb out fb 320", "xrl VCC out VSS rhigh w=1u l=2u"])
 def test_checks_refuse_a_planted_element(line):
     body = netlist.text(design.check(committed()))
     planted = body.replace(".ends lna", f"{line}\n.ends lna")
@@ -135,7 +139,7 @@ def test_every_device_of_the_point(written):
             assert microns(params["l"]) == point[name]["l"]
 
     # Resistors sized by their own section, one RE per Q1 instance
-    sizes = {name: params for name, cell, _, params in lines if cell == "rppd"}
+    sizes = {name: params for name, cell, _, params in lines if cell in ("rppd", "rsil", "rhigh")}
     for name, params in sizes.items():
         section = point[re.sub(r"_\d+$", "", name[1:])]
         assert (microns(params["w"]), microns(params["l"])) == (section["w"], section["l"]), name

@@ -56,7 +56,7 @@ def terminals(kind, layers, texts):
         add("c", "Metal1", collector)
         add("b", "Metal1", base)
         add("e", "Metal2", max(layers["Metal2"], key=lambda box: (box[2] - box[0]) * (box[3] - box[1])))
-    elif kind in ("rppd", "rsil"):
+    elif kind in ("rppd", "rsil", "rhigh"):
         ends = sorted(layers["Metal1"], key=lambda box: box[1])
         add("1", "Metal1", ends[0])
         add("2", "Metal1", ends[-1])
