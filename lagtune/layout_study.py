@@ -59,6 +59,7 @@ SECTIONS = {
     "rptat_sil": ("the rsil part of the PTAT resistor", RESISTOR),
     "sink": ("the NMOS sink that feeds RSET", MOS),
     "rset": ("RSET, from VCC to the servo's reference input", RESISTOR),
+    "rset_high": ("the rhigh part of RSET", RESISTOR),
     "rsense": ("RSENSE, from the output to the servo's sensing input", RESISTOR),
     "servo_tail": ("the tail of the servo pair", MOS),
     "servo_pair": ("the NMOS pair of the servo", MOS),

@@ -6,7 +6,7 @@ lagtune sizes, draws and signs off HBT low-noise amplifiers on IHP SG13G2, follo
 
 `lna` is a resistive shunt-feedback cascode from a 3.3 V supply. Ten npn13G2 instances of two emitters form the input device Q1, each with its own emitter resistor. Q2 is the cascode, RL the load and RF with CF the feedback. MIM capacitors block DC at both ports, with their bottom plates away from the base of Q1. A resistor of about 4 kohm from RFOUT to ground keeps the block unconditionally stable below the band, where the feedback through CF turns capacitive.
 
-The bias comes from a ΔVBE core of npn13G2 devices closed by an sg13_hv_pmos mirror, with sg13_hv_nmos cascodes that keep every HBT under 1.5 V. The pair is twelve instances a side, of one and of eight emitters, because the kit's mismatch model gives every instance the same area spread whatever its emitter count. Its resistor is an rppd in series with an rsil, whose temperature coefficient of about 3100 ppm/K flattens the current over temperature. This trades some S21 at 125 C for current at -40 C, where IIP3 is lowest, and keeps the supply current at ff_125 well under its limit. The architecture's device table lists the rsil with the other cells of the bias, and a netlist test holds the block to that table.
+The bias comes from a ΔVBE core of npn13G2 devices closed by an sg13_hv_pmos mirror, with sg13_hv_nmos cascodes that keep every HBT under 1.5 V. The pair is twelve instances a side, of one and of eight emitters, because the kit's mismatch model gives every instance the same area spread whatever its emitter count. Its resistor is an rppd in series with an rsil, whose temperature coefficient of about 3100 ppm/K flattens the current over temperature. The architecture's device table lists the rsil with the other cells of the bias, and a netlist test holds the block to that table. One device departs from it. Part of RSET in the bias servo is an rhigh, for the reasons given under Cold-corner repair, and the test allows that cell for that instance alone.
 
 The mirror feeds a reference device QR, which sets the current of Q1 through an isolation resistor RB with base-current compensation, and a stack of two VBE plus a resistor that biases the base of Q2. A pull-up, a sense device and an injector form the start-up path. The sense device holds the injector off once the core runs.
 
@@ -108,7 +108,7 @@ The schematic and the layout differ in two ways. The emitter strap and ground re
 
 ## Bias servo
 
-The servo sets the bias as one PTAT unit times RSET over RL. RSET is an rppd of 1 by 108 um, about 28 kohm, and RL and RSET are the same material, so the resistor corner cancels in their ratio and the current of Q1 moves with the PTAT unit alone. The NMOS pair runs from a tail of about 3 uA, drawn 0.5 by 4 um against the 20 by 8 um of the sink that feeds RSET, so its transconductance is small enough for a 5.3 pF CCOMP. The injector is an sg13_hv_pmos of 32 by 1 um with 1.6 kohm in its source. It adds about 130 uA into vref at tt_27 on the extracted netlist, beside the 188 uA of the mirror's three units.
+The servo sets the bias as one PTAT unit times RSET over RL. RSET is an rppd of 1 by 46.5 um in series with an rhigh of 2 by 26 um, about 30 kohm at tt_27. RL is an rppd, so the corner of RSET's rppd part cancels in the ratio, and its rhigh part gives the cold corners with slow passives more current, as the section on the cold-corner repair explains. The NMOS pair runs from a tail of about 3 uA, drawn 0.5 by 4 um against the 20 by 8 um of the sink that feeds RSET, so its transconductance is small enough for a 5.3 pF CCOMP. The injector is an sg13_hv_pmos of 32 by 1 um with 1.6 kohm in its source. It adds about 130 uA into vref at tt_27 on the extracted netlist, beside the 188 uA of the mirror's three units.
 
 The loop has its dominant pole at the pair's output and a second pole at the base of Q1, where RB works into CIN and into CF times the gain of Q1. That pole lies between about 0.2 and 0.5 MHz, below the crossover, so RZERO puts a zero near 0.5 MHz in series with CCOMP, and above it the loop falls at 20 dB a decade again. `lagtune.loop` is the bench `loop` in `signoff/lna.toml`. It copies the netlist that signoff gives, moves the gates of the sensing input to a node of their own, puts a voltage source between them and the net `sense`, and runs .ac from 1 kHz. The loop gain is T = -v(sense)/v(sense_break). The row `phase_margin` requires 45 degrees at every corner, and a second crossing of 0 dB under 100 MHz or a loop gain under 0 dB at 1 kHz fails the run. The voltage injection reads the gates' load against the 20 kohm that drives them, so above about 100 MHz it overstates T, and the crossover is sought only below that.
 
@@ -162,6 +162,29 @@ The extracted PTAT unit is about 13% lower than the schematic's at tt_27. ΔVBE 
 
 `make split` ran on 1874d04 and wrote `doc/bias_split.md`. In the schematic at tt_27 the bias spreads 2.17% with 100 samples. The pair of twelve instances a side spreads 2.08% alone, RL with RSET 0.50%, and QR and Q1 0.03% each, since the loop takes them out.
 
+## Cold-corner repair
+
+IIP3 missed at fast_slow_m40, at -8.72 dBm in the CI run of c3c6618, against -8 dBm. The stage's output intercept follows its current. Over the eleven corners of that run, IIP3 plus S21 less 20 log10 of the supply current in mA lay between -8.96 and -8.39 dBm, so IIP3 is close to 20 log10(I/1 mA) - 8.7 dBm - G. A corner with little current and much gain loses twice. The servo made the current a PTAT unit times RSET over RL, and the PTAT unit is ΔVBE over an rppd and an rsil. At the slow resistor corner the unit falls with the sheet resistance while RL and RF raise the gain, and at -40 C the HBTs have the most transconductance for their current. fast_slow_m40 has both, with 5.36 mA and 14.73 dB of gain.
+
+The supply, S21 and noise limits leave no room to raise the current everywhere, so the current has to move from the hot corners with fast passives to the cold ones with slow passives. An rhigh in RSET does that. Its sheet resistance spans 1020 to 1700 ohm per square over the resistor corners, about ±25% against ±10% for rppd, and its temperature coefficient is -2300 ppm/K against +170 ppm/K. With a share f of RSET in rhigh, the current scales by about 1 + 0.34f at fast_slow_m40 and 1 - 0.35f at slow_fast_125 and ff_125. A shorter rsil in the PTAT resistor then makes the unit more PTAT again, which gives current back to the hot corners, where S21 and the noise figure are tightest.
+
+Two more limits came up on the way. More current at the cold corners lowers the collector of Q2, and at ss_125 the first point left Q2 with 0.32 V. IIP3 there read -5.89 dBm, 1.8 dB below the rule above. RCAS is now 1 um long instead of 2.5 um, which lowers the cascode bias by about 0.1 V and hands it to Q2, while Q1 keeps at least 0.80 V. S22 also worsened at ff_m40, where it had just met the stretch row's -10 dB. Its worst point there is at 1 GHz, where the output has about 19 ohm of capacitive reactance, most of it COUT's, so COUT grew from 70 to 73 um square, the most that one piece below the PCell's 8 pF allows. A second COUT piece mended S22 as well, but K then fell to 0.77 near 30 MHz at every corner.
+
+| point | RSET, rppd and rhigh length | PTAT resistor, rppd and rsil length | other sizes | least IIP3 (dBm) | least S21 (dB) | highest S22 at ff_m40 (dB) | highest supply (mA) | least VCE of Q2 (V) |
+|---|---|---|---|---|---|---|---|---|
+| c3c6618 | 108 um, none | 2.0 um, 42.5 um | | -8.72 | 12.85 | -10.15 | 8.55 | 0.58 |
+| A | 64 um, 23.7 um | 3.9 um, 24.6 um | | -6.62 | 12.93 | -9.69 | 8.70 | 0.32 |
+| B | 51.4 um, 23.4 um | 3.53 um, 28.0 um | | -6.96 | 12.59 | -9.91 | 8.05 | 0.48 |
+| C | 46.5 um, 26.0 um | 4.22 um, 21.5 um | RCAS 1 um | -6.84 | 12.64 | -9.93 | 8.17 | 0.52 |
+| D | as C | as C | RCAS 1 um, COUT in two pieces | | 12.51 | -12.60 | 7.78 | 0.60 |
+| E, the design point | as C | as C | RCAS 1 um, COUT 73 um | -6.85 | 12.64 | -10.33 | 8.09 | 0.53 |
+
+The rhigh parts are 2 um wide, and the rppd part of the PTAT resistor is 2 um wide. The least IIP3 is at fast_slow_m40 in every row, the least S21 at slow_fast_125, and the least VCE of Q2 at ss_125 from A on. The first row is the CI run of c3c6618. The others are `signoff sim signoff/lna.toml op sp noise twotone` at the eleven corners, on copies of the working tree that became 3cb683f with the sizes given. A ran at eight corners, without ss_27, ff_27 and tt_125, and D without twotone. D failed stability_k at every corner. We chose the sizes of B and C with a linear model of the current at each corner, built from the sheet resistances and temperature coefficients of the kit's model file and fitted to the runs of c3c6618 and A, and the table gives only what the runs gave.
+
+The repair costs the hot corners a little. S21 at slow_fast_125 fell from 12.85 to 12.64 dB, and the stretch row fom there from 0.78 to 0.70 per mW. The schematic runs hotter than the layout, as the section on the bias servo says, with 8.19 mA of bias at tt_27 against 6.70 mA, and Q2 has 0.53 V there against 0.71 V. Point A left Q2 with only 0.25 V at tt_27 in the schematic. So headroom must be judged on the extracted netlist, which is the one signed off.
+
+The runs also showed how much the layout sets the bias. With COUT in two pieces the rows moved, the extracted resistance of net qbe from its labelled node to the end of the PTAT resistor grew from 28 to 77 ohm (`python -m lagtune.network` on net qbe), and the bias at tt_27 fell by 4.6%. That wiring is in series with about 900 ohm of PTAT resistor. RSET is therefore sized on the extracted layout, and a change that moves the bias rows must be run again before its RSET is trusted.
+
 ## Start-up benches
 
 The start-up benches used to stop now and then with "Timestep too small" at the sense HBT xqsense, at a stop time or at the last source point, and the rows startup_ramp and startup_current then had no value. It stopped the project's CI on 145ee6a at tt_27, one of our own CI runs on 66de33a at the same corner, and the second of three trial runs of the study script on an unchanged commit. We traced it to the stop time. Once the core has settled, ngspice takes steps of the largest size or its halvings and eighths. With a largest step of 20 ns or 2 ns these steps add up to a round stop time, and rounding leaves the last point either on it or just short of it. In our failing CI run on 66de33a the last point was 1.4e-16 s short of the source point at 399 us, and ngspice could not solve the step of that length at xqsense, nor any shorter one.
@@ -210,7 +233,7 @@ The fault `tie_ring_removed` is a patch to the generator that draws no ring at a
 
 ## Layout study
 
-`make layout-study` draws the layout with one size of `design/lna.toml` scaled by 0.5 or 1.5 and judges each drawing by DRC, LVS and `make ring`. The list in `lagtune.layout_study` holds every size that the generator draws, 88 of them, and leaves out the 16 counts that round back to the design's value, so it runs the design point and 160 scaled points. Each point is built and judged in its own copy of the tracked files. signoff runs with `--only drc,lvs`, whose verdict is SIGNOFF PARTIAL, so the study reads each check from the point's `report.json`, and a missing report, a crash or a time-out fails the point. The study is not part of CI.
+`make layout-study` draws the layout with one size of `design/lna.toml` scaled by 0.5 or 1.5 and judges each drawing by DRC, LVS and `make ring`. The list in `lagtune.layout_study` holds every size that the generator draws, 90 of them, and leaves out the 16 counts that round back to the design's value, so it runs the design point and 164 scaled points. Each point is built and judged in its own copy of the tracked files. signoff runs with `--only drc,lvs`, whose verdict is SIGNOFF PARTIAL, so the study reads each check from the point's `report.json`, and a missing report, a crash or a time-out fails the point. The study is not part of CI.
 
 A point took about 22 s on its own, with the layout and netlist in 11 s, DRC and LVS in 11 s and the ring check in 1 s, so the whole list runs in about 18 minutes on 4 workers. `doc/layout_study.md` holds the run of 5c37f3c, which took every point of the list. It found 138 points clean, 23 refused and none failing. The refusals name a size under a PCell minimum, an HBT over the model's 10 emitters, a MIM piece over the PCell's 8 pF, or no room for RF over the CF bottom plate, which stops Q1 at 15 instances, CF in 2 pieces and CIN at half width or in one piece.
 
