@@ -8,6 +8,7 @@ Another review of the plan added three cases, C1 to C3, which follow the tables 
 Two more cases, C4 and C5, came from a random draw of sizes and from a note of the sign-off run.
 C6 came from the review of the first block, the mismatch case that R19 to R21 work through.
 C7 came from a random draw of sizes at the third review.
+C8 is the IIP3 miss at the cold corners that the nominal runs showed after C6.
 
 First round, R1 to R18
 ----------------------
@@ -60,7 +61,8 @@ First round, R1 to R18
    * - R9
      - the IIP3 margin was about zero
      - The ``iip3`` row runs the twotone bench at every corner on the extracted netlist.
-       It misses at fast_slow_m40 and stays open as ``lna:spec:iip3`` until the cold-corner repair.
+       Since the cold-corner repair of case C8 it is met at every corner, with -6.85 dBm at fast_slow_m40 the least.
+       The row ``iip3_3sigma`` in ``signoff/iip3_3sigma.toml`` holds it at three sigma of 30 samples there, outside CI.
    * - R10
      - the current ceiling left 0.2 mA at fast 125 C
      - The ``supply`` row on the extracted netlist at ff_125 with the real bias cell, and the ``supply_3sigma`` row.
@@ -129,8 +131,8 @@ Second round, R19 to R24
      - The crossings study.
        Fast transistors against slow passives at -40 C is now the project corner ``fast_slow_m40`` in ``signoff/lna.toml``, so CI judges every row there.
        In the study it gave the least K of all cases, 1.026 against 1.055 at ff_m40, and the greatest \|Δ|, 0.9758 against 0.9754 at ss_m40.
-       The twotone bench runs there in CI, and it is the corner with the least IIP3 (pending row ``lna:spec:iip3``).
-       ``lagtune:iip3_3sigma`` holds the three-sigma IIP3 row.
+       The twotone bench runs there in CI, and it is the corner with the least IIP3.
+       The three-sigma IIP3 row runs there outside CI and is listed as ``lagtune:iip3_3sigma``.
        Slow transistors against fast passives at 125 C, now the project corner ``slow_fast_125``, gave the least S21, 12.41 dB against 12.49 dB at ss_125,
        and the highest NF, 3.25 dB against 3.15 dB at ss_125.
        These figures come from the crossings run recorded in ``doc/crossings.md``.
@@ -181,7 +183,7 @@ Third round, R25 to R27
        ``tests/test_operating_point.py`` runs every deck on a stand-in whose operating point has no solution and requires the error, and checks that a solved point that does not hold the supply fails as well.
        ``tests/test_loop.py::test_an_unsolvable_operating_point_fails_the_command`` does the same for ``lagtune.loop``.
 
-Review cases C1 to C7
+Review cases C1 to C8
 ---------------------
 
 **C1. Mismatch against the binding rows.**
@@ -192,7 +194,7 @@ Q1 is now ten instances of Nx = 2, each with its own emitter resistor, the refer
 The spread was then 6 to 8% on the extracted netlist, and most of it came from QR, which is one device.
 The project rows ``vce_3sigma`` (ss_m40) and ``supply_3sigma`` (ff_125) hold those rows at mean plus three sigma of 30 samples.
 Both are met since the servo of case C6, which took the spread to about 2.3%.
-The IIP3 row at three sigma is held by ``lagtune:iip3_3sigma``, since the nominal IIP3 already misses at a cold corner.
+The IIP3 row at three sigma, ``iip3_3sigma``, runs outside CI by ``make iip3-3sigma`` and is listed as ``lagtune:iip3_3sigma``.
 
 **C2. Conditional stability.**
 This case held.
@@ -277,7 +279,7 @@ The servo holds the drop across RL at the drop that one PTAT unit makes across R
 The nominal S21 at slow_fast_125 rose from 12.43 to 12.86 dB, because the servo gives that corner the current of ff_125, where the transistor corner no longer moves the bias.
 The nominal supply at ff_125 rose from 8.34 to 8.55 mA, and ``supply_3sigma`` still fell by about 1 mA, because the spread of the supply is now mostly the pair's.
 IIP3 at fast_slow_m40 fell from -8.53 to -8.72 dBm, since the current there is a PTAT unit times RSET over RL at slow passives and -40 C.
-That row stays open for the cold-corner repair.
+Case C8 answers that row.
 
 **C7. A generator that shorts mid and out at a size it accepts.**
 This case held.
@@ -289,3 +291,15 @@ RE under 12.31 um and over 40.67 um is refused with a message that gives the lim
 It draws every layout size of the design point at 0.5 and 1.5 times and runs signoff's DRC and LVS and ``make ring`` on each.
 Its first full run, on 67c83a3, found four more failing points, RE at 39 um on DRC and three capacitor sizes on LVS, which are mended, and ``tests/test_layout.py::test_each_net_is_one_piece`` holds the capacitor opens.
 The run of 5c37f3c in ``doc/layout_study.md`` found 138 points clean, 23 refused and none failing.
+
+**C8. IIP3 at the cold corners.**
+This case held.
+After the servo of C6, IIP3 read -8.72 dBm at fast_slow_m40 and -7.87 dBm at ss_m40 against -8 dBm.
+Over the eleven corners the stage's output intercept followed its current, within 0.3 dB of 20 log10(I/1 mA) - 8.7 dBm, so the corner with the least current and the most gain lost twice.
+The servo had made the current a PTAT unit times RSET over RL, which falls at the slow resistor corner while the gain there rises.
+Part of RSET is now an rhigh, whose sheet resistance spans about ±25% over the corners and whose temperature coefficient is -2300 ppm/K, so the cold corners with slow passives get more current and the hot ones with fast passives less.
+The PTAT resistor holds less rsil, RCAS is shorter to give Q2 the headroom that the extra current takes, and COUT grew to 73 um square to keep S22 at ff_m40 under -10 dB.
+The README gives the trade with the figures of each point that we ran, under Cold-corner repair.
+In the sign-off run of 407fd85 IIP3 is -6.85 dBm at fast_slow_m40, S21 12.64 dB at slow_fast_125, and the supply 8.09 mA at ff_125.
+``make iip3-3sigma`` gave -7.47 dBm at fast_slow_m40 at three sigma of 30 samples.
+Its 30 twotone runs take about 68 CPU minutes, which CI on two cores has no room for, so that row runs outside CI and stays listed in ``signoff/pending``.

@@ -38,7 +38,7 @@ Only a last line of SIGNOFF PASS from `signoff run signoff/lna.toml` is signed o
 
 `make characterise` runs the device characterisation described below. CI runs it too, and it returns at once while the committed table matches the HBT model files and its generator.
 
-`make study` runs the start-up study, `make layout-study` the layout study, `make twotone-study` the study of the two-tone bench's step and windows, and `python -m lagtune.wiring doc/wiring.md` the estimate of the wiring that extraction leaves out, all described below. `make split` splits the bias spread of the schematic by its sources into `doc/bias_split.md`. None of them is part of CI.
+`make study` runs the start-up study, `make layout-study` the layout study, `make twotone-study` the study of the two-tone bench's step and windows, and `python -m lagtune.wiring doc/wiring.md` the estimate of the wiring that extraction leaves out, all described below. `make split` splits the bias spread of the schematic by its sources into `doc/bias_split.md`, and `make iip3-3sigma` runs the row iip3_3sigma, IIP3 at three sigma of 30 mismatch samples at fast_slow_m40, from `signoff/iip3_3sigma.toml`. None of them is part of CI.
 
 ## Device characterisation
 
@@ -66,40 +66,41 @@ The supply is not a range of the specification, which holds VCC at 3.3 V. The su
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 7e3f8aa, restricted to two cores with `taskset`, on the extracted netlist with `parasitics = "rc"`. Its layout is that of d65c586 and cde666c, and the CI runs of those commits gave the same figures to the digits given. The section on simulation time gives the time of the run. After any run the same figures are in `build/signoff/lna/spec/table.md` and `values.csv` beside it.
+The figures below come from a full run of `signoff run signoff/lna.toml` on commit 407fd85, on five cores, on the extracted netlist with `parasitics = "rc"`. The section on simulation time gives the time of a CI run. After any run the same figures are in `build/signoff/lna/spec/table.md` and `values.csv` beside it.
 
 | row | limit | tt_27 | worst | at |
 |---|---|---|---|---|
-| s21 | at least 12 dB | 13.85 | 12.85 | slow_fast_125 |
-| nf | at most 3.5 dB | 2.24 | 3.21 | slow_fast_125 |
-| s11 | at most -10 dB | -15.6 | -11.8 | ss_125 |
-| iip3 | at least -8 dBm | -6.06 | -8.72 | fast_slow_m40, open |
-| supply | at most 10 mA | 6.70 | 8.55 | ff_125 |
-| vce | at most 1.5 V | 0.99 | 1.03 | ff_m40 |
+| s21 | at least 12 dB | 14.23 | 12.64 | slow_fast_125 |
+| nf | at most 3.5 dB | 2.18 | 3.23 | slow_fast_125 |
+| s11 | at most -10 dB | -16.4 | -12.6 | ss_125 |
+| iip3 | at least -8 dBm | -5.17 | -6.85 | fast_slow_m40 |
+| supply | at most 10 mA | 7.44 | 8.09 | ff_125 |
+| vce | at most 1.5 V | 0.89 | 1.00 | ff_m40 |
 
-The project's own rows in `signoff/lna.toml` came out as follows in the same run, but for supply_settling, which came later and whose figure is from the CI run of d84d3dc on two cores. The three-sigma rows are mean plus or minus three sigma of 30 samples at the corner named.
+The project's own rows in `signoff/lna.toml` came out as follows in the same run. The three-sigma rows are mean plus or minus three sigma of 30 samples at the corner named. iip3_3sigma runs outside CI, by `make iip3-3sigma`, and its figure is from the target's command, run on a copy of the tree with the design point of 407fd85.
 
 | row | limit | worst | at |
 |---|---|---|---|
-| startup, bias after a held state | at most 2% | 0.0003% | fast_slow_m40 |
-| startup_ramp, bias after a 1 us and a 100 us ramp | at most 2% | 0.0003% | fast_slow_m40 |
-| startup_current | at most 1% | 0.60% | fast_slow_m40 |
-| stability_k, K from 10 MHz to 200 GHz | at least 1 | 1.028 | ff_m40 |
+| startup, bias after a held state | at most 2% | 0.0003% | ff_27 |
+| startup_ramp, bias after a 1 us and a 100 us ramp | at most 2% | 0.0004% | ff_27 |
+| startup_current | at most 1% | 0.61% | fast_slow_m40 |
+| stability_k, K from 10 MHz to 200 GHz | at least 1 | 1.027 | fast_slow_m40 |
 | stability_delta | at most 1 | 0.976 | fast_slow_m40 |
-| supply_step, bias 5 to 10 us after a supply step | at most 0.5% | 0.0006% | fast_slow_m40 |
-| supply_settling, bias 2 to 4 us after a supply step | at most 0.5% | 0.128% | fast_slow_m40 |
-| phase_margin of the bias servo | at least 45 degrees | 71.8 degrees | ff_m40 |
-| vce_3sigma | at most 1.5 V | 1.05 V | ss_m40 |
-| supply_3sigma | at most 10 mA | 9.09 mA | ff_125 |
-| s21_3sigma | at least 12 dB | 12.56 dB | slow_fast_125 |
-| nf_3sigma | at most 3.5 dB | 3.30 dB | slow_fast_125 |
-| s11_3sigma | at most -10 dB | -11.10 dB | ss_125 |
+| supply_step, bias 5 to 10 us after a supply step | at most 0.5% | 0.0003% | tt_125 |
+| supply_settling, bias 2 to 4 us after a supply step | at most 0.5% | 0.037% | fast_slow_m40 |
+| phase_margin of the bias servo | at least 45 degrees | 69.9 degrees | fast_slow_m40 |
+| vce_3sigma | at most 1.5 V | 0.94 V | ss_m40 |
+| supply_3sigma | at most 10 mA | 8.69 mA | ff_125 |
+| s21_3sigma | at least 12 dB | 12.34 dB | slow_fast_125 |
+| nf_3sigma | at most 3.5 dB | 3.31 dB | slow_fast_125 |
+| s11_3sigma | at most -10 dB | -12.06 dB | ss_125 |
+| iip3_3sigma, outside CI | at least -8 dBm | -7.47 dBm | fast_slow_m40 |
 
-The bias spreads 2.33% (sigma over mean of 30 samples at tt_27), which is the stretch row bias_mismatch, against 5%.
+The bias spreads 2.56% (sigma over mean of 30 samples at tt_27), which is the stretch row bias_mismatch, against 5%.
 
-IIP3 misses at fast_slow_m40, at -8.72 dBm, the cold corner with slow passives, where the servo gives the least current at the most gain. ss_m40, which missed before the servo, now reads -7.87 dBm. The stretch row fom is 1.03 per mW at tt_27 and 0.71 per mW at ss_125, its worst corner, and it is under 1 at the 125 C corners and at ss_27. The stretch row s22 is met, at -10.15 dB at ff_m40.
+IIP3 is met at every corner since the cold-corner repair, which has its own section below. Its worst corner is still fast_slow_m40, the cold corner with slow passives, at -6.85 dBm, and the 30 samples there spread with a sigma of 0.20 dB. The stretch row fom is 1.28 per mW at tt_27 and 0.70 per mW at slow_fast_125, its worst corner, and it is under 1 at the four 125 C corners. The stretch row s22 is met, at -10.33 dB at ff_m40.
 
-DRC, LVS, extraction and the lock comparison pass, and the planted faults bc_short, metal_spacing, tie_ring_removed, rzero_shorted and startup_removed fail their checks. The run ends in SIGNOFF OPEN, which is not a sign-off. The row behind that is iip3, listed with its reason in `signoff/pending` together with a tool row, the stretch rows, a ramp fault that cannot catch reliably, and the parts of the plan that are not built yet.
+DRC, LVS, extraction and the lock comparison pass, and the planted faults bc_short, metal_spacing, tie_ring_removed, rzero_shorted and startup_removed fail their checks. The run ends in SIGNOFF OPEN, which is not a sign-off. Every binding row is met, and what keeps the run open is listed in `signoff/pending`. That is a tool row, the IIP3 row at three sigma that runs outside CI, the stretch rows, a ramp fault that cannot catch reliably, and the parts of the plan that are not built yet.
 
 The startup bench also prints vce_q2_peak_v. Q2 sees about 3.3 V for the first microseconds of a ramp, before the cascode bias is up. Its base is then near ground, so the junction that must hold is collector to base (vbc_max of 5.1 V in the model), not the open-base collector-emitter rating.
 
@@ -212,7 +213,7 @@ The architecture and review R6 asked for 50 ns windows, so that each IM3 product
 | reference, 1 ps, two 50 ns windows after 60 ns | -6.241 dBm | -8.129 dBm | 671 s |
 | chosen, 4 ps, two 10 ns windows after 20 ns | -6.223 dBm | -8.117 dBm | 64 s |
 
-One corner of the twotone bench took 60 s of ngspice time on one core, and 71 s with the extraction, in a `signoff sim` run of tt_27 alone with `-j 1` on a clean clone of 0bd093d. On the servo's netlist a corner took 101 s at 8 ps in the CI run of d65c586. Thirty mismatch samples at one corner, which the cold-corner repair adds, would then take about 25 minutes on two cores, and that does not fit beside the 44 minutes of CI today.
+One corner of the twotone bench took 60 s of ngspice time on one core, and 71 s with the extraction, in a `signoff sim` run of tt_27 alone with `-j 1` on a clean clone of 0bd093d. On the servo's netlist a corner took 101 s at 8 ps in the CI run of d65c586. Thirty mismatch samples at one corner would then take about 25 minutes on two cores, and that does not fit beside the rest of CI, so the row iip3_3sigma runs outside it.
 
 ## Substrate-tie rings
 
@@ -324,7 +325,7 @@ signoff extracts every net with its resistance, and the VSS net, which is also t
 
 ### Rows still to come
 
-We timed cut copies of the twotone deck at fast_slow_m40, the worst IIP3 corner, with `signoff sim` on 7e3f8aa, two runs at once on two cores while other runs used the rest. The 30 samples of iip3_3sigma can run on one level and one window, with the slope and drift checks kept on the nominal runs, so that copy holds the operating point and one transient of 10 ns after 20 ns of settling, and no .ac or .noise. The HD3 copy holds one tone and a window of 20 ns after 20 ns. The compression sweep is an estimate, eight levels in one deck, each a transient like the sample's with an operating point of its own.
+We timed cut copies of the twotone deck at fast_slow_m40, the worst IIP3 corner, with `signoff sim` on 7e3f8aa, two runs at once on two cores while other runs used the rest. The 30 samples of iip3_3sigma, which now run outside CI with the whole deck, could run on one level and one window, with the slope and drift checks kept on the nominal runs, so that copy holds the operating point and one transient of 10 ns after 20 ns of settling, and no .ac or .noise. The HD3 copy holds one tone and a window of 20 ns after 20 ns. The compression sweep is an estimate, eight levels in one deck, each a transient like the sample's with an operating point of its own.
 
 | row | runs | one run | CPU minutes |
 |---|---|---|---|
@@ -344,6 +345,7 @@ With today's 74 CPU minutes these would come to about 178, or some 90 minutes of
 | `benches/` | ngspice decks that signoff runs on the extracted netlist: op, sp, band, noise, startup, restart, supply_step, twotone |
 | `signoff/lna.toml` | the sign-off configuration, which includes the specification `signoff/lna.limits.toml` |
 | `signoff/crossings.toml` | the crossings study, run by `make crossings` |
+| `signoff/iip3_3sigma.toml` | the row iip3_3sigma, run by `make iip3-3sigma` |
 | `doc/crossings.md` | the report of the last crossings run, written by `lagtune.crossings` |
 | `doc/startup_study.md` | the report of the last start-up study, written by `lagtune.study` |
 | `doc/layout_study.md` | the report of the last layout study, written by `lagtune.layout_study` |
