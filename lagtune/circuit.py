@@ -14,6 +14,7 @@ TERMINALS = {
     "sg13_hv_nmos": ("d", "g", "s", "b"),
     "sg13_hv_pmos": ("d", "g", "s", "b"),
 }
+RESISTOR_CELLS = ("rppd", "rsil", "rhigh")
 
 
 @dataclass

@@ -6,6 +6,8 @@ from dataclasses import dataclass
 
 import numpy
 
+from .circuit import RESISTOR_CELLS
+
 # Budgets in ohm. The feed row is in series with the bias resistor, not with the input;
 # most of it is the contact bar of the resistor's narrow head.
 BUDGETS = {"base": 3.0, "rfin": 2.0, "emitter": 1.0, "degeneration": 1.0,
@@ -91,7 +93,7 @@ def measure(path):
     network = Network(wires)
     hbts = [e for e in elements if e.model.startswith("npn13g2")]
     caps = [e for e in elements if e.model == "cap_cmim"]
-    resistors = [e for e in elements if e.model in ("rppd", "rsil", "rhigh")]
+    resistors = [e for e in elements if e.model in RESISTOR_CELLS]
     q1 = [e for e in hbts if net(e.nodes[1]) == "base"]
     q2 = [e for e in hbts if net(e.nodes[2]) == "mid"]
     cin = [e for e in caps if net(e.nodes[0]) == "base" and net(e.nodes[1]) == "RFIN"]

@@ -33,7 +33,7 @@ PARTS = {
                         lambda device: device.name in ("xp5", "xns1", "xns2")),
     "servo_amplifier": ("the servo's pair, load and tail", lambda device: device.name in ("xna", "xnb", "xpa", "xpb", "xnt")),
     "load_and_set": ("RL and RSET, whose ratio sets the bias", lambda device: device.name in ("xrl", "xrset", "xrset_high")),
-    "resistors": ("every resistor", lambda device: device.cell in ("rppd", "rsil", "rhigh")),
+    "resistors": ("every resistor", lambda device: device.cell in circuit.RESISTOR_CELLS),
     "all": ("every device", lambda device: True),
 }
 
