@@ -169,7 +169,9 @@ IIP3 missed at fast_slow_m40, at -8.72 dBm in the CI run of c3c6618, against -8 
 
 The supply, S21 and noise limits leave no room to raise the current everywhere, so the current has to move from the hot corners with fast passives to the cold ones with slow passives. An rhigh in RSET does that. Its sheet resistance spans 1020 to 1700 ohm per square over the resistor corners, about ±25% against ±10% for rppd, and its temperature coefficient is -2300 ppm/K against +170 ppm/K. With a share f of RSET in rhigh, the current scales by about 1 + 0.34f at fast_slow_m40 and 1 - 0.35f at slow_fast_125 and ff_125. A shorter rsil in the PTAT resistor then makes the unit more PTAT again, which gives current back to the hot corners, where S21 and the noise figure are tightest.
 
-Two more limits came up on the way. More current at the cold corners lowers the collector of Q2, and at ss_125 the first point left Q2 with 0.32 V. IIP3 there read -5.89 dBm, 1.8 dB below the rule above. RCAS is now 1 um long instead of 2.5 um, which lowers the cascode bias by about 0.1 V and hands it to Q2, while Q1 keeps at least 0.80 V. S22 also worsened at ff_m40, where it had just met the stretch row's -10 dB. Its worst point there is at 1 GHz, where the output has about 19 ohm of capacitive reactance, most of it COUT's, so COUT grew from 70 to 73 um square, the most that one piece below the PCell's 8 pF allows. A second COUT piece mended S22 as well, but K then fell to 0.77 near 30 MHz at every corner.
+Two more limits came up on the way. More current at the cold corners lowers the collector of Q2, and at ss_125 the first point left Q2 with 0.32 V. IIP3 there read -5.89 dBm, 1.8 dB below the rule above. We took that back from Q1, whose collector had about 1 V. RCAS went from 2.5 to 1 um in C, and in F to 0.5 um with four emitters in each device of the cascode bias stack instead of one. That lowers the cascode bias by about 0.2 V in all, and Q1 keeps at least 0.65 V. S22 also worsened at ff_m40, where it had just met the stretch row's -10 dB. Its worst point there is at 1 GHz, where the output has about 19 ohm of capacitive reactance, most of it COUT's, so COUT grew from 70 to 73 um square, the most that one piece below the PCell's 8 pF allows. A second COUT piece mended S22 as well, but K then fell to 0.77 near 30 MHz at every corner.
+
+The crossings run of E, `make crossings` on 36fb0eb, then found IIP3 at -9.78 dBm at ss_125 with VCC at 3.0 V. That supply case binds nothing, since the specification holds VCC at 3.3 V, but it showed how little headroom E left. The servo holds the drop across RL while VCC falls, so the whole 0.3 V comes off Q2, which had 0.24 V left there. F gives Q2 that back with the lower cascode bias above, and reads -4.32 dBm in the same case.
 
 | point | RSET, rppd and rhigh length | PTAT resistor, rppd and rsil length | other sizes | least IIP3 (dBm) | least S21 (dB) | highest S22 at ff_m40 (dB) | highest supply (mA) | least VCE of Q2 (V) |
 |---|---|---|---|---|---|---|---|---|
@@ -178,7 +180,7 @@ Two more limits came up on the way. More current at the cold corners lowers the 
 | B | 51.4 um, 23.4 um | 3.53 um, 28.0 um | | -6.96 | 12.59 | -9.91 | 8.05 | 0.48 |
 | C | 46.5 um, 26.0 um | 4.22 um, 21.5 um | RCAS 1 um | -6.84 | 12.64 | -9.93 | 8.17 | 0.52 |
 | D | as C | as C | RCAS 1 um, COUT in two pieces | | 12.51 | -12.60 | 7.78 | 0.60 |
-| E, the design point | as C | as C | RCAS 1 um, COUT 73 um | -6.85 | 12.64 | -10.33 | 8.09 | 0.53 |
+| E | as C | as C | RCAS 1 um, COUT 73 um | -6.85 | 12.64 | -10.33 | 8.09 | 0.53 |
 
 The rhigh parts are 2 um wide, and the rppd part of the PTAT resistor is 2 um wide. The least IIP3 is at fast_slow_m40 in every row, the least S21 at slow_fast_125, and the least VCE of Q2 at ss_125 from A on. The first row is the CI run of c3c6618. The others are `signoff sim signoff/lna.toml op sp noise twotone` at the eleven corners, on copies of the working tree that became 3cb683f with the sizes given. A ran at eight corners, without ss_27, ff_27 and tt_125, and D without twotone. D failed stability_k at every corner. We chose the sizes of B and C with a linear model of the current at each corner, built from the sheet resistances and temperature coefficients of the kit's model file and fitted to the runs of c3c6618 and A, and the table gives only what the runs gave.
 
