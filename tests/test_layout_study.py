@@ -245,7 +245,8 @@ def test_partial_run_report(tmp_path, monkeypatch):
     assert text.splitlines()[0] == (f"<!-- Written by python -m lagtune.layout_study {tmp_path / 'out'} {report} "
                                     "--points re.w:0.5 --workers 1; make layout-study runs every point. -->")
     assert "on commit copied, with 1 worker on " in text
-    assert "This is a partial run. It holds 1 of the 165 points of the list, `re.w:0.5`." in text
+    points, _ = layout_study.plan(DESIGN.read_text())
+    assert f"This is a partial run. It holds 1 of the {len(points)} points of the list, `re.w:0.5`." in text
     assert "| re.w:0.5 | 13 | failing | lvs |" in text
     assert "- `re.w:0.5` fails lvs: lna: 37 nets in the layout, 38 in the schematic;" in text
     assert "| pmirror.cas_units | 5 | 3 | 8 |" in text

@@ -159,7 +159,7 @@ CCOMP and RZERO are also among the sizes of `make study`, the start-up study. It
 
 The layout holds the servo's devices in the bias rows, except RSENSE, which lies along the out strap beside RL so that the RF node stays inside the block. Each sg13_hv_nmos now gets a p+ substrate tie beside it, as each sg13_hv_pmos has its n-well tie, since LU.b fails on an NMOS more than 20 um from a tie. `lagtune.ring` reads a lone tie more than 10 um from every Q1 and Q2 instance as a tap of the bias rows, and any other piece without a hole as a break. A ring cut twice far from Q1 and Q2 would therefore read as two taps.
 
-The extracted PTAT unit is about 13% lower than the schematic's at tt_27. ΔVBE is the same in both, and the resistor acts about 15% higher, because the extracted net qbe between the QB emitters and the rppd part of the PTAT resistor carries resistances of up to 13.6 kohm in its mesh. RSET is drawn for the extracted netlist, 108 um long where the schematic alone would need about 90 um. The schematic therefore runs about 26% hotter than the layout, 7.51 against 5.94 mA of bias at tt_27.
+The extracted PTAT unit is about 13% lower than the schematic's at tt_27. ΔVBE is the same in both, and the resistor acts about 15% higher, because the extracted net qbe between the QB emitters and the rppd part of the PTAT resistor carries resistances of up to 13.6 kohm in its mesh. RSET is therefore sized on the extracted netlist, and the schematic runs hotter than the layout. Before the cold-corner repair that was 7.51 against 5.94 mA of bias at tt_27, about 26% more, and at the design point of 254b672 it is 8.17 against 6.70 mA, about 22% more.
 
 `make split` ran on 1874d04 and wrote `doc/bias_split.md`. In the schematic at tt_27 the bias spreads 2.17% with 100 samples. The pair of twelve instances a side spreads 2.08% alone, RL with RSET 0.50%, and QR and Q1 0.03% each, since the loop takes them out.
 
@@ -182,9 +182,9 @@ The crossings run of E, `make crossings` on 36fb0eb, then found IIP3 at -9.78 dB
 | D | as C | as C | RCAS 1 um, COUT in two pieces | | 12.51 | -12.60 | 7.78 | 0.60 |
 | E | as C | as C | RCAS 1 um, COUT 73 um | -6.85 | 12.64 | -10.33 | 8.09 | 0.53 |
 
-The rhigh parts are 2 um wide, and the rppd part of the PTAT resistor is 2 um wide. The least IIP3 is at fast_slow_m40 in every row, the least S21 at slow_fast_125, and the least VCE of Q2 at ss_125 from A on. The first row is the CI run of c3c6618. The others are `signoff sim signoff/lna.toml op sp noise twotone` at the eleven corners, on copies of the working tree that became 3cb683f with the sizes given. A ran at eight corners, without ss_27, ff_27 and tt_125, and D without twotone. D failed stability_k at every corner. We chose the sizes of B and C with a linear model of the current at each corner, built from the sheet resistances and temperature coefficients of the kit's model file and fitted to the runs of c3c6618 and A, and the table gives only what the runs gave.
+The rhigh part and the rppd part of the PTAT resistor are 2 um wide in every point. The least IIP3 is at fast_slow_m40 in every row, the least S21 at slow_fast_125, and the least VCE of Q2 at ss_125 from A on. The first row is the CI run of c3c6618. The others are `signoff sim signoff/lna.toml op sp noise twotone` at the eleven corners, on copies of the working tree that became 3cb683f with the sizes given. A ran at eight corners, without ss_27, ff_27 and tt_125, and D without twotone. D failed stability_k at every corner. We chose the sizes of B and C with a linear model of the current at each corner, built from the sheet resistances and temperature coefficients of the kit's model file and fitted to the runs of c3c6618 and A, and the table gives only what the runs gave.
 
-The repair costs the hot corners a little. S21 at slow_fast_125 fell from 12.85 to 12.64 dB, and the stretch row fom there from 0.78 to 0.70 per mW. The schematic runs hotter than the layout, as the section on the bias servo says, with 8.19 mA of bias at tt_27 against 6.70 mA, and Q2 has 0.53 V there against 0.71 V. Point A left Q2 with only 0.25 V at tt_27 in the schematic. So headroom must be judged on the extracted netlist, which is the one signed off.
+The repair costs the hot corners a little. S21 at slow_fast_125 fell from 12.85 to 12.64 dB, and the stretch row fom there from 0.78 to 0.70 per mW. The schematic runs hotter than the layout, as the section on the bias servo says. With the sizes of F it carries 8.17 mA of bias at tt_27 and leaves Q2 0.65 V there, and point A left Q2 only 0.25 V in the schematic at tt_27. So headroom must be judged on the extracted netlist, which is the one signed off.
 
 The runs also showed how much the layout sets the bias. With COUT in two pieces the rows moved, the extracted resistance of net qbe from its labelled node to the end of the PTAT resistor grew from 28 to 77 ohm (`python -m lagtune.network` on net qbe), and the bias at tt_27 fell by 4.6%. That wiring is in series with about 900 ohm of PTAT resistor. RSET is therefore sized on the extracted layout, and a change that moves the bias rows must be run again before its RSET is trusted.
 
@@ -236,7 +236,7 @@ The fault `tie_ring_removed` is a patch to the generator that draws no ring at a
 
 ## Layout study
 
-`make layout-study` draws the layout with one size of `design/lna.toml` scaled by 0.5 or 1.5 and judges each drawing by DRC, LVS and `make ring`. The list in `lagtune.layout_study` holds every size that the generator draws, 90 of them, and leaves out the 16 counts that round back to the design's value, so it runs the design point and 164 scaled points. Each point is built and judged in its own copy of the tracked files. signoff runs with `--only drc,lvs`, whose verdict is SIGNOFF PARTIAL, so the study reads each check from the point's `report.json`, and a missing report, a crash or a time-out fails the point. The study is not part of CI.
+`make layout-study` draws the layout with one size of `design/lna.toml` scaled by 0.5 or 1.5 and judges each drawing by DRC, LVS and `make ring`. The list in `lagtune.layout_study` holds every size that the generator draws, 90 of them, and leaves out the 15 counts that round back to the design's value, so it runs the design point and 165 scaled points. Each point is built and judged in its own copy of the tracked files. signoff runs with `--only drc,lvs`, whose verdict is SIGNOFF PARTIAL, so the study reads each check from the point's `report.json`, and a missing report, a crash or a time-out fails the point. The study is not part of CI.
 
 A point took about 22 s on its own, with the layout and netlist in 11 s, DRC and LVS in 11 s and the ring check in 1 s, so the whole list runs in about 18 minutes on 4 workers. `doc/layout_study.md` holds the run of 5c37f3c, which took every point of the list. It found 138 points clean, 23 refused and none failing. The refusals name a size under a PCell minimum, an HBT over the model's 10 emitters, a MIM piece over the PCell's 8 pF, or no room for RF over the CF bottom plate, which stops Q1 at 15 instances, CF in 2 pieces and CIN at half width or in one piece.
 
