@@ -60,9 +60,9 @@ The specification's nine corners move the MOS, HBT, resistor and MIM models toge
 | slow_fast_125 | ss | wcs | bcs | 125 | it gives the least S21 and the highest NF of all cases |
 | fast_slow_m40 | ff | bcs | wcs | -40 | it gives the least K and the greatest \|Δ\|, and the most gain at a low current, where IIP3 is expected to be least |
 
-The study runs outside CI. `make crossings` runs `signoff sim` with the op, sp, noise, twotone and loop benches at every corner of `signoff/crossings.toml`, which includes `signoff/lna.toml` and adds the crossings and the supply cases. `lagtune.crossings` then writes `doc/crossings.md` from signoff's table of values. The crossings are slow transistors against fast passives and the reverse, and slow HBT against fast MOS and the reverse, each at -40, 27 and 125 C, and the MOS corners sf and fs at -40 and 125 C. The report lists every miss of a binding row, every missing value, and every crossing that is worse for a binding row than all the sign-off corners, and the target fails on any of them. The run recorded in `doc/crossings.md`, on 7e3f8aa, found two. IIP3 misses at fast_slow_m40, as in CI. VCE at slow_fast_m40 is 1.038 V, 5 mV above the 1.033 V of ff_m40 and far inside the 1.5 V limit, and it is listed in `signoff/pending` rather than kept as a corner, which would cost CI about four CPU minutes. No crossing reads IIP3 below fast_slow_m40. The least is -7.90 dBm at fast HBT with slow MOS at -40 C.
+The study runs outside CI. `make crossings` runs `signoff sim` with the op, sp, noise, twotone and loop benches at every corner of `signoff/crossings.toml`, which includes `signoff/lna.toml` and adds the crossings and the supply cases. `lagtune.crossings` then writes `doc/crossings.md` from signoff's table of values. The crossings are slow transistors against fast passives and the reverse, and slow HBT against fast MOS and the reverse, each at -40, 27 and 125 C, and the MOS corners sf and fs at -40 and 125 C. The report lists every miss of a binding row, every missing value, and every crossing that is worse for a binding row than all the sign-off corners, and the target fails on any of them. The run recorded in `doc/crossings.md`, on 67661bf, found two, both small. VCE at slow_fast_m40 is 1.095 V, 5 mV above the 1.090 V of ff_m40 and far inside the 1.5 V limit. The phase margin at fast HBT with slow MOS at -40 C is 69.54 degrees, 0.22 degrees under the 69.76 degrees of ff_m40 and far above 45 degrees. Both are listed in `signoff/pending` rather than kept as corners, since each corner would cost CI about four CPU minutes. No crossing reads IIP3 below fast_slow_m40. The least is -6.65 dBm at fast HBT with slow MOS at -40 C.
 
-The supply is not a range of the specification, which holds VCC at 3.3 V. The supply cases at 3.0 and 3.6 V, at ss_m40, ss_125 and ff_125, are therefore printed and bind nothing. In the recorded run they held every row. The highest VCE was 1.26 V, at ss_m40 with 3.6 V.
+The supply is not a range of the specification, which holds VCC at 3.3 V. The supply cases at 3.0 and 3.6 V, at ss_m40, ss_125 and ff_125, are therefore printed and bind nothing. In the recorded run they held every row. The highest VCE was 1.23 V, at ff_125 with 3.6 V, and the least IIP3 -5.91 dBm, at ss_m40 with 3.0 V. The servo holds the drop across RL when VCC moves, so a low supply comes off the headroom of Q2, as the section on the cold-corner repair shows.
 
 ## Results
 
