@@ -290,7 +290,7 @@ RE under 12.31 um and over 40.67 um is refused with a message that gives the lim
 ``make layout-study`` answers the wider question of sizes that are accepted but drawn badly.
 It draws every layout size of the design point at 0.5 and 1.5 times and runs signoff's DRC and LVS and ``make ring`` on each.
 Its first full run, on 67c83a3, found four more failing points, RE at 39 um on DRC and three capacitor sizes on LVS, which are mended, and ``tests/test_layout.py::test_each_net_is_one_piece`` holds the capacitor opens.
-The run of 5c37f3c in ``doc/layout_study.md`` found 138 points clean, 23 refused and none failing.
+Its run of 5c37f3c found 138 points clean, 23 refused and none failing, and the run of 67661bf in ``doc/layout_study.md``, after the cold-corner repair, found 142 clean, 24 refused and none failing.
 
 **C8. IIP3 at the cold corners.**
 This case held.
@@ -298,8 +298,10 @@ After the servo of C6, IIP3 read -8.72 dBm at fast_slow_m40 and -7.87 dBm at ss_
 Over the eleven corners the stage's output intercept followed its current, within 0.3 dB of 20 log10(I/1 mA) - 8.7 dBm, so the corner with the least current and the most gain lost twice.
 The servo had made the current a PTAT unit times RSET over RL, which falls at the slow resistor corner while the gain there rises.
 Part of RSET is now an rhigh, whose sheet resistance spans about ±25% over the corners and whose temperature coefficient is -2300 ppm/K, so the cold corners with slow passives get more current and the hot ones with fast passives less.
-The PTAT resistor holds less rsil, RCAS is shorter to give Q2 the headroom that the extra current takes, and COUT grew to 73 um square to keep S22 at ff_m40 under -10 dB.
+The PTAT resistor holds less rsil.
+RCAS is shorter and the cascode bias stack has four emitters a device, which give Q2 the headroom that the extra current takes, also at ss_125 with VCC at 3.0 V.
+COUT grew to 73 um square to keep S22 at ff_m40 under -10 dB.
 The README gives the trade with the figures of each point that we ran, under Cold-corner repair.
-In the sign-off run of 407fd85 IIP3 is -6.85 dBm at fast_slow_m40, S21 12.64 dB at slow_fast_125, and the supply 8.09 mA at ff_125.
-``make iip3-3sigma`` gave -7.47 dBm at fast_slow_m40 at three sigma of 30 samples.
-Its 30 twotone runs take about 68 CPU minutes, which CI on two cores has no room for, so that row runs outside CI and stays listed in ``signoff/pending``.
+In the two-core CI run of 67661bf IIP3 is -6.85 dBm at fast_slow_m40, S21 12.64 dB at slow_fast_125, and the supply 8.09 mA at ff_125, and the run ends in SIGNOFF PASS.
+The command of ``make iip3-3sigma`` gave -7.45 dBm at fast_slow_m40 at three sigma of 30 samples on the design point of 67661bf.
+Its 30 twotone runs take about 46 CPU minutes, which would bring CI on two cores to about an hour, so that row runs outside CI and stays listed in ``signoff/pending``.

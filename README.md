@@ -66,41 +66,41 @@ The supply is not a range of the specification, which holds VCC at 3.3 V. The su
 
 ## Results
 
-The figures below come from a full run of `signoff run signoff/lna.toml` on commit 407fd85, on five cores, on the extracted netlist with `parasitics = "rc"`. The section on simulation time gives the time of a CI run. After any run the same figures are in `build/signoff/lna/spec/table.md` and `values.csv` beside it.
+The figures below come from `.ci/run` on a clean clone of commit 67661bf, restricted to two cores with `taskset`, on the extracted netlist with `parasitics = "rc"`. The section on simulation time gives the time of the run. After any run the same figures are in `build/signoff/lna/spec/table.md` and `values.csv` beside it.
 
 | row | limit | tt_27 | worst | at |
 |---|---|---|---|---|
 | s21 | at least 12 dB | 14.23 | 12.64 | slow_fast_125 |
-| nf | at most 3.5 dB | 2.18 | 3.23 | slow_fast_125 |
-| s11 | at most -10 dB | -16.4 | -12.6 | ss_125 |
+| nf | at most 3.5 dB | 2.19 | 3.23 | slow_fast_125 |
+| s11 | at most -10 dB | -16.3 | -12.5 | ss_125 |
 | iip3 | at least -8 dBm | -5.17 | -6.85 | fast_slow_m40 |
 | supply | at most 10 mA | 7.44 | 8.09 | ff_125 |
-| vce | at most 1.5 V | 0.89 | 1.00 | ff_m40 |
+| vce | at most 1.5 V | 0.83 | 1.09 | ff_m40 |
 
-The project's own rows in `signoff/lna.toml` came out as follows in the same run. The three-sigma rows are mean plus or minus three sigma of 30 samples at the corner named. iip3_3sigma runs outside CI, by `make iip3-3sigma`, and its figure is from the target's command, run on a copy of the tree with the design point of 407fd85.
+The project's own rows in `signoff/lna.toml` came out as follows in the same run. The three-sigma rows are mean plus or minus three sigma of 30 samples at the corner named. iip3_3sigma runs outside CI, by `make iip3-3sigma`, and its figure is from the target's command, run on a copy of the tree with the design point of 67661bf.
 
 | row | limit | worst | at |
 |---|---|---|---|
-| startup, bias after a held state | at most 2% | 0.0003% | ff_27 |
-| startup_ramp, bias after a 1 us and a 100 us ramp | at most 2% | 0.0004% | ff_27 |
+| startup, bias after a held state | at most 2% | 0.0003% | tt_m40 |
+| startup_ramp, bias after a 1 us and a 100 us ramp | at most 2% | 0.0004% | tt_m40 |
 | startup_current | at most 1% | 0.61% | fast_slow_m40 |
 | stability_k, K from 10 MHz to 200 GHz | at least 1 | 1.027 | fast_slow_m40 |
 | stability_delta | at most 1 | 0.976 | fast_slow_m40 |
-| supply_step, bias 5 to 10 us after a supply step | at most 0.5% | 0.0003% | tt_125 |
-| supply_settling, bias 2 to 4 us after a supply step | at most 0.5% | 0.037% | fast_slow_m40 |
-| phase_margin of the bias servo | at least 45 degrees | 69.9 degrees | fast_slow_m40 |
-| vce_3sigma | at most 1.5 V | 0.94 V | ss_m40 |
-| supply_3sigma | at most 10 mA | 8.69 mA | ff_125 |
-| s21_3sigma | at least 12 dB | 12.34 dB | slow_fast_125 |
-| nf_3sigma | at most 3.5 dB | 3.31 dB | slow_fast_125 |
-| s11_3sigma | at most -10 dB | -12.06 dB | ss_125 |
-| iip3_3sigma, outside CI | at least -8 dBm | -7.47 dBm | fast_slow_m40 |
+| supply_step, bias 5 to 10 us after a supply step | at most 0.5% | 0.0003% | ff_m40 |
+| supply_settling, bias 2 to 4 us after a supply step | at most 0.5% | 0.036% | fast_slow_m40 |
+| phase_margin of the bias servo | at least 45 degrees | 69.8 degrees | ff_m40 |
+| vce_3sigma | at most 1.5 V | 0.90 V | ss_m40 |
+| supply_3sigma | at most 10 mA | 8.57 mA | ff_125 |
+| s21_3sigma | at least 12 dB | 12.32 dB | slow_fast_125 |
+| nf_3sigma | at most 3.5 dB | 3.34 dB | slow_fast_125 |
+| s11_3sigma | at most -10 dB | -11.84 dB | ss_125 |
+| iip3_3sigma, outside CI | at least -8 dBm | -7.45 dBm | fast_slow_m40 |
 
-The bias spreads 2.56% (sigma over mean of 30 samples at tt_27), which is the stretch row bias_mismatch, against 5%.
+The bias spreads 2.19% (sigma over mean of 30 samples at tt_27), which is the stretch row bias_mismatch, against 5%.
 
-IIP3 is met at every corner since the cold-corner repair, which has its own section below. Its worst corner is still fast_slow_m40, the cold corner with slow passives, at -6.85 dBm, and the 30 samples there spread with a sigma of 0.20 dB. The stretch row fom is 1.28 per mW at tt_27 and 0.70 per mW at slow_fast_125, its worst corner, and it is under 1 at the four 125 C corners. The stretch row s22 is met, at -10.33 dB at ff_m40.
+IIP3 is met at every corner since the cold-corner repair, which has its own section below. Its worst corner is still fast_slow_m40, the cold corner with slow passives, at -6.85 dBm, and the 30 samples there spread with a sigma of 0.18 dB. The stretch row fom is 1.28 per mW at tt_27 and 0.69 per mW at slow_fast_125, its worst corner, and it is under 1 at the four 125 C corners. The stretch row s22 is met, at -10.33 dB at ff_m40.
 
-DRC, LVS, extraction and the lock comparison pass, and the planted faults bc_short, metal_spacing, tie_ring_removed, rzero_shorted and startup_removed fail their checks. The run ends in SIGNOFF OPEN, which is not a sign-off. Every binding row is met, and what keeps the run open is listed in `signoff/pending`. That is a tool row, the IIP3 row at three sigma that runs outside CI, the stretch rows, a ramp fault that cannot catch reliably, and the parts of the plan that are not built yet.
+DRC, LVS, extraction and the lock comparison pass, every binding row and every project row in `signoff/lna.toml` is met, and the planted faults bc_short, metal_spacing, tie_ring_removed, rzero_shorted and startup_removed fail their checks. The run ends in SIGNOFF PASS. `signoff/pending` still holds rows of the project's own, which signoff does not judge, so no release is cut. They are a tool row, the IIP3 row at three sigma that runs outside CI, two small crossings, a ramp fault that cannot catch reliably, the stretch rows that miss, and the parts of the plan that are not built yet.
 
 The startup bench also prints vce_q2_peak_v. Q2 sees about 3.3 V for the first microseconds of a ramp, before the cascode bias is up. Its base is then near ground, so the junction that must hold is collector to base (vbc_max of 5.1 V in the model), not the open-base collector-emitter rating.
 
@@ -181,10 +181,11 @@ The crossings run of E, `make crossings` on 36fb0eb, then found IIP3 at -9.78 dB
 | C | 46.5 um, 26.0 um | 4.22 um, 21.5 um | RCAS 1 um | -6.84 | 12.64 | -9.93 | 8.17 | 0.52 |
 | D | as C | as C | RCAS 1 um, COUT in two pieces | | 12.51 | -12.60 | 7.78 | 0.60 |
 | E | as C | as C | RCAS 1 um, COUT 73 um | -6.85 | 12.64 | -10.33 | 8.09 | 0.53 |
+| F, the design point | as C | as C | RCAS 0.5 um, QCAS of four emitters, COUT 73 um | -6.85 | 12.64 | -10.33 | 8.09 | 0.68 |
 
-The rhigh part and the rppd part of the PTAT resistor are 2 um wide in every point. The least IIP3 is at fast_slow_m40 in every row, the least S21 at slow_fast_125, and the least VCE of Q2 at ss_125 from A on. The first row is the CI run of c3c6618. The others are `signoff sim signoff/lna.toml op sp noise twotone` at the eleven corners, on copies of the working tree that became 3cb683f with the sizes given. A ran at eight corners, without ss_27, ff_27 and tt_125, and D without twotone. D failed stability_k at every corner. We chose the sizes of B and C with a linear model of the current at each corner, built from the sheet resistances and temperature coefficients of the kit's model file and fitted to the runs of c3c6618 and A, and the table gives only what the runs gave.
+The rhigh part and the rppd part of the PTAT resistor are 2 um wide in every point. The least IIP3 is at fast_slow_m40 in every row, the least S21 at slow_fast_125, and the least VCE of Q2 at ss_125 from A on. The first row is the CI run of c3c6618 and the last the CI run of 67661bf. The others are `signoff sim signoff/lna.toml op sp noise twotone` at the eleven corners, on copies of the working tree of 3cb683f with the sizes given. A ran at eight corners, without ss_27, ff_27 and tt_125, and D without twotone. D failed stability_k at every corner. We chose the sizes of B and C with a linear model of the current at each corner, built from the sheet resistances and temperature coefficients of the kit's model file and fitted to the runs of c3c6618 and A, and the table gives only what the runs gave.
 
-The repair costs the hot corners a little. S21 at slow_fast_125 fell from 12.85 to 12.64 dB, and the stretch row fom there from 0.78 to 0.70 per mW. The schematic runs hotter than the layout, as the section on the bias servo says. With the sizes of F it carries 8.17 mA of bias at tt_27 and leaves Q2 0.65 V there, and point A left Q2 only 0.25 V in the schematic at tt_27. So headroom must be judged on the extracted netlist, which is the one signed off.
+The repair costs the hot corners a little. S21 at slow_fast_125 fell from 12.85 to 12.64 dB, and the stretch row fom there from 0.78 to 0.69 per mW. IIP3 at three sigma of 30 samples at fast_slow_m40 reads -7.45 dBm, from `make iip3-3sigma` on the design point of F. The schematic runs hotter than the layout, as the section on the bias servo says. With the sizes of F it carries 8.17 mA of bias at tt_27 and leaves Q2 0.65 V there, and point A left Q2 only 0.25 V in the schematic at tt_27. So headroom must be judged on the extracted netlist, which is the one signed off.
 
 The runs also showed how much the layout sets the bias. With COUT in two pieces the rows moved, the extracted resistance of net qbe from its labelled node to the end of the PTAT resistor grew from 28 to 77 ohm (`python -m lagtune.network` on net qbe), and the bias at tt_27 fell by 4.6%. That wiring is in series with about 900 ohm of PTAT resistor. RSET is therefore sized on the extracted layout, and a change that moves the bias rows must be run again before its RSET is trusted.
 
@@ -238,7 +239,7 @@ The fault `tie_ring_removed` is a patch to the generator that draws no ring at a
 
 `make layout-study` draws the layout with one size of `design/lna.toml` scaled by 0.5 or 1.5 and judges each drawing by DRC, LVS and `make ring`. The list in `lagtune.layout_study` holds every size that the generator draws, 90 of them, and leaves out the 15 counts that round back to the design's value, so it runs the design point and 165 scaled points. Each point is built and judged in its own copy of the tracked files. signoff runs with `--only drc,lvs`, whose verdict is SIGNOFF PARTIAL, so the study reads each check from the point's `report.json`, and a missing report, a crash or a time-out fails the point. The study is not part of CI.
 
-A point took about 22 s on its own, with the layout and netlist in 11 s, DRC and LVS in 11 s and the ring check in 1 s, so the whole list runs in about 18 minutes on 4 workers. `doc/layout_study.md` holds the run of 5c37f3c, which took every point of the list. It found 138 points clean, 23 refused and none failing. The refusals name a size under a PCell minimum, an HBT over the model's 10 emitters, a MIM piece over the PCell's 8 pF, or no room for RF over the CF bottom plate, which stops Q1 at 15 instances, CF in 2 pieces and CIN at half width or in one piece.
+A point took about 22 s on its own, with the layout and netlist in 11 s, DRC and LVS in 11 s and the ring check in 1 s, so the whole list runs in about 18 minutes on 4 workers. `doc/layout_study.md` holds the run of 67661bf, which took every point of the list on three workers. It found 142 points clean, 24 refused and none failing. The run of 5c37f3c, before the cold-corner repair, had found 138 clean, 23 refused and none failing. The new refusal is RCAS at half its length of 0.5 um, under the rppd minimum, and both sizes of RSET's rhigh part drew clean at both factors. The refusals name a size under a PCell minimum, an HBT over the model's 10 emitters, a MIM piece over the PCell's 8 pF, or no room for RF over the CF bottom plate, which stops Q1 at 15 instances, CF in 2 pieces and CIN at half width or in one piece.
 
 The study found four faults of the generator, which are mended. With `[re] w` at 13 um, half of the design's, the mid strap's run to the Q2 emitter column fell onto the landing of RF's out end on Metal2 and Metal3, because the strap follows the top of the Q1 row, which moves with RE, and the landing does not. mid and out were then one net. The strap now keeps 1 um above the landing as well. At 39 um the Metal5 ground plane over the Q1 row stood 34 um tall and needed slits by rule Slt.c.M5, so it is now slotted like Metal4 once it passes 30 um. The TopMetal1 plane cannot be slotted that way without cutting RE grounds off from VSS, so the generator refuses RE wider than 40.67 um, and narrower than 12.31 um, where the plane would be under the least TopMetal1 width. CF or CIN shorter than the other capacitors left their top plates below the base strap, and a second COUT piece was joined to nothing. The capacitors now hang from one top edge, and neighbouring pieces are bridged on both plates.
 
@@ -277,6 +278,8 @@ CI must end within 60 minutes on two cores, and the benches take most of it. Eve
 The CI run of cde666c took 2,859 s, 2,774 s of them in signoff, and that of 7e3f8aa took 2,617 s, 2,506 s of them in signoff. The fault startup_removed adds 11 restart runs, 7.1 and 7.4 CPU minutes, which the table leaves out. Only the startup bench changed its solving, and the benches that did not change read up to 16% slower in the second run, which is the spread that the load of the other cores gave. So the repair takes about 13 CPU minutes off the startup bench and little else, and CI still takes about 44 minutes on two cores. The targets of the issue, 40 CPU minutes for the benches, 50 s for a twotone corner and 30 minutes for CI, were not reached. The attempts below each reached part of that and were taken out again.
 
 The CI run of d84d3dc, which adds the row supply_settling and the fault rzero_shorted, took 2,890 s on two cores, 2,740 s of them in signoff, with 80.6 CPU minutes in the benches. supply_step read 40.1 s a run against 32.0 s. Its deck now writes the waveform for a post script, but the load of the other cores also moved twotone to 131.5 s a run with no change to its deck, and we have not split the two. The fault rzero_shorted builds and extracts a copy and runs the loop bench at the eleven corners, which the table leaves out like the other faults.
+
+The CI run of c3c6618 took 2,982 s on two cores, with 83.3 CPU minutes of benches. That of 67661bf, after the cold-corner repair, took 2,199 s, 2,031 s of them in signoff, with 59.3 CPU minutes of benches, and a twotone run took 92.3 s against 136.3 s. No deck changed between the two. The design point did, and other runs used the other cores of the machine in both, so we have not split how much of the gain each gave, and the next CI run may take longer again.
 
 The operating points and the transients take the time. Every operating point first runs 500 plain Newton iterations, which failed in all 268 runs of a sign-off on cde666c, and gmin stepping then found the point at tt_27 in about 2,700 more. The transients of the startup, twotone, restart and supply_step benches take most of the rest. Both run slowly on the extracted netlist, whose VSS network fills in the matrix.
 
