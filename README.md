@@ -109,7 +109,7 @@ The schematic and the layout differ in two ways. The emitter strap and ground re
 
 ## Bias servo
 
-The servo sets the bias as one PTAT unit times RSET over RL. RSET is an rppd of 1 by 46.5 um in series with an rhigh of 2 by 26 um, about 30 kohm at tt_27. RL is an rppd, so the corner of RSET's rppd part cancels in the ratio, and its rhigh part gives the cold corners with slow passives more current, as the section on the cold-corner repair explains. The NMOS pair runs from a tail of about 3 uA, drawn 0.5 by 4 um against the 20 by 8 um of the sink that feeds RSET, so its transconductance is small enough for a 5.3 pF CCOMP. The injector is an sg13_hv_pmos of 32 by 1 um with 1.6 kohm in its source. It adds about 130 uA into vref at tt_27 on the extracted netlist, beside the 188 uA of the mirror's three units.
+The servo sets the bias as one PTAT unit times RSET over RL. RSET is an rppd of 1 by 46.5 um in series with an rhigh of 2 by 26 um, about 30 kohm at tt_27. RL is an rppd, so the corner of RSET's rppd part cancels in the ratio, and its rhigh part gives the cold corners with slow passives more current, as the section on the cold-corner repair explains. The NMOS pair runs from a tail of about 3 uA, drawn 0.5 by 4 um against the 20 by 8 um of the sink that feeds RSET, so its transconductance is small enough for a 5.3 pF CCOMP. The injector is an sg13_hv_pmos of 32 by 1 um with 1.6 kohm in its source. It adds about 84 uA into vref beside the mirror's three units, from the 136 mV across its source resistor at tt_27 on the extracted netlist of the CI run of 67661bf. Before the cold-corner repair it added about 130 uA, beside 188 uA from the mirror.
 
 The loop has its dominant pole at the pair's output and a second pole at the base of Q1, where RB works into CIN and into CF times the gain of Q1. That pole lies between about 0.2 and 0.5 MHz, below the crossover, so RZERO puts a zero near 0.5 MHz in series with CCOMP, and above it the loop falls at 20 dB a decade again. `lagtune.loop` is the bench `loop` in `signoff/lna.toml`. It copies the netlist that signoff gives, moves the gates of the sensing input to a node of their own, puts a voltage source between them and the net `sense`, and runs .ac from 1 kHz. The loop gain is T = -v(sense)/v(sense_break). The row `phase_margin` requires 45 degrees at every corner, and a second crossing of 0 dB under 100 MHz or a loop gain under 0 dB at 1 kHz fails the run. The voltage injection reads the gates' load against the 20 kohm that drives them, so above about 100 MHz it overstates T, and the crossover is sought only below that.
 
