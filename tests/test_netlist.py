@@ -139,7 +139,7 @@ def test_every_device_of_the_point(written):
             assert microns(params["l"]) == point[name]["l"]
 
     # Resistors sized by their own section, one RE per Q1 instance
-    sizes = {name: params for name, cell, _, params in lines if cell in ("rppd", "rsil", "rhigh")}
+    sizes = {name: params for name, cell, _, params in lines if cell in circuit.RESISTOR_CELLS}
     for name, params in sizes.items():
         section = point[re.sub(r"_\d+$", "", name[1:])]
         assert (microns(params["w"]), microns(params["l"])) == (section["w"], section["l"]), name
