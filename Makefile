@@ -2,7 +2,7 @@
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 DESIGN := design/lna.toml
-LAGTUNE := $(wildcard lagtune/*.py)
+LAGTUNE := $(wildcard lagtune/*.py lagtune/layout/*.py)
 
 all: build/netlist/lna.spice build/gds/lna.gds build/benches/op_probes.inc
 

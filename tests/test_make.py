@@ -57,8 +57,8 @@ def test_rebuild_leaves_design_point(scratch):
 
 @pytest.mark.layout
 def test_full_make_leaves_design_point(scratch):
-    if not (scratch / "lagtune" / "layout.py").is_file():
-        pytest.skip("lagtune/layout.py is not in the tree yet")
+    if not (scratch / "lagtune" / "layout" / "__init__.py").is_file():
+        pytest.skip("lagtune/layout/ is not in the tree yet")
     point = scratch / "design" / "lna.toml"
     before = point.read_bytes()
     make(scratch, timeout=300)
