@@ -30,16 +30,12 @@ signoff: all
 ring: build/gds/lna.gds | $(PYTHON)
 	$(PYTHON) -m lagtune.ring build/gds/lna.gds
 
-# Crossed corners, outside CI. The report is written even when a run fails, and the
-# status of both steps decides the target's.
+# Crossed corners, outside CI. The report is written even when a run fails.
 CROSSING_BENCHES := op sp noise twotone loop
 
 crossings: all
-	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --samples 0 --out build/crossings; \
-	status=$$?; \
-	$(PYTHON) -m lagtune.crossings signoff/crossings.toml build/crossings/spec/values.csv doc/crossings.md \
-		--benches $(CROSSING_BENCHES) || exit $$?; \
-	exit $$status
+	$(PYTHON) -m lagtune.studies.crossings signoff/crossings.toml build/crossings doc/crossings.md \
+		--benches $(CROSSING_BENCHES)
 
 # IIP3 at three sigma of mismatch at its worst corner, outside CI
 iip3-3sigma: all
@@ -48,13 +44,13 @@ iip3-3sigma: all
 # Start-up study on perturbed design points, outside CI. Each point is built and simulated
 # in its own copy of the tracked files, and the report is written even when a run misses.
 study: | $(PYTHON)
-	$(PYTHON) -m lagtune.study build/study doc/startup_study.md
+	$(PYTHON) -m lagtune.studies.startup build/study doc/startup_study.md
 
 # Layout study on single sizes scaled, outside CI. Each point is drawn and judged by DRC, LVS
 # and the ring check in its own copy of the tracked files, and the report is written even when
 # a point fails.
 layout-study: | $(PYTHON)
-	$(PYTHON) -m lagtune.layout_study build/layout_study doc/layout_study.md --workers 4
+	$(PYTHON) -m lagtune.studies.layout build/layout_study doc/layout_study.md --workers 4
 
 # npn13G2 against current density at the nine corners. The table is rerun only when the
 # HBT model files or the sweep's settings change, and the optima are printed from it.
@@ -64,11 +60,11 @@ characterise: | $(PYTHON)
 
 # Bias spread of the schematic split by source, one part ideal at a time, outside CI
 split: all | $(PYTHON)
-	$(PYTHON) -m lagtune.split design/lna.toml build/split doc/bias_split.md --samples 100
+	$(PYTHON) -m lagtune.studies.split design/lna.toml build/split doc/bias_split.md --samples 100
 
 # Step and window lengths of the twotone bench against a 1 ps reference, outside CI
 twotone-study: all | $(PYTHON)
-	$(PYTHON) -m lagtune.twotone_study build/twotone_study doc/twotone_study.md
+	$(PYTHON) -m lagtune.studies.twotone build/twotone_study doc/twotone_study.md
 
 # CPU time of each bench in the last sign-off run
 timing: | $(PYTHON)

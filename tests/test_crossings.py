@@ -3,22 +3,35 @@ import shutil
 import pytest
 
 from conftest import CASES, ROOT
-from lagtune import crossings
+from lagtune.studies import crossings, runner
 
 CASE = CASES / "crossings"
 
 
+def lay(folder, run_folder):
+    """The run folder that signoff sim leaves, with the case's values.csv where there is one."""
+    spec = run_folder / "sim" / "spec"
+    spec.mkdir(parents=True, exist_ok=True)
+    (run_folder / "sim.log").write_text("")
+    if (folder / "values.csv").exists():
+        shutil.copy(folder / "values.csv", spec / "values.csv")
+
+
 @pytest.fixture
-def study(tmp_path):
+def study(tmp_path, monkeypatch):
     folder = tmp_path / "study"
     shutil.copytree(CASE, folder)
+
+    def call(root, line, run_folder, processes, minutes):
+        lay(folder, run_folder)
+        return 0
+    monkeypatch.setattr(crossings.runner, "call", call)
     return folder
 
 
-def run(folder, values=None):
+def run(folder):
     report = folder / "doc" / "crossings.md"
-    status = crossings.main([str(folder / "signoff" / "crossings.toml"),
-                             str(values or folder / "values.csv"), str(report)])
+    status = crossings.main([str(folder / "signoff" / "crossings.toml"), str(folder / "run"), str(report)])
     return status, report
 
 
@@ -36,8 +49,10 @@ def set_value(folder, row, where, value):
 
 
 def judged(folder):
-    corners, rows = crossings.read_configuration(folder / "signoff" / "crossings.toml", ["sp"])
-    crossings.read_values(folder / "values.csv", corners, rows)
+    path = folder / "signoff" / "crossings.toml"
+    corners, rows = crossings.read_configuration(path, ["sp"])
+    lay(folder, folder / "run")
+    crossings.fill(runner.read(folder, path, ["sp"], folder / "run"), corners, rows)
     return corners, rows, crossings.findings(corners, rows)
 
 
@@ -46,7 +61,7 @@ def test_clean_study_has_no_findings(study):
     status, report = run(study)
     assert status == 0
     text = report.read_text()
-    assert text.startswith("<!-- Written by lagtune.crossings")
+    assert text.startswith("<!-- Written by python -m lagtune.studies.crossings")
     assert "None. Every binding row holds" in text
     assert "| fast_slow_m40 | crossing | ff | bcs | wcs | wcs | -40 | 3.3 | 14.8 |" in text
     assert "| ss_125_3v0 | supply case |" in text
@@ -157,7 +172,7 @@ def test_missing_table_fails(study, capsys):
     (study / "values.csv").unlink()
     status, report = run(study)
     assert status == 2
-    assert "no table of values" in capsys.readouterr().err
+    assert "and wrote no " in capsys.readouterr().err
     assert not report.exists()
 
 
@@ -169,6 +184,7 @@ def test_missing_table_fails(study, capsys):
     ("row,where,value,unit,netlist\ngain,tt_27,13,dB,layout,extra\n", "wrong number of fields"),
     ("row,where,value,unit,netlist\ngain,tt_27,13,dB,layout\ngain,tt_27,13,dB,layout\n", "given twice"),
     ("row,where,value,unit,netlist\ngain,ff_m40,13,dB,layout\n", "not a corner"),
+    ("row,where,value,unit,netlist\ngain,tt_27,13,V,layout\n", "is in 'V', not 'dB'"),
     ("row,where,value,unit,netlist\ngain,tt_27,13,dB,schematic\n", "not the extracted one"),
     ("row,where,value,unit,netlist\nother,tt_27,13,dB,layout\n", "no value of any row"),
 ])

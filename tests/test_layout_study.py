@@ -4,7 +4,9 @@ import tomllib
 import pytest
 
 from conftest import CASES, DESIGN, ROOT
-from lagtune import layout_study, study
+from lagtune.studies import layout as layout_study
+from lagtune.studies import runner
+from lagtune.studies.points import StudyError, size_value
 
 CASE = CASES / "layout_study"
 # Reports that signoff wrote on the design point and on the planted faults metal_spacing and
@@ -21,7 +23,7 @@ def test_list_holds_every_size_of_the_design():
     numbers = {f"{section}.{key}" for section, table in design.items() if isinstance(table, dict)
                for key, value in table.items() if isinstance(value, (int, float))}
     assert sorted(layout_study.SIZES) == sorted(numbers)
-    counts = {size for size in numbers if isinstance(study.size_value(DESIGN.read_text(), size), int)}
+    counts = {size for size in numbers if isinstance(size_value(DESIGN.read_text(), size), int)}
     assert counts == {size for size in numbers if size.split(".")[1] in layout_study.WHOLE}
 
 
@@ -48,7 +50,7 @@ def test_count_is_written_as_a_whole_number(size, factor, value):
     before = DESIGN.read_text()
     after, given = layout_study.scaled(before, size, factor)
     assert given == value
-    read = study.size_value(after, size)
+    read = size_value(after, size)
     assert read == value and isinstance(read, int)
     changed = [line for old, line in zip(before.splitlines(), after.splitlines()) if old != line]
     assert changed == [f"{size.split('.')[1]} = {value}"]
@@ -74,7 +76,7 @@ def test_count_that_rounds_back_is_left_out(name):
     ("re.w:half", "'half' is not a factor"),
 ])
 def test_unknown_point_is_refused(name, message):
-    with pytest.raises(study.StudyError, match=message):
+    with pytest.raises(StudyError, match=message):
         layout_study.plan(DESIGN.read_text(), [name])
 
 
@@ -152,7 +154,7 @@ def test_generator_refuses_a_point(tmp_path):
     (source / "design").mkdir(parents=True)
     shutil.copy(DESIGN, source / "design" / "lna.toml")
     (point,), _ = layout_study.plan(DESIGN.read_text(), ["q2.nx:1.5"])
-    outcome = layout_study.check_point(point, source, tmp_path / "out", study.Processes())
+    outcome = layout_study.check_point(point, source, tmp_path / "out", runner.Processes())
     assert outcome.verdict == "refused"
     assert outcome.refusal == "[q2].nx = 15 is over the model's 10"
     assert list(outcome.seconds) == ["layout"]
@@ -186,7 +188,7 @@ def check(tmp_path, name="re.w:0.5"):
     (source / "design").mkdir(parents=True, exist_ok=True)
     shutil.copy(DESIGN, source / "design" / "lna.toml")
     (point,), _ = layout_study.plan(DESIGN.read_text(), [name])
-    return layout_study.check_point(point, source, tmp_path / "out", study.Processes())
+    return layout_study.check_point(point, source, tmp_path / "out", runner.Processes())
 
 
 @pytest.mark.parametrize("report, verdict, failing", [
@@ -234,7 +236,7 @@ def test_crash_of_the_generator_is_failing(tmp_path, monkeypatch):
 
 # Report
 def test_partial_run_report(tmp_path, monkeypatch):
-    monkeypatch.setattr(layout_study.study, "snapshot", lambda root, folder: shutil.copytree(root / "design",
+    monkeypatch.setattr(layout_study.runner, "snapshot", lambda root, folder: shutil.copytree(root / "design",
                                                                                             folder / "design"))
     monkeypatch.setattr(layout_study.revision, "name", lambda root: "commit copied")
     fake_steps(monkeypatch, report="lvs", signoff=1)
@@ -242,7 +244,7 @@ def test_partial_run_report(tmp_path, monkeypatch):
     status = layout_study.main([str(tmp_path / "out"), str(report), "--points", "re.w:0.5", "--workers", "1"])
     assert status == 1
     text = report.read_text()
-    assert text.splitlines()[0] == (f"<!-- Written by python -m lagtune.layout_study {tmp_path / 'out'} {report} "
+    assert text.splitlines()[0] == (f"<!-- Written by python -m lagtune.studies.layout {tmp_path / 'out'} {report} "
                                     "--points re.w:0.5 --workers 1; make layout-study runs every point. -->")
     assert "on commit copied, with 1 worker on " in text
     points, _ = layout_study.plan(DESIGN.read_text())

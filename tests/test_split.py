@@ -3,7 +3,7 @@ import math
 import pytest
 
 from conftest import ROOT, committed
-from lagtune import split
+from lagtune.studies import split
 
 
 def test_a_part_made_ideal_has_mm_ok_0_on_its_instances_alone():
@@ -65,9 +65,10 @@ def test_samples_are_read_from_their_logs(tmp_path):
 
 
 @pytest.mark.parametrize("text, message", [
-    ("supply_ma = 6.1\n", "0 lines"),
-    ("bias_ma = 5.5\nbias_ma = 5.6\n", "2 lines"),
+    ("supply_ma = 6.1\n", "printed no bias_ma"),
+    ("bias_ma = 5.5\nbias_ma = 5.6\n", "printed bias_ma 2 times"),
     ("bias_ma = 5.x\n", "not a number"),
+    ("bias_ma = 5.5\nError: no such vector\n", "ngspice stopped: Error: no such vector"),
 ])
 def test_a_garbled_sample_log_fails(tmp_path, text, message):
     write_sample(tmp_path, 1, text)
@@ -77,7 +78,7 @@ def test_a_garbled_sample_log_fails(tmp_path, text, message):
 
 def test_a_missing_sample_log_fails(tmp_path):
     write_sample(tmp_path, 1, "bias_ma = 5.5\n")
-    with pytest.raises(split.SplitError, match="no run log"):
+    with pytest.raises(split.SplitError, match="tt_27_sample_2: no run folder"):
         split.read_samples(tmp_path, 2)
 
 

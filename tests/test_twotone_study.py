@@ -1,7 +1,7 @@
 import pytest
 
 from conftest import ROOT
-from lagtune import twotone_study as study
+from lagtune.studies import twotone as study
 
 DECK = (ROOT / study.DECK).read_text()
 

@@ -14,12 +14,12 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import revision, study
-from .study import Point, StudyError
+from .. import revision
+from . import runner
+from .points import ASSIGNMENT, DESIGN, Point, StudyError, edit, size_value
 
-ROOT = Path(__file__).resolve().parent.parent
-CONFIGURATION = study.CONFIGURATION
-DESIGN = study.DESIGN
+ROOT = Path(__file__).resolve().parents[2]
+CONFIGURATION = "signoff/lna.toml"
 GDS = "build/gds/lna.gds"
 REPORT = "build/signoff/lna/report.json"
 CHECKS = ("drc", "lvs")
@@ -127,12 +127,12 @@ def scaled(design_text, size, factor):
     """The design point with one size scaled, or None where a count rounds back to the design's value."""
     if size not in SIZES:
         raise StudyError(f"{size!r} is not a size of the study")
-    old = study.size_value(design_text, size)
+    old = size_value(design_text, size)
     if old is None:
         raise StudyError(f"{DESIGN} has no {size}")
     if size.split(".")[1] not in WHOLE:
-        edited = study.edit(design_text, size, factor)
-        return edited, study.size_value(edited, size)
+        edited = edit(design_text, size, factor)
+        return edited, size_value(edited, size)
 
     if isinstance(old, bool) or not isinstance(old, int):
         raise StudyError(f"{DESIGN}: {size} = {old!r} is not a whole number")
@@ -140,17 +140,17 @@ def scaled(design_text, size, factor):
     if new == old:
         return None
 
-    # study.edit writes a float, which the design check refuses for a count, so the one line
+    # edit writes a float, which the design check refuses for a count, so the one line
     # that it changed is written again with the whole number.
     lines = design_text.splitlines(keepends=True)
-    edited = study.edit(design_text, size, new / old).splitlines(keepends=True)
+    edited = edit(design_text, size, new / old).splitlines(keepends=True)
     changed = [number for number, (before, after) in enumerate(zip(lines, edited)) if before != after]
     if len(lines) != len(edited) or len(changed) != 1:
         raise StudyError(f"{DESIGN}: scaling {size} did not change one line")
-    match = study.ASSIGNMENT.match(edited[changed[0]])
+    match = ASSIGNMENT.match(edited[changed[0]])
     edited[changed[0]] = match.group("lead") + str(new) + match.group("tail")
     text = "".join(edited)
-    if study.size_value(text, size) != new:
+    if size_value(text, size) != new:
         raise StudyError(f"{DESIGN}: {size} does not read back as {new}")
     return text, new
 
@@ -185,7 +185,7 @@ def plan(design_text, names=None):
             continue
         result = scaled(design_text, point.size, point.factor)
         if result is None:
-            value = study.size_value(design_text, point.size)
+            value = size_value(design_text, point.size)
             left_out.append((point, f"rounds to {value}, the design's own value"))
         else:
             points.append(Scaled(point, result[1], result[0]))
@@ -367,7 +367,6 @@ def _listed(points):
 
 
 def text(command, run_name, workers, cores, design_text, outcomes, every_point):
-    ran = {outcome.point for outcome in outcomes}
     all_points, all_left_out = plan(design_text)
     whole_list = {scaled_point.point for scaled_point in all_points}
     counts = {verdict: sum(outcome.verdict == verdict for outcome in outcomes)
@@ -394,7 +393,7 @@ def text(command, run_name, workers, cores, design_text, outcomes, every_point):
              "|---|---|---|---|---|"]
     values = {scaled_point.point: scaled_point.value for scaled_point in all_points}
     for size in SIZES:
-        cells = [size, _value(study.size_value(design_text, size))]
+        cells = [size, _value(size_value(design_text, size))]
         for factor in FACTORS:
             point = Point(size, factor)
             cells.append(_value(values[point]) if point in values else "left out")
@@ -455,14 +454,14 @@ def _interrupt(number, frame):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
-    parser = argparse.ArgumentParser(prog="python -m lagtune.layout_study")
+    parser = argparse.ArgumentParser(prog="python -m lagtune.studies.layout")
     parser.add_argument("out_dir", help="folder for the copies, each point in its own")
     parser.add_argument("report", help="the Markdown report to write")
     parser.add_argument("--points", nargs="+", metavar="NAME",
                         help="design, a size of the study for both factors, or SIZE:FACTOR (default: all)")
     parser.add_argument("--workers", type=int, default=WORKERS, help=f"points at once (default {WORKERS})")
     args = parser.parse_args(argv)
-    command = "python -m lagtune.layout_study " + " ".join(shlex.quote(arg) for arg in argv)
+    command = "python -m lagtune.studies.layout " + " ".join(shlex.quote(arg) for arg in argv)
     if args.workers < 1:
         parser.error("--workers must be at least 1")
 
@@ -472,26 +471,26 @@ def main(argv=None):
     try:
         plan((ROOT / DESIGN).read_text(), args.points)
         run_name = revision.name(ROOT)
-        study.snapshot(ROOT, source)
+        runner.snapshot(ROOT, source)
         design_text = (source / DESIGN).read_text()
         points, left_out = plan(design_text, args.points)
     except (StudyError, OSError) as error:
-        print(f"lagtune.layout_study: {error}", file=sys.stderr)
+        print(f"lagtune.studies.layout: {error}", file=sys.stderr)
         return 2
     for point, reason in left_out:
-        print(f"lagtune.layout_study: {point.name} is left out: it {reason}", file=sys.stderr)
+        print(f"lagtune.studies.layout: {point.name} is left out: it {reason}", file=sys.stderr)
 
     # Each step has a session of its own, so that a hung one ends as a group. A terminal's
     # interrupt then reaches none of them, and the study must end them itself.
-    processes = study.Processes()
+    processes = runner.Processes()
     previous = signal.signal(signal.SIGTERM, _interrupt)
-    print(f"lagtune.layout_study: {len(points)} points, {args.workers} at once, in {out_dir}", flush=True)
+    print(f"lagtune.studies.layout: {len(points)} points, {args.workers} at once, in {out_dir}", flush=True)
 
     def one(scaled_point):
         outcome = check_point(scaled_point, source, out_dir, processes)
         if not processes.stopped:
             detail = outcome.refusal if outcome.refusal is not None else ", ".join(outcome.failures)
-            print(f"lagtune.layout_study: {outcome.point.name}: {outcome.verdict}"
+            print(f"lagtune.studies.layout: {outcome.point.name}: {outcome.verdict}"
                   + (f" ({detail})" if detail else "") + f", {outcome.total_seconds:.0f} s", flush=True)
         return outcome
 
@@ -502,7 +501,7 @@ def main(argv=None):
         except KeyboardInterrupt:
             processes.stop()
             pool.shutdown(cancel_futures=True)
-            print("lagtune.layout_study: stopped; no report written", file=sys.stderr)
+            print("lagtune.studies.layout: stopped; no report written", file=sys.stderr)
             return 130
         finally:
             signal.signal(signal.SIGTERM, previous)
@@ -512,7 +511,7 @@ def main(argv=None):
     cores = len(os.sched_getaffinity(0))
     report.write_text(text(command, run_name, args.workers, cores, design_text, outcomes, not args.points))
     failing = [outcome for outcome in outcomes if outcome.verdict == "failing"]
-    print(f"lagtune.layout_study: {len(outcomes) - len(failing)} of {len(outcomes)} points clean or refused; "
+    print(f"lagtune.studies.layout: {len(outcomes) - len(failing)} of {len(outcomes)} points clean or refused; "
           f"report in {report}")
     return 1 if failing else 0
 

@@ -4,14 +4,14 @@ import argparse
 import os
 import re
 import shlex
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import measure, revision
+from .. import measure, revision
+from . import runner
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 DECK = Path("benches/twotone.sp")
 CONFIGURATION = "signoff/lna.toml"
 CORNERS = ("tt_27", "ss_m40")
@@ -66,14 +66,12 @@ def variants(chosen):
     )
 
 
-def configuration(study_dir, decks):
-    lines = ["# Written by lagtune.twotone_study for one study; not a sign-off configuration",
+def configuration(decks):
+    lines = ["# Written by lagtune.studies.twotone for one study; not a sign-off configuration",
              f'include = "{CONFIGURATION}"']
     for name, deck in decks.items():
         lines += ["", "[[bench]]", f'name = "{name}"', f'deck = "{deck}"', f'post = "{POST}"']
-    path = study_dir / "study.toml"
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return "\n".join(lines) + "\n"
 
 
 @dataclass
@@ -86,8 +84,13 @@ class Run:
     problem: str = ""
 
 
-def read_run(folder, variant, corner):
+def read_run(found, variant, corner):
+    """The IIP3 of one variant at one corner from its run folder, or the reason there is none."""
     run = Run(variant, corner)
+    if found.failure:
+        run.problem = found.failure
+        return run
+    folder = found.folder
     try:
         _, result = measure.read_two_tone(folder)
         result.check()
@@ -136,7 +139,7 @@ def _ns(seconds):
 def text(command, run_name, runs, worst, misses):
     by_key = {(run.variant.name, run.corner): run for run in runs}
     lines = [
-        "<!-- Written by lagtune.twotone_study (make twotone-study); edit the generator, not this file. -->",
+        "<!-- Written by lagtune.studies.twotone (make twotone-study); edit the generator, not this file. -->",
         "",
         "# Two-tone step and window study",
         "",
@@ -187,17 +190,17 @@ def text(command, run_name, runs, worst, misses):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
-    parser = argparse.ArgumentParser(prog="python -m lagtune.twotone_study")
+    parser = argparse.ArgumentParser(prog="python -m lagtune.studies.twotone")
     parser.add_argument("out_dir", help="folder for the variant decks and runs")
     parser.add_argument("report", help="the Markdown report to write")
     args = parser.parse_args(argv)
-    command = "python -m lagtune.twotone_study " + " ".join(shlex.quote(arg) for arg in argv)
+    command = "python -m lagtune.studies.twotone " + " ".join(shlex.quote(arg) for arg in argv)
 
     try:
         text_of_deck = (ROOT / DECK).read_text()
         chosen = read_deck(text_of_deck)
     except (StudyError, OSError) as error:
-        print(f"lagtune.twotone_study: {error}", file=sys.stderr)
+        print(f"lagtune.studies.twotone: {error}", file=sys.stderr)
         return 2
 
     out_dir = Path(args.out_dir)
@@ -210,17 +213,17 @@ def main(argv=None):
         deck = decks_dir / f"twotone_{variant.name}.sp"
         deck.write_text(variant_deck(text_of_deck, variant))
         decks[f"twotone_{variant.name}"] = os.path.relpath(deck, ROOT)
-    config = configuration(out_dir, decks)
+    path = runner.configuration_file(out_dir, "study", configuration(decks))
 
     jobs = min(len(study) * len(CORNERS), len(os.sched_getaffinity(0)))
-    sim_dir = out_dir / "sim"
-    command_line = ["signoff", "sim", os.path.relpath(config, ROOT), *decks, "--corner", ",".join(CORNERS),
-                    "--samples", "0", "-j", str(jobs), "--out", str(sim_dir)]
-    print("lagtune.twotone_study: " + " ".join(command_line), flush=True)
-    with open(out_dir / "sim.log", "w") as log:
-        status = subprocess.run(command_line, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT).returncode
-
-    runs = [read_run(sim_dir / "spec" / f"twotone_{variant.name}" / corner, variant, corner)
+    print(f"lagtune.studies.twotone: signoff sim of {len(decks)} decks at {', '.join(CORNERS)}, "
+          f"{jobs} at once", flush=True)
+    try:
+        table = runner.simulate(ROOT, path, list(decks), out_dir, corners=CORNERS, jobs=jobs)
+    except runner.RunnerError as error:
+        print(f"lagtune.studies.twotone: {error}", file=sys.stderr)
+        return 2
+    runs = [read_run(table.run(f"twotone_{variant.name}", corner), variant, corner)
             for variant in study for corner in CORNERS]
     worst, misses = agreement(runs)
     report = Path(args.report)
@@ -228,9 +231,9 @@ def main(argv=None):
     report.write_text(text(command, run_name, runs, worst, misses))
 
     for miss in misses:
-        print(f"lagtune.twotone_study: miss: {miss}", file=sys.stderr)
-    print(f"lagtune.twotone_study: signoff sim exited {status}; report in {report}")
-    return 1 if misses or status != 0 else 0
+        print(f"lagtune.studies.twotone: miss: {miss}", file=sys.stderr)
+    print(f"lagtune.studies.twotone: signoff sim exited {table.status}; report in {report}")
+    return 1 if misses or table.status != 0 else 0
 
 
 if __name__ == "__main__":

@@ -4,7 +4,9 @@ import tomllib
 import pytest
 
 from conftest import CASES, DESIGN
-from lagtune import study
+from lagtune.studies import runner
+from lagtune.studies import startup as study
+from lagtune.studies.points import StudyError, edit
 
 CASE = CASES / "study"
 
@@ -17,17 +19,25 @@ def project(tmp_path, monkeypatch):
     (root / "design").mkdir()
     shutil.copy(DESIGN, root / "design" / "lna.toml")
     monkeypatch.setattr(study, "ROOT", root)
-    monkeypatch.setattr(study, "snapshot", lambda source, folder: shutil.copytree(source, folder))
+    monkeypatch.setattr(study.runner, "snapshot", lambda source, folder: shutil.copytree(source, folder))
     return root
 
 
-def fake_simulation(monkeypatch, values, problem=None):
-    def simulate(folder, processes):
+def fake_simulation(monkeypatch, values, logs=None, said="", status=0):
+    """A build that passes, and a signoff sim that lays down values.csv, run logs and its own log."""
+    monkeypatch.setattr(study, "build", lambda folder, processes: (90.0, None))
+
+    def call(root, line, folder, processes, minutes):
+        spec = folder / "sim" / "spec"
+        spec.mkdir(parents=True, exist_ok=True)
         if values:
-            (folder / "sim" / "spec").mkdir(parents=True, exist_ok=True)
-            shutil.copy(CASE / values, folder / "sim" / "spec" / "values.csv")
-        return 60.0, 30.0, problem
-    monkeypatch.setattr(study, "simulate", simulate)
+            shutil.copy(CASE / values, spec / "values.csv")
+        for (bench, corner), text in (logs or {}).items():
+            (spec / bench / corner).mkdir(parents=True, exist_ok=True)
+            (spec / bench / corner / "run.log").write_text(text)
+        (folder / "sim.log").write_text(said)
+        return status
+    monkeypatch.setattr(study.runner, "call", call)
 
 
 def run(tmp_path, *points):
@@ -46,14 +56,14 @@ def test_clean_values_give_every_run(project, tmp_path, monkeypatch):
     status, report = run(tmp_path, "design", "cref.l")
     assert status == 0
     text = report.read_text()
-    assert text.splitlines()[0] == (f"<!-- Written by python -m lagtune.study {tmp_path / 'out'} {report} "
+    assert text.splitlines()[0] == (f"<!-- Written by python -m lagtune.studies.startup {tmp_path / 'out'} {report} "
                                     "--points design cref.l; make study runs every point. -->")
     assert "Of 18 runs of the restart and startup benches, all 18 gave a value." in text
     assert "None. Every run gave a value." in text
     assert table_line(report, "design") == "| design |  | 1.5 | 0.365 current | 0.279 current | 0.606 current |"
     assert table_line(report, "cref.l:0.5").startswith("| cref.l:0.5 | 25 | 1.5 |")
     assert (tmp_path / "out" / "cref.l_x1.5" / "design" / "lna.toml").read_text() \
-        == study.edit(DESIGN.read_text(), "cref.l", 1.5)
+        == edit(DESIGN.read_text(), "cref.l", 1.5)
 
 
 def test_report_names_the_commit_that_was_copied(project, tmp_path, monkeypatch):
@@ -84,8 +94,8 @@ def test_refused_before_anything_runs(project, tmp_path, monkeypatch, capsys, na
 
 @pytest.mark.parametrize("factor", [0, -1.5])
 def test_edit_refuses_a_factor_out_of_range(factor):
-    with pytest.raises(study.StudyError, match="must be above zero"):
-        study.edit(DESIGN.read_text(), "cref.l", factor)
+    with pytest.raises(StudyError, match="must be above zero"):
+        edit(DESIGN.read_text(), "cref.l", factor)
 
 
 def test_size_missing_from_the_design_is_refused(project, tmp_path, monkeypatch, capsys):
@@ -105,30 +115,39 @@ def test_row_without_a_value_is_a_miss(project, tmp_path, monkeypatch):
     text = report.read_text()
     assert "Of 6 runs of the restart and startup benches, 5 gave a value," in text
     assert table_line(report, "design") == "| design |  | 1.5 | 0.365 current | miss | 0.606 current |"
-    assert "- design at ss_125, startup: no value for startup_current\n" in text
+    assert "- design at ss_125, startup: values.csv holds no number\n" in text
 
 
-def test_run_that_stopped_is_named(project, tmp_path, monkeypatch):
+STOP = "doAnalyses: TRAN:  Timestep too small; time = 0.000399, timestep = 2.5e-20: trouble with xdut.xqsense"
+STARTUP_LOGS = {
+    ("startup", "tt_27"): "bias_error_pct = 4.3e-04\nstartup_pct = 3.65e-01\n",
+    ("startup", "ss_125"): f"bias_error_pct = 1.0e-03\n{STOP}\nError: tran simulation(s) aborted\n",
+    ("startup", "fast_slow_m40"): "bias_error_pct = 2.6e-04\nstartup_pct = 6.06e-01\n",
+}
+
+
+def test_failed_corner_is_named_and_the_others_keep_their_values(project, tmp_path, monkeypatch):
     # signoff leaves a row out at every corner when one run of it gives no value
-    stop = "doAnalyses: TRAN:  Timestep too small; time = 0.000399, timestep = 2.5e-20: trouble with xdut.xqsense"
-    fake_simulation(monkeypatch, "values_rows_left_out.csv")
-    simulate = study.simulate
-
-    def stopped(folder, processes):
-        log = folder / "sim" / "spec" / "startup" / "ss_125" / "run.log"
-        log.parent.mkdir(parents=True)
-        log.write_text(f"bias_error_pct = 1.0e-03\n{stop}\nError: tran simulation(s) aborted\n")
-        return simulate(folder, processes)
-
-    monkeypatch.setattr(study, "simulate", stopped)
+    said = ("startup tt_27: bias_error_pct=0.00043, startup_pct=0.365\n"
+            "startup ss_125: ngspice: Error: tran simulation(s) aborted; see sim/spec/startup/ss_125/run.log\n"
+            "startup fast_slow_m40: bias_error_pct=0.00026, startup_pct=0.606\n")
+    fake_simulation(monkeypatch, "values_rows_left_out.csv", STARTUP_LOGS, said, status=1)
     status, report = run(tmp_path, "design")
     assert status == 1
     text = report.read_text()
-    assert table_line(report, "design") == "| design |  | 1.5 | miss | stopped | miss |"
-    assert "3 gave a value, and the ngspice logs of 1 of the others name the error that stopped them." in text
-    assert "- design at tt_27, startup: values.csv has no row startup_ramp, startup_current at any corner\n" in text
-    assert "- design at ss_125, startup: values.csv has no row startup_ramp, startup_current at any corner; " \
-        f"ngspice stopped: {stop} (in " in text
+    assert table_line(report, "design") == "| design |  | 1.5 | 0.365 current | stopped | 0.606 current |"
+    assert "5 gave a value, and the ngspice logs of 1 of the others name the error that stopped them." in text
+    assert "- design at ss_125, startup: ngspice: Error: tran simulation(s) aborted\n" in text
+    assert "at tt_27, startup" not in text and "at fast_slow_m40, startup" not in text
+
+
+def test_stop_in_a_log_alone_fails_its_corner(project, tmp_path, monkeypatch):
+    fake_simulation(monkeypatch, "values_rows_left_out.csv", STARTUP_LOGS, status=1)
+    status, report = run(tmp_path, "design")
+    assert status == 1
+    text = report.read_text()
+    assert table_line(report, "design") == "| design |  | 1.5 | 0.365 current | stopped | 0.606 current |"
+    assert f"- design at ss_125, startup: ngspice stopped: {STOP} (in " in text
 
 
 def test_absent_corner_is_a_miss(project, tmp_path, monkeypatch):
@@ -139,16 +158,17 @@ def test_absent_corner_is_a_miss(project, tmp_path, monkeypatch):
     assert "Of 6 runs of the restart and startup benches, 4 gave a value," in text
     assert table_line(report, "design").endswith("| miss |")
     for bench in ("startup", "restart"):
-        assert f"- design at fast_slow_m40, {bench}: the corner is absent from values.csv" in text
+        assert f"- design at fast_slow_m40, {bench}: no run folder " in text
 
 
 def test_missing_table_is_a_miss(project, tmp_path, monkeypatch):
-    fake_simulation(monkeypatch, None, "signoff sim exited with 1 and wrote no values.csv")
+    fake_simulation(monkeypatch, None, status=1)
     status, report = run(tmp_path, "rb.l:0.5")
     assert status == 1
     text = report.read_text()
     assert "Of 6 runs of the restart and startup benches, 0 gave a value," in text
-    assert "- rb.l:0.5 at tt_27, restart: signoff sim exited with 1 and wrote no values.csv" in text
+    assert "- rb.l:0.5 at tt_27, restart: signoff sim exited with 1 and wrote no " in text
+    assert "sim/spec/values.csv; see " in text
 
 
 def test_garbled_table_fails(project, tmp_path, monkeypatch, capsys):
@@ -158,15 +178,7 @@ def test_garbled_table_fails(project, tmp_path, monkeypatch, capsys):
     assert "values.csv:9: wrong number of fields" in capsys.readouterr().err
     text = report.read_text()
     assert "0 gave a value" in text
-    assert "values.csv cannot be read" in text
-
-
-def test_garbled_header_fails(tmp_path):
-    path = tmp_path / "values.csv"
-    path.write_text("row;where;value\nstartup;tt_27;0.1\n")
-    corners, rows = study.read_configuration(CASE)
-    with pytest.raises(study.StudyError, match="not signoff's table of values"):
-        study.read_values(path, corners, rows)
+    assert "the table cannot be read" in text
 
 
 # Worst of the three, in both orders
@@ -202,7 +214,7 @@ def flat(text):
 @pytest.mark.parametrize("point", study.all_points()[1:], ids=lambda point: point.name)
 def test_edit_changes_one_value(point):
     before = DESIGN.read_text()
-    after = study.edit(before, point.size, point.factor)
+    after = edit(before, point.size, point.factor)
     old, new = flat(before), flat(after)
     section, key = point.size.split(".")
     assert old.keys() == new.keys()

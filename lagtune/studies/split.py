@@ -3,16 +3,15 @@
 import argparse
 import math
 import os
-import re
 import shlex
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import circuit, design, netlist, revision
+from .. import circuit, design, netlist, revision
+from . import runner
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 CONFIGURATION = Path("signoff/lna.toml")
 SCHEMATIC = 'schematic = "build/netlist/lna.spice"'
 CORNER = "tt_27"
@@ -36,9 +35,6 @@ PARTS = {
     "resistors": ("every resistor", lambda device: device.cell in circuit.RESISTOR_CELLS),
     "all": ("every device", lambda device: True),
 }
-
-PRINTED = re.compile(rf"^\s*{FIGURE}\s*=\s*(\S+)\s*$", re.MULTILINE)
-
 
 class SplitError(Exception):
     pass
@@ -66,20 +62,13 @@ def variant_configuration(text, schematic):
 
 
 def read_samples(folder, samples):
+    """The figure of each sample from the logs in its run folder under the bench's folder."""
     values = []
     for index in range(1, samples + 1):
-        log = folder / f"{CORNER}_sample_{index}" / "run.log"
-        if not log.is_file():
-            raise SplitError(f"{log}: no run log")
-        found = PRINTED.findall(log.read_text())
-        if len(found) != 1:
-            raise SplitError(f"{log}: {len(found)} lines '{FIGURE} = ...', not one")
-        try:
-            value = float(found[0])
-        except ValueError:
-            raise SplitError(f"{log}: {FIGURE} = {found[0]!r} is not a number") from None
-        if not math.isfinite(value):
-            raise SplitError(f"{log}: {FIGURE} = {value} is not finite")
+        where = f"{CORNER}_sample_{index}"
+        value, reason = runner.read_run("op", where, Path(folder) / where).value(FIGURE)
+        if reason is not None:
+            raise SplitError(f"{where}: {reason}")
         values.append(value)
     return values
 
@@ -113,7 +102,7 @@ def share(baseline, spread_with_part_ideal):
 def text(command, run_name, samples, results):
     baseline = next((result.ideal for result in results if result.part == "none"), None)
     lines = [
-        "<!-- Written by lagtune.split (make split); edit the generator, not this file. -->",
+        "<!-- Written by lagtune.studies.split (make split); edit the generator, not this file. -->",
         "",
         "# Bias spread by source",
         "",
@@ -151,23 +140,23 @@ def text(command, run_name, samples, results):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
-    parser = argparse.ArgumentParser(prog="python -m lagtune.split")
+    parser = argparse.ArgumentParser(prog="python -m lagtune.studies.split")
     parser.add_argument("design", help="design point")
     parser.add_argument("out_dir", help="folder for the variant netlists and runs")
     parser.add_argument("report", help="the Markdown report to write")
     parser.add_argument("--samples", type=int, default=100)
     parser.add_argument("--parts", nargs="+", choices=list(PARTS), default=list(PARTS))
     args = parser.parse_args(argv)
-    command = "python -m lagtune.split " + " ".join(shlex.quote(arg) for arg in argv)
+    command = "python -m lagtune.studies.split " + " ".join(shlex.quote(arg) for arg in argv)
 
     try:
         point = design.load(args.design)
         configuration_text = (ROOT / CONFIGURATION).read_text()
     except (design.DesignError, OSError) as error:
-        print(f"lagtune.split: {error}", file=sys.stderr)
+        print(f"lagtune.studies.split: {error}", file=sys.stderr)
         return 2
     if args.samples < 2:
-        print("lagtune.split: at least two samples are needed", file=sys.stderr)
+        print("lagtune.studies.split: at least two samples are needed", file=sys.stderr)
         return 2
 
     out_dir = Path(args.out_dir)
@@ -183,31 +172,28 @@ def main(argv=None):
             result = result or Result(part, instances)
             (folder / "lna.spice").write_text(variant)
             try:
-                config = folder / "lna.toml"
-                config.write_text(variant_configuration(configuration_text,
-                                                        os.path.relpath(folder / "lna.spice", ROOT)))
+                configured = variant_configuration(configuration_text, os.path.relpath(folder / "lna.spice", ROOT))
             except SplitError as error:
-                print(f"lagtune.split: {error}", file=sys.stderr)
+                print(f"lagtune.studies.split: {error}", file=sys.stderr)
                 return 2
-            command_line = ["signoff", "sim", os.path.relpath(config, ROOT), "op", "--schematic", "--corner", CORNER,
-                            "--samples", str(args.samples), "-j", str(jobs), "--out", str(folder / "sim")]
-            with open(folder / "sim.log", "w") as log:
-                subprocess.run(command_line, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+            path = runner.configuration_file(folder, "lna", configured)
             try:
-                setattr(result, mode, spread(read_samples(folder / "sim" / "spec" / "op", args.samples)))
-            except SplitError as error:
+                table = runner.simulate(ROOT, path, ["op"], folder, corners=[CORNER], samples=args.samples,
+                                        schematic=True, jobs=jobs)
+                setattr(result, mode, spread(read_samples(table.folder / "sim" / "spec" / "op", args.samples)))
+            except (SplitError, runner.RunnerError) as error:
                 result.problem = str(error)
         results.append(result)
         shown = lambda value: "no value" if value is None else f"{value:.2%}"
-        print(f"lagtune.split: {part}: {result.instances} instances, spread {shown(result.ideal)} with them ideal, "
-              f"{shown(result.alone)} from them alone", flush=True)
+        print(f"lagtune.studies.split: {part}: {result.instances} instances, spread {shown(result.ideal)} "
+              f"with them ideal, {shown(result.alone)} from them alone", flush=True)
 
     report = Path(args.report)
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(text(command, run_name, args.samples, results))
     missing = [result for result in results if result.problem]
     for result in missing:
-        print(f"lagtune.split: {result.part}: {result.problem}", file=sys.stderr)
+        print(f"lagtune.studies.split: {result.part}: {result.problem}", file=sys.stderr)
     return 1 if missing else 0
 
 

@@ -1,13 +1,14 @@
-"""Report of the crossings study from the values that signoff sim wrote."""
+"""Crossings study: signoff sim at the crossed corners, and its report."""
 
 import argparse
-import csv
-import math
+import os
+import shlex
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import configuration, revision
+from .. import configuration, revision
+from . import runner
 
 SPECIFICATION = "specification"
 PROJECT = "project"
@@ -47,6 +48,7 @@ class Row:
     unit: str
     stretch: bool
     values: dict = field(default_factory=dict)
+    reasons: dict = field(default_factory=dict)
 
     def margin(self, value):
         margins = []
@@ -127,43 +129,16 @@ def read_configuration(path, benches, root=None):
 
 
 # Values
-def read_values(path, corners, rows):
-    path = Path(path)
-    if not path.is_file():
-        raise ReportError(f"{path}: no table of values; run signoff sim first")
-    by_name = {row.name: row for row in rows}
-    known = {corner.name for corner in corners}
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        if not reader.fieldnames or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
-            raise ReportError(f"{path}: not signoff's table of values (header {reader.fieldnames})")
-        count = 0
-        for line, entry in enumerate(reader, start=2):
-            if None in entry or any(entry[key] is None for key in ("row", "where", "value")):
-                raise ReportError(f"{path}:{line}: wrong number of fields")
-            row = by_name.get(entry["row"])
-            if row is None:
-                continue
-            where = entry["where"]
-            if where not in known:
-                raise ReportError(f"{path}:{line}: {where!r} is not a corner of the configuration")
-            if entry["netlist"] != "layout":
-                raise ReportError(f"{path}:{line}: {row.name} at {where} is from the "
-                                  f"{entry['netlist'] or 'unnamed'} netlist, not the extracted one")
-            if where in row.values:
-                raise ReportError(f"{path}:{line}: {row.name} at {where} is given twice")
-            text = entry["value"].strip()
-            if not text:
-                row.values[where] = None
-                continue
-            try:
-                value = float(text)
-            except ValueError:
-                raise ReportError(f"{path}:{line}: {row.name} at {where}: {text!r} is not a number") from None
-            row.values[where] = value if math.isfinite(value) else None
-            count += 1
-    if count == 0:
-        raise ReportError(f"{path}: no value of any row that the study reads")
+def fill(table, corners, rows):
+    """Each row's value at each corner from the run's table, and the reason where it has none."""
+    for row in rows:
+        for corner in corners:
+            value, reason = table.result(row.name, corner.name)
+            row.values[corner.name] = value
+            if reason:
+                row.reasons[corner.name] = reason
+    if all(value is None for row in rows for value in row.values.values()):
+        raise ReportError(f"{runner.shown(table.folder)}: no value of any row that the study reads")
 
 
 # Judgement
@@ -187,7 +162,7 @@ def findings(corners, rows):
         for corner in corners:
             value = row.values.get(corner.name)
             if value is None:
-                found.append(f"{row.name} has no value at {corner.name}")
+                found.append(f"{row.name} has no value at {corner.name}: {row.reasons.get(corner.name)}")
                 continue
             if row.stretch or corner.kind == SUPPLY:
                 continue
@@ -217,8 +192,8 @@ def _listed(names):
     return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
-def text(corners, rows, found, run, benches, values_path):
-    lines = [f"<!-- Written by lagtune.crossings from {values_path}; make crossings writes it again. -->",
+def text(command, corners, rows, found, run, benches):
+    lines = [f"<!-- Written by {command}; make crossings writes it again. -->",
              "# Crossings of lna", "",
              "The specification's corners move the MOS, HBT, resistor and MIM models together. "
              "The crossings below move them apart, within the kit's corners, and change the supply by 10% "
@@ -256,28 +231,32 @@ def text(corners, rows, found, run, benches, values_path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m lagtune.crossings")
+    argv = sys.argv[1:] if argv is None else list(argv)
+    parser = argparse.ArgumentParser(prog="python -m lagtune.studies.crossings")
     parser.add_argument("configuration", help="signoff/crossings.toml")
-    parser.add_argument("values", help="values.csv that signoff sim wrote for it")
+    parser.add_argument("out_dir", help="run folder for signoff sim")
     parser.add_argument("report", help="the Markdown report to write")
-    parser.add_argument("--benches", nargs="+", default=["op", "sp", "noise"], help="the benches that were run")
+    parser.add_argument("--benches", nargs="+", default=["op", "sp", "noise"], help="the benches to run")
     args = parser.parse_args(argv)
-    root = Path(args.configuration).resolve().parent.parent
+    command = "python -m lagtune.studies.crossings " + " ".join(shlex.quote(arg) for arg in argv)
+    path = Path(args.configuration).resolve()
+    root = path.parent.parent
 
     try:
-        corners, rows = read_configuration(args.configuration, args.benches, root)
-        read_values(args.values, corners, rows)
-    except ReportError as error:
-        print(f"lagtune.crossings: {error}", file=sys.stderr)
+        corners, rows = read_configuration(path, args.benches, root)
+        table = runner.simulate(root, path, args.benches, args.out_dir, jobs=len(os.sched_getaffinity(0)))
+        fill(table, corners, rows)
+    except (ReportError, runner.RunnerError) as error:
+        print(f"lagtune.studies.crossings: {error}", file=sys.stderr)
         return 2
 
     found = findings(corners, rows)
     report = Path(args.report)
     report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(text(corners, rows, found, revision.name(root), args.benches, args.values))
+    report.write_text(text(command, corners, rows, found, revision.name(root), args.benches))
     for item in found:
-        print(f"lagtune.crossings: {item}", file=sys.stderr)
-    print(f"lagtune.crossings: {len(found)} findings; report in {report}")
+        print(f"lagtune.studies.crossings: {item}", file=sys.stderr)
+    print(f"lagtune.studies.crossings: {len(found)} findings; report in {report}")
     return 1 if found else 0
 
 
