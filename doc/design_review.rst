@@ -119,7 +119,7 @@ Second round, R19 to R24
      - The servo of case C6 is such a loop.
        ``lagtune.loop`` breaks it at the gate of its sensing input and runs .ac from 1 kHz, and the project row ``phase_margin`` requires 45 degrees at every corner.
        The row ``supply_step`` holds the bias 5 to 10 us after VCC steps by 100 mV.
-       CCOMP and RZERO, the compensation parts, are among the sizes of ``lagtune.study``.
+       CCOMP and RZERO, the compensation parts, are among the sizes of the start-up study, ``lagtune.studies.startup``.
        ``tests/test_loop.py`` checks the margin against the closed form of a two-pole loop, and ``tests/test_supply_step.py`` the step figures against a single lag.
    * - R21
      - the S21 three-sigma row fails at the worst crossing
@@ -144,9 +144,9 @@ Second round, R19 to R24
    * - R24
      - a crossing study that edits signoff's decks repeats its runner
      - ``signoff/crossings.toml``, a second sign-off configuration that includes ``signoff/lna.toml`` and lists the crossings as corners.
-       ``make crossings`` runs ``signoff sim`` on the op, sp and noise benches at every corner,
-       and ``lagtune.crossings`` writes the report ``doc/crossings.md`` from signoff's table ``values.csv``.
-       The project writes no runner of its own.
+       ``make crossings`` runs ``lagtune.studies.crossings``, which calls ``signoff sim`` on the op, sp, noise, twotone and loop benches at every corner
+       and writes the report ``doc/crossings.md`` from the table that signoff leaves.
+       The studies' runner, ``lagtune.studies.runner``, only calls ``signoff sim`` and reads what it wrote, and it edits no deck.
 
 Third round, R25 to R27
 -----------------------

@@ -60,7 +60,7 @@ The specification's nine corners move the MOS, HBT, resistor and MIM models toge
 | slow_fast_125 | ss | wcs | bcs | 125 | it gives the least S21 and the highest NF of all cases |
 | fast_slow_m40 | ff | bcs | wcs | -40 | it gives the least K and the greatest \|Δ\|, and the most gain at a low current, where IIP3 is expected to be least |
 
-The study runs outside CI. `make crossings` runs `signoff sim` with the op, sp, noise, twotone and loop benches at every corner of `signoff/crossings.toml`, which includes `signoff/lna.toml` and adds the crossings and the supply cases. `lagtune.crossings` then writes `doc/crossings.md` from signoff's table of values. The crossings are slow transistors against fast passives and the reverse, and slow HBT against fast MOS and the reverse, each at -40, 27 and 125 C, and the MOS corners sf and fs at -40 and 125 C. The report lists every miss of a binding row, every missing value, and every crossing that is worse for a binding row than all the sign-off corners, and the target fails on any of them. The run recorded in `doc/crossings.md`, on 67661bf, found two, both small. VCE at slow_fast_m40 is 1.095 V, 5 mV above the 1.090 V of ff_m40 and far inside the 1.5 V limit. The phase margin at fast HBT with slow MOS at -40 C is 69.54 degrees, 0.22 degrees under the 69.76 degrees of ff_m40 and far above 45 degrees. Both are listed in `signoff/pending` rather than kept as corners, since each corner would cost CI about four CPU minutes. No crossing reads IIP3 below fast_slow_m40. The least is -6.65 dBm at fast HBT with slow MOS at -40 C.
+The study runs outside CI. `make crossings` runs `lagtune.studies.crossings`, which calls `signoff sim` with the op, sp, noise, twotone and loop benches at every corner of `signoff/crossings.toml` and writes `doc/crossings.md` from the table that it leaves. That configuration includes `signoff/lna.toml` and adds the crossings and the supply cases. The crossings are slow transistors against fast passives and the reverse, and slow HBT against fast MOS and the reverse, each at -40, 27 and 125 C, and the MOS corners sf and fs at -40 and 125 C. The report lists every miss of a binding row, every missing value, and every crossing that is worse for a binding row than all the sign-off corners, and the target fails on any of them. The run recorded in `doc/crossings.md`, on 67661bf, found two, both small. VCE at slow_fast_m40 is 1.095 V, 5 mV above the 1.090 V of ff_m40 and far inside the 1.5 V limit. The phase margin at fast HBT with slow MOS at -40 C is 69.54 degrees, 0.22 degrees under the 69.76 degrees of ff_m40 and far above 45 degrees. Both are listed in `signoff/pending` rather than kept as corners, since each corner would cost CI about four CPU minutes. No crossing reads IIP3 below fast_slow_m40. The least is -6.65 dBm at fast HBT with slow MOS at -40 C.
 
 The supply is not a range of the specification, which holds VCC at 3.3 V. The supply cases at 3.0 and 3.6 V, at ss_m40, ss_125 and ff_125, are therefore printed and bind nothing. In the recorded run they held every row. The highest VCE was 1.23 V, at ff_125 with 3.6 V, and the least IIP3 -5.91 dBm, at ss_m40 with 3.0 V. The servo holds the drop across RL when VCC moves, so a low supply comes off the headroom of Q2, as the section on the cold-corner repair shows.
 
@@ -237,7 +237,7 @@ The fault `tie_ring_removed` is a patch to the generator that draws no ring at a
 
 ## Layout study
 
-`make layout-study` draws the layout with one size of `design/lna.toml` scaled by 0.5 or 1.5 and judges each drawing by DRC, LVS and `make ring`. The list in `lagtune.layout_study` holds every size that the generator draws, 90 of them, and leaves out the 15 counts that round back to the design's value, so it runs the design point and 165 scaled points. Each point is built and judged in its own copy of the tracked files. signoff runs with `--only drc,lvs`, whose verdict is SIGNOFF PARTIAL, so the study reads each check from the point's `report.json`, and a missing report, a crash or a time-out fails the point. The study is not part of CI.
+`make layout-study` draws the layout with one size of `design/lna.toml` scaled by 0.5 or 1.5 and judges each drawing by DRC, LVS and `make ring`. The list in `lagtune.studies.layout` holds every size that the generator draws, 90 of them, and leaves out the 15 counts that round back to the design's value, so it runs the design point and 165 scaled points. Each point is built and judged in its own copy of the tracked files. signoff runs with `--only drc,lvs`, whose verdict is SIGNOFF PARTIAL, so the study reads each check from the point's `report.json`, and a missing report, a crash or a time-out fails the point. The study is not part of CI.
 
 A point took about 22 s on its own, with the layout and netlist in 11 s, DRC and LVS in 11 s and the ring check in 1 s, so the whole list runs in about 18 minutes on 4 workers. `doc/layout_study.md` holds the run of 67661bf, which took every point of the list on three workers. It found 142 points clean, 24 refused and none failing. The run of 5c37f3c, before the cold-corner repair, had found 138 clean, 23 refused and none failing. The new refusal is RCAS at half its length of 0.5 um, under the rppd minimum, and both sizes of RSET's rhigh part drew clean at both factors. The refusals name a size under a PCell minimum, an HBT over the model's 10 emitters, a MIM piece over the PCell's 8 pF, or no room for RF over the CF bottom plate, which stops Q1 at 15 instances, CF in 2 pieces and CIN at half width or in one piece.
 
@@ -346,17 +346,20 @@ With today's 74 CPU minutes these would come to about 178, or some 90 minutes of
 |---|---|
 | `design/lna.toml` | the design point |
 | `characterisation/npn13G2.csv` | the npn13G2 sweep at the nine corners, written by `lagtune.device` |
-| `lagtune/` | the design-point reader, circuit, netlist writer, probe lists, layout generator, tie-ring check, device characterisation and optimum search, crossings report, start-up study, layout study in `layout_study.py`, wiring estimate, the benches' post-processing in `measure.py`, the two-pole model of the servo in `servo.py`, the two-tone study, the servo's loop-break bench in `loop.py`, the size of one extracted net's resistor network in `network.py`, the bench times in `timing.py` and the comparison of two runs in `compare.py` |
+| `lagtune/` | the design-point reader, circuit, netlist writer, probe lists, tie-ring check, device characterisation and optimum search, wiring estimate, the benches' post-processing in `measure.py`, the two-pole model of the servo in `servo.py`, the servo's loop-break bench in `loop.py`, the size of one extracted net's resistor network in `network.py`, the bench times in `timing.py` and the comparison of two runs in `compare.py` |
+| `lagtune/layout/` | the layout generator, `python -m lagtune.layout`, in the order of its steps: `geometry.py` (grid, layers, boxes), `variants.py` (size checks and the KLayout pin pass), `footprints.py` (how each device is reached), `placement.py` (device order and rows), `routing.py` (via stacks, channels, tracks and spines), `rings.py` (tie rings), `core.py`, `block.py`, `input_stage.py` and `output_stage.py` (the RF block), `floorplan.py` (the bias rows around the block) and `writer.py` (the wiring GDS and the KLayout assembly pass) |
+| `lagtune/klayout/` | the two scripts that KLayout runs, the pin pass and the assembly |
+| `lagtune/studies/` | the studies outside CI and `runner.py`, which runs `signoff sim` for them and reads its table back |
 | `benches/` | ngspice decks that signoff runs on the extracted netlist: op, sp, band, noise, startup, restart, supply_step, twotone |
 | `signoff/lna.toml` | the sign-off configuration, which includes the specification `signoff/lna.limits.toml` |
 | `signoff/crossings.toml` | the crossings study, run by `make crossings` |
 | `signoff/iip3_3sigma.toml` | the row iip3_3sigma, run by `make iip3-3sigma` |
-| `doc/crossings.md` | the report of the last crossings run, written by `lagtune.crossings` |
-| `doc/startup_study.md` | the report of the last start-up study, written by `lagtune.study` |
-| `doc/layout_study.md` | the report of the last layout study, written by `lagtune.layout_study` |
+| `doc/crossings.md` | the report of the last crossings run, written by `lagtune.studies.crossings` |
+| `doc/startup_study.md` | the report of the last start-up study, written by `lagtune.studies.startup` |
+| `doc/layout_study.md` | the report of the last layout study, written by `lagtune.studies.layout` |
 | `doc/wiring.md` | the wiring estimate and its shift of S21, NF and S11, written by `lagtune.wiring` |
-| `doc/twotone_study.md` | the step and window study of the twotone bench, written by `lagtune.twotone_study` |
-| `doc/bias_split.md` | the bias spread of the schematic by source, written by `lagtune.split` |
+| `doc/twotone_study.md` | the step and window study of the twotone bench, written by `lagtune.studies.twotone` |
+| `doc/bias_split.md` | the bias spread of the schematic by source, written by `lagtune.studies.split` |
 | `doc/vss_network.md` | the study of the extracted VSS network and the variants of its drawing |
 | `signoff/pending` | every row not yet met and every part not yet built |
 | `doc/design_review.rst` | how each finding of the plan's review is answered |
