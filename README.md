@@ -155,7 +155,7 @@ We also scaled each compensation part by 0.5 and 1.5, one at a time, in a copy o
 | RZERO length, 0.5 times | 53.7 degrees | fast_slow_m40 |
 | RZERO length, 1.5 times | 80.1 degrees | ff_m40 |
 
-CCOMP and RZERO are also among the sizes of `make study`, the start-up study. Its report in `doc/startup_study.md` is still the run of 920a270, from before the servo. We ran the study on 258a6bf for the design point and the four points above alone, into `doc/startup_study_servo.md`. The design point, both RZERO points and CCOMP at half length gave every value, with startup_current at most 0.60% and both bias errors under 0.001%. With CCOMP at 1.5 times, ngspice stopped the 1 us ramp at tt_125 and slow_fast_125 with "Timestep too small" at a QA instance, 30 and 32 us into the run. signoff then left the ramp rows out of its table at every corner, so the report reads miss at the other nine corners as well, although their run logs hold values within the limits. We have not traced the stop. It is numerical, of the kind of case C4, and it warns that a longer CCOMP needs a look at the startup bench first.
+CCOMP and RZERO are also among the sizes of `make study`, the start-up study. Its report in `doc/startup_study.md` is still the run of 920a270, from before the servo. We ran the study on 258a6bf for the design point and the four points above alone, into `doc/startup_study_servo.md`. The design point, both RZERO points and CCOMP at half length gave every value, with startup_current at most 0.60% and both bias errors under 0.001%. With CCOMP at 1.5 times, ngspice stopped the 1 us ramp at tt_125 and slow_fast_125 with "Timestep too small" at a QA instance, 30 and 32 us into the run. signoff then left the ramp rows out of its table at every corner, so that report reads miss at the other nine corners as well, although their run logs hold values within the limits. The study now reads such corners from their own runs, as the section on studies describes. On the design of 2195003, `python -m lagtune.studies.startup build/study_ccomp build/study_ccomp.md --points ccomp.l:1.5` gave a value in all 22 runs, so the stop does not recur there. We have not traced it. It is numerical, of the kind of case C4, and it warns that a longer CCOMP needs a look at the startup bench first.
 
 The layout holds the servo's devices in the bias rows, except RSENSE, which lies along the out strap beside RL so that the RF node stays inside the block. Each sg13_hv_nmos now gets a p+ substrate tie beside it, as each sg13_hv_pmos has its n-well tie, since LU.b fails on an NMOS more than 20 um from a tie. `lagtune.ring` reads a lone tie more than 10 um from every Q1 and Q2 instance as a tap of the bias rows, and any other piece without a hole as a break. A ring cut twice far from Q1 and Q2 would therefore read as two taps.
 
@@ -234,6 +234,22 @@ Every ring must be closed, every npn13G2 must lie inside a closed ring, and the 
 In the CI run of 5a7e2f4 the check found three closed rings and no break. The largest contact gap was 0.485 um, at a corner of the block's ring. Every npn13G2 lay inside a closed ring, and the check found the ten instances of Q1 and the one of Q2. The farthest of them from a ring contact was Q2, at 1.32 um, and every ring contact was on VSS. The block's area stayed at 75298 um², since the inner rings fit in gaps that were already there.
 
 The fault `tie_ring_removed` is a patch to the generator that draws no ring at all. signoff plants it, runs `make ring` on the copy and expects the check to print "no closed tie ring".
+
+## Studies
+
+The studies run outside CI, each from its own target, and live in `lagtune/studies/`.
+
+| study | target | module | report |
+|---|---|---|---|
+| crossings | `make crossings` | `lagtune.studies.crossings` | `doc/crossings.md` |
+| start-up | `make study` | `lagtune.studies.startup` | `doc/startup_study.md` |
+| layout | `make layout-study` | `lagtune.studies.layout` | `doc/layout_study.md` |
+| two-tone step and window | `make twotone-study` | `lagtune.studies.twotone` | `doc/twotone_study.md` |
+| bias split | `make split` | `lagtune.studies.split` | `doc/bias_split.md` |
+
+Every study that simulates goes through `lagtune.studies.runner`. It writes the study's configuration into the run folder where the study needs one of its own, calls `signoff sim` from the project's root with its output in `sim.log` and its runs in `sim/` of that folder, and reads the table back run by run. signoff leaves a row out of `values.csv` at every corner when one run of it fails, so the runner reads such a row at each corner from that corner's own run folder. A failed run is then reported at its corner alone, with the reason that signoff printed for it or the ngspice error in its log, and every other corner keeps its value. A missing `values.csv` or `sim.log`, a garbled table, and a figure that a run printed twice, not at all or not as a number give no value and never a pass. `tests/test_runner.py` holds this on a real `signoff sim` run of a deck that stops with an ngspice error at 125 C, kept in `tests/fixtures/runner/`. The layout study calls no `signoff sim`, and it shares only the runner's handling of processes and its copy of the tracked files.
+
+The start-up study on the design point alone, `python -m lagtune.studies.startup build/study build/study/design.md --points design` on a clean clone of 90db6b5, gave a value in all 22 runs at the eleven corners in 7.2 minutes. startup_current was the row nearest its limit at every corner, at most 0.608% at fast_slow_m40. The reports in `doc/` that were written before the studies moved name the old modules, such as `lagtune.study`, in their first line.
 
 ## Layout study
 
