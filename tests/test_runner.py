@@ -204,3 +204,21 @@ def test_case_configuration_runs_the_case_deck():
     assert (CASES / "runner" / "hot_error.sp").is_file()
     _, rows = runner.rows_of(ROOT, CONFIGURATION, ["hot_error"])
     assert rows == {"hot_supply": runner.Row("hot_supply", "hot_error", "supply_ma", "mA")}
+
+
+# Many points at once
+def test_each_keeps_the_order_of_its_items():
+    assert runner.each(lambda item: item * 2, [3, 1, 2], 2, runner.Processes()) == [6, 2, 4]
+
+
+def test_interrupt_stops_every_process_and_gives_no_results():
+    processes = runner.Processes()
+
+    def work(item):
+        if item == 2:
+            raise KeyboardInterrupt
+        return item
+
+    assert runner.each(work, [1, 2, 3], 1, processes) is None
+    assert processes.stopped
+    assert processes.run(["true"], ".", "/dev/null", 1) is None

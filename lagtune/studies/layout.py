@@ -7,10 +7,8 @@ import os
 import re
 import shlex
 import shutil
-import signal
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -448,10 +446,6 @@ def text(command, run_name, workers, cores, design_text, outcomes, every_point):
     return "\n".join(lines) + "\n"
 
 
-def _interrupt(number, frame):
-    raise KeyboardInterrupt
-
-
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     parser = argparse.ArgumentParser(prog="python -m lagtune.studies.layout")
@@ -480,10 +474,7 @@ def main(argv=None):
     for point, reason in left_out:
         print(f"lagtune.studies.layout: {point.name} is left out: it {reason}", file=sys.stderr)
 
-    # Each step has a session of its own, so that a hung one ends as a group. A terminal's
-    # interrupt then reaches none of them, and the study must end them itself.
     processes = runner.Processes()
-    previous = signal.signal(signal.SIGTERM, _interrupt)
     print(f"lagtune.studies.layout: {len(points)} points, {args.workers} at once, in {out_dir}", flush=True)
 
     def one(scaled_point):
@@ -494,17 +485,10 @@ def main(argv=None):
                   + (f" ({detail})" if detail else "") + f", {outcome.total_seconds:.0f} s", flush=True)
         return outcome
 
-    with ThreadPoolExecutor(max_workers=args.workers) as pool:
-        futures = [pool.submit(one, scaled_point) for scaled_point in points]
-        try:
-            outcomes = [future.result() for future in futures]
-        except KeyboardInterrupt:
-            processes.stop()
-            pool.shutdown(cancel_futures=True)
-            print("lagtune.studies.layout: stopped; no report written", file=sys.stderr)
-            return 130
-        finally:
-            signal.signal(signal.SIGTERM, previous)
+    outcomes = runner.each(one, points, args.workers, processes)
+    if outcomes is None:
+        print("lagtune.studies.layout: stopped; no report written", file=sys.stderr)
+        return 130
 
     report = Path(args.report)
     report.parent.mkdir(parents=True, exist_ok=True)

@@ -8,6 +8,7 @@ import shutil
 import signal
 import subprocess
 import threading
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -87,6 +88,28 @@ class Processes:
             groups = list(self.groups)
         for group in groups:
             self.end(group)
+
+
+def _interrupt(number, frame):
+    raise KeyboardInterrupt
+
+
+def each(work, items, workers, processes):
+    """work(item) for every item, so many at once; None when the study was stopped.
+
+    Each run has a session of its own, so that a hung one ends as a group. A terminal's interrupt
+    then reaches none of them, and the study must end them itself."""
+    previous = signal.signal(signal.SIGTERM, _interrupt)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(work, item) for item in items]
+        try:
+            return [future.result() for future in futures]
+        except KeyboardInterrupt:
+            processes.stop()
+            pool.shutdown(cancel_futures=True)
+            return None
+        finally:
+            signal.signal(signal.SIGTERM, previous)
 
 
 def snapshot(root, folder):

@@ -5,10 +5,8 @@ import math
 import os
 import shlex
 import shutil
-import signal
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -307,10 +305,6 @@ def prepare(root, names):
     return points, corners, rows, design_text
 
 
-def _interrupt(number, frame):
-    raise KeyboardInterrupt
-
-
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     parser = argparse.ArgumentParser(prog="python -m lagtune.studies.startup")
@@ -335,10 +329,7 @@ def main(argv=None):
         print(f"lagtune.studies.startup: {error}", file=sys.stderr)
         return 2
 
-    # Each run has a session of its own, so that a hung one ends as a group. A terminal's
-    # interrupt then reaches none of them, and the study must end them itself.
     processes = runner.Processes()
-    previous = signal.signal(signal.SIGTERM, _interrupt)
     print(f"lagtune.studies.startup: {len(points)} points, {POINTS_AT_ONCE} at once, in {out_dir}", flush=True)
 
     def one(point):
@@ -351,17 +342,10 @@ def main(argv=None):
               f"{len(done)} runs gave a value", flush=True)
         return outcome, done
 
-    with ThreadPoolExecutor(max_workers=POINTS_AT_ONCE) as pool:
-        futures = [pool.submit(one, point) for point in points]
-        try:
-            results = [future.result() for future in futures]
-        except KeyboardInterrupt:
-            processes.stop()
-            pool.shutdown(cancel_futures=True)
-            print("lagtune.studies.startup: stopped; no report written", file=sys.stderr)
-            return 130
-        finally:
-            signal.signal(signal.SIGTERM, previous)
+    results = runner.each(one, points, POINTS_AT_ONCE, processes)
+    if results is None:
+        print("lagtune.studies.startup: stopped; no report written", file=sys.stderr)
+        return 130
 
     # Report
     outcomes = [outcome for outcome, _ in results]
