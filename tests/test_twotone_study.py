@@ -1,3 +1,5 @@
+import tomllib
+
 import pytest
 
 from conftest import ROOT
@@ -59,3 +61,12 @@ def test_a_corner_without_a_value_is_a_miss():
     worst, misses = study.agreement(runs({"tt_27": (-6.0, None)}))
     assert worst is None
     assert misses and "gave no IIP3" in misses[0]
+
+
+def test_only_the_reference_gets_a_longer_limit():
+    variants = study.variants(study.read_deck(DECK))
+    decks = {f"twotone_{variant.name}": f"build/{variant.name}.sp" for variant in variants}
+    tables = tomllib.loads(study.configuration(decks))["bench"]
+    limits = {table["name"]: table.get("minutes") for table in tables}
+    assert limits == {"twotone_reference": study.REFERENCE_MINUTES, "twotone_chosen": None,
+                      "twotone_coarse": None, "twotone_early": None}

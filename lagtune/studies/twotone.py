@@ -20,6 +20,10 @@ POST = ".venv/bin/python -m lagtune.measure twotone"
 # The chosen deck must agree with the reference within this at every corner of the study.
 AGREEMENT_DB = 0.1
 
+# The 1 ps reference took 28 minutes at tt_27 on the servo's extracted netlist and ran past
+# signoff's 30 minutes at ss_m40, so its bench gets a longer limit of its own.
+REFERENCE_MINUTES = 120
+
 SETTINGS = ("step_s", "settle_s", "window_s")
 
 
@@ -71,6 +75,8 @@ def configuration(decks):
              f'include = "{CONFIGURATION}"']
     for name, deck in decks.items():
         lines += ["", "[[bench]]", f'name = "{name}"', f'deck = "{deck}"', f'post = "{POST}"']
+        if name == "twotone_reference":
+            lines.append(f"minutes = {REFERENCE_MINUTES}")
     return "\n".join(lines) + "\n"
 
 
