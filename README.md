@@ -209,12 +209,19 @@ The sense node and the thermal node of the sense HBT are therefore not the cause
 
 The run fails when a tone or a product moves by more than 0.1 dB from one window to the next, because the bias has then not settled (review R6), or when the IM3 slope between the levels is not 3 within 0.3. The same deck runs .op, .ac and .noise at 2.45 GHz, and the post script computes the figure of merit G·IIP3·f/((F - 1)·P_DC) of equation 4.5.1 from that run, with G and F as ratios, IIP3 and P_DC in mW and f in GHz. `lagtune.measure` also has the bandwidth form of equation 4.7.2. The bench does not print it, since the specification has no row for it.
 
-The architecture and review R6 asked for 50 ns windows, so that each IM3 product lies five bins from its tone. We use 10 ns, because in a coherent window a product needs no guard bins, and the drift that R6 feared is small here. `make twotone-study` ran the deck on 0bd093d against a 1 ps reference with two 50 ns windows after 60 ns, on the extracted netlist at tt_27 and ss_m40, together with a step of 8 ps and a settling time of 10 ns. The chosen deck lies within 0.02 dB of the reference and takes about a tenth of its time. The other two variants lie as close, so the figure does not hang on the step or the settling time. `doc/twotone_study.md` holds the run. Since the bias servo the deck takes the study's coarse step of 8 ps, which lay within 0.006 dB of the reference, because each step of the larger extracted netlist takes about 2.6 times as long. At tt_27 and fast_slow_m40 the two steps gave IIP3 within 0.002 dB of each other on the servo's design point.
+The architecture and review R6 asked for 50 ns windows, so that each IM3 product lies five bins from its tone. We use 10 ns, because in a coherent window a product needs no guard bins, and the drift that R6 feared is small here. `make twotone-study` ran the deck on 0bd093d against a 1 ps reference with two 50 ns windows after 60 ns, on the extracted netlist at tt_27 and ss_m40, together with a step of 8 ps and a settling time of 10 ns. The chosen deck lies within 0.02 dB of the reference and takes about a tenth of its time. The other two variants lie as close, so the figure does not hang on the step or the settling time. Since the bias servo the deck takes the study's coarse step of 8 ps, which lay within 0.006 dB of the reference, because each step of the larger extracted netlist takes about 2.6 times as long. At tt_27 and fast_slow_m40 the two steps gave IIP3 within 0.002 dB of each other on the servo's design point.
 
 | variant | IIP3 at tt_27 | IIP3 at ss_m40 | run time at tt_27 |
 |---|---|---|---|
 | reference, 1 ps, two 50 ns windows after 60 ns | -6.241 dBm | -8.129 dBm | 671 s |
 | chosen, 4 ps, two 10 ns windows after 20 ns | -6.223 dBm | -8.117 dBm | 64 s |
+
+The study ran again on 9342899, on the design of the cold-corner repair and with the deck's 8 ps steps, and `doc/twotone_study.md` holds that run. The chosen deck lies within 0.004 dB of the reference at both corners and took about 5% of its time. The reference took 1769 s at tt_27 and 2428 s at ss_m40 with six runs at once. In the run before, on 90db6b5, it ran past signoff's 30 minutes a run at ss_m40, so the study now gives its bench 120 minutes.
+
+| variant | IIP3 at tt_27 | IIP3 at ss_m40 | run time at tt_27 |
+|---|---|---|---|
+| reference, 1 ps, two 50 ns windows after 60 ns | -5.169 dBm | -5.909 dBm | 1769 s |
+| chosen, 8 ps, two 10 ns windows after 20 ns | -5.173 dBm | -5.907 dBm | 97 s |
 
 One corner of the twotone bench took 60 s of ngspice time on one core, and 71 s with the extraction, in a `signoff sim` run of tt_27 alone with `-j 1` on a clean clone of 0bd093d. On the servo's netlist a corner took 101 s at 8 ps in the CI run of d65c586. Thirty mismatch samples at one corner would then take about 25 minutes on two cores, and that does not fit beside the rest of CI, so the row iip3_3sigma runs outside it.
 

@@ -1,19 +1,19 @@
-<!-- Written by lagtune.twotone_study (make twotone-study); edit the generator, not this file. -->
+<!-- Written by lagtune.studies.twotone (make twotone-study); edit the generator, not this file. -->
 
 # Two-tone step and window study
 
-We ran the twotone bench of benches/twotone.sp with four sets of step and window lengths, on the extracted netlist of commit 0bd093d, at tt_27 and ss_m40. The command was `python -m lagtune.twotone_study build/twotone_study doc/twotone_study.md`, and it ran each variant as a bench of its own through `signoff sim`, one run on each core. The reference is a 1 ps run with two 50 ns windows after 60 ns. Each run measures IIP3 at both input levels and reports the least of the four figures, two IM3 products at two levels.
+We ran the twotone bench of benches/twotone.sp with four sets of step and window lengths, on the extracted netlist of commit 9342899, at tt_27 and ss_m40. The command was `python -m lagtune.studies.twotone build/twotone_study doc/twotone_study.md`, and it ran each variant as a bench of its own through `signoff sim`, one run on each core. The reference is a 1 ps run with two 50 ns windows after 60 ns. Each run measures IIP3 at both input levels and reports the least of the four figures, two IM3 products at two levels.
 
 | variant | step | settling | window | corner | IIP3 | from the reference | run time |
 |---|---|---|---|---|---|---|---|
-| reference | 1 ps | 60 ns | 50 ns | tt_27 | -6.241 dBm |  | 671 s |
-| reference | 1 ps | 60 ns | 50 ns | ss_m40 | -8.129 dBm |  | 598 s |
-| chosen | 4 ps | 20 ns | 10 ns | tt_27 | -6.223 dBm | +0.018 dB | 64 s |
-| chosen | 4 ps | 20 ns | 10 ns | ss_m40 | -8.117 dBm | +0.012 dB | 54 s |
-| coarse | 8 ps | 20 ns | 10 ns | tt_27 | -6.244 dBm | -0.003 dB | 46 s |
-| coarse | 8 ps | 20 ns | 10 ns | ss_m40 | -8.135 dBm | -0.006 dB | 37 s |
-| early | 4 ps | 10 ns | 10 ns | tt_27 | -6.223 dBm | +0.018 dB | 53 s |
-| early | 4 ps | 10 ns | 10 ns | ss_m40 | -8.117 dBm | +0.012 dB | 45 s |
+| reference | 1 ps | 60 ns | 50 ns | tt_27 | -5.169 dBm |  | 1769 s |
+| reference | 1 ps | 60 ns | 50 ns | ss_m40 | -5.909 dBm |  | 2428 s |
+| chosen | 8 ps | 20 ns | 10 ns | tt_27 | -5.173 dBm | -0.004 dB | 97 s |
+| chosen | 8 ps | 20 ns | 10 ns | ss_m40 | -5.907 dBm | +0.003 dB | 122 s |
+| coarse | 16 ps | 20 ns | 10 ns | tt_27 | -5.168 dBm | +0.001 dB | 65 s |
+| coarse | 16 ps | 20 ns | 10 ns | ss_m40 | -5.904 dBm | +0.005 dB | 84 s |
+| early | 8 ps | 10 ns | 10 ns | tt_27 | -5.173 dBm | -0.004 dB | 86 s |
+| early | 8 ps | 10 ns | 10 ns | ss_m40 | -5.907 dBm | +0.002 dB | 114 s |
 
 ## Each level and product
 
@@ -21,26 +21,26 @@ IIP3 from each IM3 product against the tone beside it, in the last window, and t
 
 | variant | corner | level | lower product | upper product | drift |
 |---|---|---|---|---|---|
-| reference | tt_27 | -40 dBm | -6.103 dBm | -6.196 dBm | 0.0135 dB |
-| reference | tt_27 | -35 dBm | -6.137 dBm | -6.241 dBm | 0.0068 dB |
-| reference | ss_m40 | -40 dBm | -7.974 dBm | -8.073 dBm | 0.0102 dB |
-| reference | ss_m40 | -35 dBm | -8.022 dBm | -8.129 dBm | 0.0048 dB |
-| chosen | tt_27 | -40 dBm | -6.059 dBm | -6.165 dBm | 0.0030 dB |
-| chosen | tt_27 | -35 dBm | -6.116 dBm | -6.223 dBm | 0.0005 dB |
-| chosen | ss_m40 | -40 dBm | -7.937 dBm | -8.048 dBm | 0.0021 dB |
-| chosen | ss_m40 | -35 dBm | -8.008 dBm | -8.117 dBm | 0.0007 dB |
-| coarse | tt_27 | -40 dBm | -6.086 dBm | -6.199 dBm | 0.0014 dB |
-| coarse | tt_27 | -35 dBm | -6.139 dBm | -6.244 dBm | 0.0007 dB |
-| coarse | ss_m40 | -40 dBm | -7.976 dBm | -8.079 dBm | 0.0008 dB |
-| coarse | ss_m40 | -35 dBm | -8.026 dBm | -8.135 dBm | 0.0008 dB |
-| early | tt_27 | -40 dBm | -6.059 dBm | -6.164 dBm | 0.0075 dB |
-| early | tt_27 | -35 dBm | -6.116 dBm | -6.223 dBm | 0.0008 dB |
-| early | ss_m40 | -40 dBm | -7.937 dBm | -8.047 dBm | 0.0044 dB |
-| early | ss_m40 | -35 dBm | -8.008 dBm | -8.117 dBm | 0.0007 dB |
+| reference | tt_27 | -40 dBm | -5.054 dBm | -5.129 dBm | 0.0176 dB |
+| reference | tt_27 | -35 dBm | -5.088 dBm | -5.169 dBm | 0.0082 dB |
+| reference | ss_m40 | -40 dBm | -5.787 dBm | -5.854 dBm | 0.0152 dB |
+| reference | ss_m40 | -35 dBm | -5.838 dBm | -5.909 dBm | 0.0086 dB |
+| chosen | tt_27 | -40 dBm | -5.079 dBm | -5.161 dBm | 0.0042 dB |
+| chosen | tt_27 | -35 dBm | -5.085 dBm | -5.173 dBm | 0.0011 dB |
+| chosen | ss_m40 | -40 dBm | -5.798 dBm | -5.871 dBm | 0.0057 dB |
+| chosen | ss_m40 | -35 dBm | -5.831 dBm | -5.907 dBm | 0.0006 dB |
+| coarse | tt_27 | -40 dBm | -5.058 dBm | -5.141 dBm | 0.0033 dB |
+| coarse | tt_27 | -35 dBm | -5.081 dBm | -5.168 dBm | 0.0012 dB |
+| coarse | ss_m40 | -40 dBm | -5.784 dBm | -5.857 dBm | 0.0049 dB |
+| coarse | ss_m40 | -35 dBm | -5.827 dBm | -5.904 dBm | 0.0006 dB |
+| early | tt_27 | -40 dBm | -5.077 dBm | -5.162 dBm | 0.0076 dB |
+| early | tt_27 | -35 dBm | -5.085 dBm | -5.173 dBm | 0.0017 dB |
+| early | ss_m40 | -40 dBm | -5.796 dBm | -5.868 dBm | 0.0041 dB |
+| early | ss_m40 | -35 dBm | -5.830 dBm | -5.907 dBm | 0.0009 dB |
 
 ## Result
 
-The chosen deck lies at most 0.018 dB from the reference, at tt_27, against the study's bound of 0.1 dB.
-Its runs took 9% of the reference's time.
+The chosen deck lies at most 0.004 dB from the reference, at tt_27, against the study's bound of 0.1 dB.
+Its runs took 5% of the reference's time.
 
 No run missed.
