@@ -302,7 +302,7 @@ The CI run of cde666c took 2,859 s, 2,774 s of them in signoff, and that of 7e3f
 
 The CI run of d84d3dc, which adds the row supply_settling and the fault rzero_shorted, took 2,890 s on two cores, 2,740 s of them in signoff, with 80.6 CPU minutes in the benches. supply_step read 40.1 s a run against 32.0 s. Its deck now writes the waveform for a post script, but the load of the other cores also moved twotone to 131.5 s a run with no change to its deck, and we have not split the two. The fault rzero_shorted builds and extracts a copy and runs the loop bench at the eleven corners, which the table leaves out like the other faults.
 
-The CI run of c3c6618 took 2,982 s on two cores, with 83.3 CPU minutes of benches. That of 67661bf, after the cold-corner repair, took 2,199 s, 2,031 s of them in signoff, with 59.3 CPU minutes of benches, and a twotone run took 92.3 s against 136.3 s. No deck changed between the two. The design point did, and other runs used the other cores of the machine in both, so we have not split how much of the gain each gave, and the next CI run may take longer again.
+The CI run of c3c6618 took 2,982 s on two cores, with 83.3 CPU minutes of benches. That of 67661bf, after the cold-corner repair, took 2,199 s, 2,031 s of them in signoff, with 59.3 CPU minutes of benches, and a twotone run took 92.3 s against 136.3 s. No deck changed between the two. The design point did, and other runs used the other cores of the machine in both, so we have not split how much of the gain each gave, and the next CI run may take longer again. The CI run of 90db6b5, which moved the layout generator into a package and the studies onto one runner and changed no deck or drawn shape, took 2,538 s, 2,371 s of them in signoff, with 68.4 CPU minutes of benches and 112.4 s a twotone run, while a two-tone study used six other cores.
 
 The operating points and the transients take the time. Every operating point first runs 500 plain Newton iterations, which failed in all 268 runs of a sign-off on cde666c, and gmin stepping then found the point at tt_27 in about 2,700 more. The transients of the startup, twotone, restart and supply_step benches take most of the rest. Both run slowly on the extracted netlist, whose VSS network fills in the matrix.
 
