@@ -14,7 +14,7 @@ from pathlib import Path
 
 from .. import revision
 from . import runner
-from .points import ASSIGNMENT, DESIGN, Point, StudyError, edit, size_value
+from .points import ASSIGNMENT, DESIGN, Point, StudyError, edit, parse, size_value
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIGURATION = "signoff/lna.toml"
@@ -156,25 +156,7 @@ def scaled(design_text, size, factor):
 def plan(design_text, names=None):
     """The points to run, each with its design text, and the points of the list left out with the reason."""
     every = [Point()] + [Point(size, factor) for size in SIZES for factor in FACTORS]
-    if names:
-        wanted = []
-        for text in names:
-            if text == "design":
-                selected = [Point()]
-            else:
-                size, colon, factor_text = text.partition(":")
-                if size not in SIZES:
-                    raise StudyError(f"{size!r} is not a size of the study")
-                try:
-                    factors = [float(factor_text)] if colon else list(FACTORS)
-                except ValueError:
-                    raise StudyError(f"{text}: {factor_text!r} is not a factor") from None
-                if any(factor not in FACTORS for factor in factors):
-                    raise StudyError(f"{text}: the factors of the study are {' and '.join(map(str, FACTORS))}")
-                selected = [Point(size, factor) for factor in factors]
-            wanted += [point for point in selected if point not in wanted]
-    else:
-        wanted = every
+    wanted = parse(names, SIZES, FACTORS, any_factor=False) if names else every
 
     points, left_out = [], []
     for point in wanted:

@@ -30,6 +30,31 @@ class Point:
         return "design" if self.size is None else f"{self.size}_x{self.factor:g}"
 
 
+def parse(names, sizes, factors, any_factor):
+    """Points from names: design, a size of the study at each of its factors, or SIZE:FACTOR.
+
+    With any_factor a point may take any factor above zero, else only the study's own."""
+    points = []
+    for text in names:
+        if text == "design":
+            selected = [Point()]
+        else:
+            size, colon, factor_text = text.partition(":")
+            if size not in sizes:
+                raise StudyError(f"{size!r} is not a size of the study; the sizes are {', '.join(sizes)}")
+            try:
+                chosen = [float(factor_text)] if colon else list(factors)
+            except ValueError:
+                raise StudyError(f"{text}: {factor_text!r} is not a factor") from None
+            if any_factor and not all(math.isfinite(factor) and factor > 0 for factor in chosen):
+                raise StudyError(f"{text}: the factor must be above zero")
+            if not any_factor and any(factor not in factors for factor in chosen):
+                raise StudyError(f"{text}: the factors of the study are {' and '.join(map(str, factors))}")
+            selected = [Point(size, factor) for factor in chosen]
+        points += [point for point in selected if point not in points]
+    return points
+
+
 def _format(value):
     text = f"{value:.10g}"
     return text if "." in text or "e" in text else text + ".0"

@@ -1,7 +1,6 @@
 """Start-up study: the start-up benches on the design point and on single sizes scaled."""
 
 import argparse
-import math
 import os
 import shlex
 import shutil
@@ -12,7 +11,7 @@ from pathlib import Path
 
 from .. import configuration, revision
 from . import runner
-from .points import DESIGN, Point, StudyError, edit, size_value
+from .points import DESIGN, Point, StudyError, edit, parse, size_value
 from .runner import RunnerError, shown
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -88,28 +87,7 @@ def all_points():
 
 def parse_points(names):
     """Points from names: design, a size of the study for both factors, or SIZE:FACTOR."""
-    if not names:
-        return all_points()
-    points = []
-    for text in names:
-        if text == "design":
-            selected = [Point()]
-        else:
-            size, colon, factor_text = text.partition(":")
-            if size not in SIZES:
-                raise StudyError(f"{size!r} is not a size of the study; the sizes are {', '.join(SIZES)}")
-            if not colon:
-                selected = [Point(size, factor) for factor in FACTORS]
-            else:
-                try:
-                    factor = float(factor_text)
-                except ValueError:
-                    raise StudyError(f"{text}: {factor_text!r} is not a factor") from None
-                if not math.isfinite(factor) or factor <= 0:
-                    raise StudyError(f"{text}: the factor must be above zero")
-                selected = [Point(size, factor)]
-        points += [point for point in selected if point not in points]
-    return points
+    return parse(names, SIZES, FACTORS, any_factor=True) if names else all_points()
 
 
 # Configuration
