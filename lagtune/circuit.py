@@ -101,13 +101,11 @@ def devices(design):
     out.append(_mos("xn1", "sg13_hv_nmos", d["ncascode"], "vpg", "vcas", "qbc", "VSS", "ptat"))
     for k in range(1, d["qa"]["instances"] + 1):
         out.append(_hbt(f"xqa_{k}", d["qa"], "qa", "qa", "VSS", "ptat"))
+    # Each QB instance has its own PTAT resistor beside it, so that no route of a shared
+    # emitter net lies in series with the resistor that sets the unit
     for k in range(1, d["qb"]["instances"] + 1):
-        out.append(_hbt(f"xqb_{k}", d["qb"], "qbc", "qa", "qbe", "ptat"))
-    if "rptat_sil" in d:
-        out.append(_resistor("xrptat", d["rptat"], "qbe", "qbs", "ptat"))
-        out.append(_resistor("xrptat_sil", d["rptat_sil"], "qbs", "VSS", "ptat", cell="rsil"))
-    else:
-        out.append(_resistor("xrptat", d["rptat"], "qbe", "VSS", "ptat"))
+        out.append(_hbt(f"xqb_{k}", d["qb"], "qbc", "qa", f"qbe_{k}", "ptat"))
+        out.append(_resistor(f"xrptat_{k}", d["rptat"], f"qbe_{k}", "VSS", "ptat"))
 
     # Mirror outputs
     out.append(_mos("xp3", "sg13_hv_pmos", mirror, "vref", "vpg", "VCC", "VCC", "ptat",
@@ -116,16 +114,16 @@ def devices(design):
                     mirror["cas_units"]))
 
     # Bias servo. The pair compares the drop across RL, sensed through RSENSE, with the drop
-    # that one PTAT unit makes across RSET, and the injector adds current into vref.
+    # that one PTAT unit makes across RSET and a VBE multiplier, and the injector adds current
+    # into vref.
     out.append(_mos("xp5", "sg13_hv_pmos", mirror, "nsink", "vpg", "VCC", "VCC", "servo",
                     mirror["sink_units"]))
     out.append(_mos("xns1", "sg13_hv_nmos", d["sink"], "nsink", "nsink", "VSS", "VSS", "servo"))
     out.append(_mos("xns2", "sg13_hv_nmos", d["sink"], "set", "nsink", "VSS", "VSS", "servo"))
-    if "rset_high" in d:
-        out.append(_resistor("xrset", d["rset"], "VCC", "seth", "servo"))
-        out.append(_resistor("xrset_high", d["rset_high"], "seth", "set", "servo", cell="rhigh"))
-    else:
-        out.append(_resistor("xrset", d["rset"], "VCC", "set", "servo"))
+    out.append(_resistor("xrset", d["rset"], "VCC", "seth", "servo"))
+    out.append(_hbt("xqvbe", d["qvbe"], "seth", "vbeb", "set", "servo"))
+    out.append(_resistor("xrvbe_top", d["rvbe_top"], "seth", "vbeb", "servo"))
+    out.append(_resistor("xrvbe_bottom", d["rvbe_bottom"], "vbeb", "set", "servo"))
     out.append(_resistor("xrsense", d["rsense"], "out", "sense", "servo"))
     out.append(_mos("xnt", "sg13_hv_nmos", d["servo_tail"], "tail", "nsink", "VSS", "VSS", "servo"))
     out.append(_mos("xna", "sg13_hv_nmos", d["servo_pair"], "pd", "set", "tail", "VSS", "servo"))

@@ -11,7 +11,6 @@ KIT = "ihp-sg13g2"
 # PCell minimums in um (SG13_dev), and the MIM limit
 RPPD_MIN_W = 0.5
 RPPD_MIN_L = 0.5
-RHIGH_MIN_L = 0.96
 CMIM_MIN = 1.14
 CMIM_MAX_PF = 8.0
 CMIM_FF_PER_UM2 = 1.5
@@ -20,12 +19,13 @@ PMOS_HV_MIN_L = 0.40
 MOS_MIN_W = 0.30
 NPN_MAX_NX = 10
 
-RESISTORS = ("rl", "rf", "rb", "rbc", "rptat", "rcas", "rstab", "rset", "rsense", "rzero", "rinject")
+RESISTORS = ("rl", "rf", "rb", "rbc", "rptat", "rcas", "rstab", "rset", "rvbe_top", "rvbe_bottom", "rsense",
+             "rzero", "rinject")
 CAPACITORS = ("cin", "cf", "cout", "cref", "ccas", "ccomp")
-HBTS = ("q1", "q2", "qr", "qa", "qb", "qcas", "qsense")
+HBTS = ("q1", "q2", "qr", "qa", "qb", "qcas", "qsense", "qvbe")
 
 # Sections a design may leave out: no emitter resistor, or no start-up injector
-OPTIONAL = ("re", "rer", "rptat_sil", "rset_high", "startup_inject")
+OPTIONAL = ("re", "rer", "startup_inject")
 
 
 class DesignError(Exception):
@@ -79,12 +79,12 @@ def check(data, where="design"):
         if name in ("q1", "q2", "qa", "qb", "qr"):
             _number(section, "instances", f"[{name}]", 1, integer=True)
 
-    for name in RESISTORS + ("re", "rer", "rptat_sil", "rset_high"):
+    for name in RESISTORS + ("re", "rer"):
         if name in OPTIONAL and name not in data:
             continue
         section = _section(data, name, where)
         _number(section, "w", f"[{name}]", RPPD_MIN_W)
-        _number(section, "l", f"[{name}]", RHIGH_MIN_L if name == "rset_high" else RPPD_MIN_L)
+        _number(section, "l", f"[{name}]", RPPD_MIN_L)
     if _section(data, "rf", where)["w"] < 1.0:
         raise DesignError("[rf].w must be at least 1.0 um, so that a halved RF is still a legal PCell")
 

@@ -5,6 +5,7 @@ import sys
 from . import circuit, design
 
 TOP_NETS = {"VSS": "0", "VCC": "vcc", "RFIN": "rfin", "RFOUT": "rfout"}
+COPY_DROP = 0.25
 
 
 def node(net):
@@ -62,24 +63,55 @@ def names(point):
     ])
 
 
+def _degenerated(point):
+    """Emitter nets that reach VSS through one resistor and meet nothing else."""
+    devices = circuit.devices(point)
+    emitters = {device.nets["e"] for device in devices if device.cell == "npn13G2"}
+    found = set()
+    for net in emitters - {"VSS"}:
+        others = [device for device in devices if net in device.nets.values()
+                  and not (device.cell == "npn13G2" and device.nets["e"] == net)]
+        if len(others) == 1 and others[0].cell in circuit.RESISTOR_CELLS and "VSS" in others[0].nets.values():
+            found.add(net)
+    return found
+
+
 def _collector_emitter(point):
     """One VCE expression for each distinct pair of collector and emitter nets.
 
-    Q1's emitter nets are alike and lose their names in extraction, so Q1 is read from its
-    collector to VSS. That is high by the few millivolts across RE, which is safe for a maximum.
+    An emitter with its own resistor to VSS, such as each Q1 and QB instance has, is read as VSS,
+    since such nets are alike and lose their names in extraction. That is high by the drop across
+    the resistor, at most a few tens of millivolts, which is safe for a maximum.
     """
-    q1_emitters = {device.nets["e"] for device in _named(circuit.hbts(point), "xq1_")}
+    degenerated = _degenerated(point)
     pairs = {}
     for device in circuit.hbts(point):
-        emitter = "VSS" if device.nets["e"] in q1_emitters else device.nets["e"]
+        emitter = "VSS" if device.nets["e"] in degenerated else device.nets["e"]
         pairs.setdefault((device.nets["c"], emitter), device.name[1:])
     return pairs
+
+
+def injector_copy(point):
+    """Netlist lines of a copy of RINJECT at a fixed drop, whose current gives its resistance.
+
+    The copy has the kit's model at the run's corner and temperature, so the figure needs no sheet
+    resistance from us. A copy driven by the drop itself through a VCVS kept the operating point
+    at ss_125 from converging, so it runs at 0.25 V, and the model is linear to 10 ppm between
+    0.1 and 0.4 V. In a mismatch run the copy draws its own sample, which adds about 1% to the
+    figure's spread.
+    """
+    size = point["rinject"]
+    return ["* copy of RINJECT for the injector current",
+            f"vinject_copy inject_copy 0 {COPY_DROP}",
+            f"xinject_copy inject_copy 0 0 rppd w={size['w']:g}u l={size['l']:g}u"]
 
 
 def text(point):
     pairs = _collector_emitter(point)
     lines = [f"* op probes: written by lagtune.probes for {len(pairs)} collector-emitter pairs, do not edit",
+             *injector_copy(point),
              ".control",
+             f"let inject_ua = (v(vcc) - v(xdut.inject))*(-i(vinject_copy))/{COPY_DROP}*1e6",
              f"let bias_ma = {bias_current(point)}*1000"]
 
     for (collector, emitter), name in pairs.items():
@@ -93,7 +125,7 @@ def text(point):
     q1 = pairs[(_named(hbts, "xq1_")[0].nets["c"], "VSS")]
     q2 = pairs[tuple(_named(hbts, "xq2_")[0].nets[t] for t in "ce")]
     lines += [f"let vce_q1_v = vce_{q1}", f"let vce_q2_v = vce_{q2}",
-              "print bias_ma vce_max_v vce_q1_v vce_q2_v", ".endc", ""]
+              "print bias_ma inject_ua vce_max_v vce_q1_v vce_q2_v", ".endc", ""]
     return "\n".join(lines)
 
 
