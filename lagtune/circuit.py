@@ -101,11 +101,12 @@ def devices(design):
     out.append(_mos("xn1", "sg13_hv_nmos", d["ncascode"], "vpg", "vcas", "qbc", "VSS", "ptat"))
     for k in range(1, d["qa"]["instances"] + 1):
         out.append(_hbt(f"xqa_{k}", d["qa"], "qa", "qa", "VSS", "ptat"))
-    # Each QB instance has its own PTAT resistor beside it, so that no route of a shared
-    # emitter net lies in series with the resistor that sets the unit
+    # One PTAT resistor beside each QB instance, so that each carries its own instance's current
+    # and the route of qbe between them carries little. With a net of its own for each
+    # emitter, gmin and source stepping found no operating point at slow_fast_125.
     for k in range(1, d["qb"]["instances"] + 1):
-        out.append(_hbt(f"xqb_{k}", d["qb"], "qbc", "qa", f"qbe_{k}", "ptat"))
-        out.append(_resistor(f"xrptat_{k}", d["rptat"], f"qbe_{k}", "VSS", "ptat"))
+        out.append(_hbt(f"xqb_{k}", d["qb"], "qbc", "qa", "qbe", "ptat"))
+        out.append(_resistor(f"xrptat_{k}", d["rptat"], "qbe", "VSS", "ptat"))
 
     # Mirror outputs
     out.append(_mos("xp3", "sg13_hv_pmos", mirror, "vref", "vpg", "VCC", "VCC", "ptat",

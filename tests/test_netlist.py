@@ -10,9 +10,6 @@ from lagtune import circuit, design, netlist
 # The device table of the architecture
 KIT_CELLS = {"npn13G2", "rppd", "rsil", "cap_cmim", "sg13_hv_nmos", "sg13_hv_pmos"}
 
-# Departures from that table, by instance, which the README gives with their reasons
-DEPARTURES = {"xrset_high": "rhigh"}
-
 
 def emitter_resistor_toggled():
     """The committed point with RE taken out, or put in where it has none, and CIN in three pieces."""
@@ -67,10 +64,8 @@ def kit_subcircuits():
     return names
 
 
-def foreign(body, cells=KIT_CELLS, departures=DEPARTURES):
-    return [line for line in element_lines(body)
-            if line[0].lower() != "x"
-            or (parse(line)[1] not in cells and departures.get(parse(line)[0]) != parse(line)[1])]
+def foreign(body, cells=KIT_CELLS):
+    return [line for line in element_lines(body) if line[0].lower() != "x" or parse(line)[1] not in cells]
 
 
 def multiplied(body):
@@ -80,8 +75,8 @@ def multiplied(body):
 def test_only_kit_subcircuits(written):
     _, body = written
     cells = kit_subcircuits()
-    assert KIT_CELLS | set(DEPARTURES.values()) <= cells
-    assert foreign(body, cells, {}) == []
+    assert KIT_CELLS <= cells
+    assert foreign(body, cells) == []
 
 
 def test_only_the_cells_of_the_architecture(written):
@@ -143,7 +138,7 @@ def test_every_device_of_the_point(written):
     for name, params in sizes.items():
         section = point[re.sub(r"_\d+$", "", name[1:])]
         assert (microns(params["w"]), microns(params["l"])) == (section["w"], section["l"]), name
-    assert {f"x{name}" for name in design.RESISTORS} <= set(sizes)
+    assert {f"x{name}" for name in design.RESISTORS} <= {re.sub(r"_\d+$", "", name) for name in sizes}
     emitter = [name for name in sizes if name.startswith("xre_")]
     assert len(emitter) == (point["q1"]["instances"] if "re" in point else 0)
 

@@ -6,6 +6,7 @@ from conftest import CASES, ROOT, case, merged, ngspice, run_module, single_thre
 from lagtune import circuit
 
 TERMINAL = re.compile(r"@q\.xdut\.(\w+)\.qnpn13g2\[(\w+)\]")
+INJECT_DROP = 0.2
 
 
 def generate(point_file, folder):
@@ -81,6 +82,7 @@ def run_op(folder, held=None, **params):
     held = held or {}
     assert set(held) <= nets - driven
     sources = [f"vhold_{net} {net} VSS {held.get(net, 0)}" for net in sorted(nets - driven)]
+    sources.append(f"vhold_inject inject VSS {3.3 - INJECT_DROP}")
     cell = cell.replace(".ends lna", "\n".join(sources + [".ends lna"]))
 
     bench = (ROOT / "benches" / "op.sp").read_text()
@@ -97,7 +99,7 @@ def run_op(folder, held=None, **params):
                        "print mid_v out_v q1_ma",
                        ".endc",
                        ".end"])
-    deck = "\n".join([title, ".lib cornerHBT.lib hbt_typ", ".temp 27", cell, body, check])
+    deck = "\n".join([title, ".lib cornerHBT.lib hbt_typ", ".lib cornerRES.lib res_typ", ".temp 27", cell, body, check])
     return ngspice(folder / "run", single_thread(deck))
 
 
@@ -126,3 +128,12 @@ def test_bias_is_the_collector_current_of_q1(tmp_path):
     values = run_op(tmp_path / "op")
     assert values["q1_ma"] > 1.0
     assert values["bias_ma"] == pytest.approx(values["q1_ma"], rel=1e-3)
+
+
+def test_injector_current_against_the_drawn_resistance(tmp_path):
+    values = run_op(tmp_path / "op")
+
+    # RINJECT of 1 by 6 um at 27 C from resistors_mod.lib: rsh 260 ohm/sq over a width of
+    # w + 0.006 um (weff) + 0.006 um (xw), and rzspec/w = 35 ohm at each head, 1611.5 ohm in all
+    resistance = 260 * 6 / (1 + 0.006 + 0.006) + 2 * 35e-6 / 1e-6
+    assert values["inject_ua"] == pytest.approx(INJECT_DROP / resistance * 1e6, rel=1e-3)

@@ -31,7 +31,8 @@ PARTS = {
     "servo_reference": ("the PMOS output and NMOS mirror that feed RSET",
                         lambda device: device.name in ("xp5", "xns1", "xns2")),
     "servo_amplifier": ("the servo's pair, load and tail", lambda device: device.name in ("xna", "xnb", "xpa", "xpb", "xnt")),
-    "load_and_set": ("RL and RSET, whose ratio sets the bias", lambda device: device.name in ("xrl", "xrset", "xrset_high")),
+    "load_and_set": ("RL, RSET and the VBE multiplier, which set the bias",
+                     lambda device: device.name in ("xrl", "xrset", "xqvbe", "xrvbe_top", "xrvbe_bottom")),
     "resistors": ("every resistor", lambda device: device.cell in circuit.RESISTOR_CELLS),
     "all": ("every device", lambda device: True),
 }

@@ -28,7 +28,7 @@ SIZES = {
     "rbc.l": "RBC, the base-current compensation of QR",
     "startup_pullup.l": "the pull-up of the start-up sense node",
     "startup_inject.w": "the injector into the mirror gate",
-    "rptat_sil.l": "the rsil part of the PTAT resistor",
+    "rptat.l": "the PTAT resistors, one beside each QB instance",
     "rcas.l": "RCAS, from vcas to the qcas stack",
     "ncascode.w": "xn1, the NMOS cascode of the PTAT core, with its gate on vcas",
     "ccomp.l": "CCOMP, the integrating capacitor of the bias servo",

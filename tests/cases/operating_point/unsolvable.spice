@@ -1,4 +1,8 @@
 * lna stand-in whose operating point has no solution
+
+* The op bench reads a copy of RINJECT from the kit
+.lib cornerRES.lib res_typ
+
 .subckt lna RFIN RFOUT VCC VSS
 rin RFIN VSS 50
 rload VCC out 200
@@ -17,6 +21,9 @@ rbase base VSS 10k
 rvcas vcas VSS 10k
 rcas1 cas1 VSS 10k
 rstack stack VSS 10k
+
+* The injector's source resistor, which the op bench reads
+rinject VCC inject 1.6k
 
 * The source drives 1 + v(n)^2 into 1 ohm, and no real v(n) meets that.
 rn n VSS 1
