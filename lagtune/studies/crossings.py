@@ -1,7 +1,9 @@
 """Crossings study: signoff sim at the crossed corners, and its report."""
 
 import argparse
+import math
 import os
+import re
 import shlex
 import sys
 from dataclasses import dataclass, field
@@ -13,14 +15,24 @@ from . import runner
 SPECIFICATION = "specification"
 PROJECT = "project"
 CROSSING = "crossing"
+LAYER = "layer"
 SUPPLY = "supply"
 
 KINDS = {
     SPECIFICATION: "specification",
     PROJECT: "project corner",
     CROSSING: "crossing",
+    LAYER: "resistor-layer crossing",
     SUPPLY: "supply case",
 }
+
+# The kit's resistor corners, as signoff selects them by a corner's res
+RESISTOR_CORNERS = Path("libs.tech") / "ngspice" / "models" / "cornerRES.lib"
+SECTIONS = ("typ", "bcs", "wcs")
+SHEET_PREFIX = "rsh_"
+LIBRARY = re.compile(r"^\s*\.lib\s+(\S+)\s*$", re.IGNORECASE)
+LIBRARY_END = re.compile(r"^\s*\.endl\b", re.IGNORECASE)
+SHEET = re.compile(r"^\s*\.param\s+(rsh_\w+)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
 
 class ReportError(Exception):
@@ -37,6 +49,11 @@ class Corner:
     cap: str
     vdd: float
     temp: float
+    params: dict = field(default_factory=dict)
+    sheets: dict = field(default_factory=dict)
+
+    def sheet_params(self):
+        return {key: value for key, value in self.params.items() if key.lower().startswith(SHEET_PREFIX)}
 
 
 @dataclass
@@ -67,6 +84,76 @@ class Row:
         return " and ".join(parts) + (f" {self.unit}" if self.unit else "")
 
 
+# The kit's sheets
+def resistor_corners(kit):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise ReportError("PDK_ROOT is not set, so the kit's resistor sheets cannot be read")
+    return Path(root) / kit / RESISTOR_CORNERS
+
+
+def read_sheets(path):
+    """Each rsh_* sheet that the kit's resistor corners set, with its value in each section."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path}: no such file, so the kit's resistor sheets cannot be read")
+    sections = {}
+    current = None
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        match = LIBRARY.match(line)
+        if match:
+            current = match.group(1).lower()
+            continue
+        if LIBRARY_END.match(line):
+            current = None
+            continue
+        match = SHEET.match(line)
+        if not match or current not in {f"res_{section}" for section in SECTIONS}:
+            continue
+        name, text = match.group(1).lower(), match.group(2)
+        try:
+            value = float(text)
+        except ValueError:
+            raise ReportError(f"{path}:{number}: {name} = {text!r} is not a number") from None
+        sections.setdefault(current[len("res_"):], {})[name] = value
+
+    missing = [f"res_{section}" for section in SECTIONS if not sections.get(section)]
+    if missing:
+        raise ReportError(f"{path}: no rsh_* sheet in {_listed(missing)}")
+    names = list(sections[SECTIONS[0]])
+    if any(sorted(sections[section]) != sorted(names) for section in SECTIONS):
+        raise ReportError(f"{path}: res_typ, res_bcs and res_wcs set different sheets")
+    return {name: {section: sections[section][name] for section in SECTIONS} for name in names}
+
+
+def set_sheets(corner, sheets, kit):
+    """Check a corner's rsh_* params against the kit's sheets, and give it the sheets that it runs at."""
+    own = corner.sheet_params()
+    if not own:
+        return
+    where = f"corner {corner.name}"
+    if corner.res not in SECTIONS:
+        raise ReportError(f"{where}: res {corner.res!r} is not a section of the kit's resistor corners "
+                          f"({_listed(SECTIONS)})")
+    for key, value in own.items():
+        sheet = key.lower()
+        if sheet not in sheets:
+            raise ReportError(f"{where}: {key} is not a sheet of {kit}, whose cornerRES.lib sets "
+                              f"{_listed(sheets)}")
+
+        # TOML reads true as a bool, which Python would take for the number 1.
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise ReportError(f"{where}: {key} = {value!r} is not a number")
+        if not math.isfinite(value):
+            raise ReportError(f"{where}: {key} = {value} is not finite")
+        least, greatest = min(sheets[sheet].values()), max(sheets[sheet].values())
+        if not least <= value <= greatest:
+            raise ReportError(f"{where}: {key} = {value:g} lies outside the kit's corners of {sheet}, "
+                              f"{least:g} to {greatest:g}")
+    given = {key.lower(): float(value) for key, value in own.items()}
+    corner.sheets = {sheet: given.get(sheet, values[corner.res]) for sheet, values in sheets.items()}
+
+
 # Configuration
 def _corner(table, kind, where):
     try:
@@ -75,8 +162,11 @@ def _corner(table, kind, where):
         temp = float(table["temp"])
     except (KeyError, TypeError, ValueError):
         raise ReportError(f"{where}: a corner without a name, vdd and temp: {table}") from None
+    params = table.get("params", {})
+    if not isinstance(params, dict):
+        raise ReportError(f"{where}: corner {name}: params {params!r} is not a table")
     return Corner(name, kind, table.get("process", "tt"), table.get("hbt", "typ"),
-                  table.get("res", "typ"), table.get("cap", "typ"), vdd, temp)
+                  table.get("res", "typ"), table.get("cap", "typ"), vdd, temp, dict(params))
 
 
 def read_configuration(path, benches, root=None):
@@ -90,7 +180,9 @@ def read_configuration(path, benches, root=None):
 
     corners = []
     rows = []
+    kit = None
     for number, (name, data) in enumerate(files):
+        kit = data.get("kit", kit)
         own = number == len(files) - 1
         if own:
             kind = CROSSING
@@ -120,11 +212,22 @@ def read_configuration(path, benches, root=None):
     if not rows:
         raise ReportError(f"{path}: no nominal row is printed by {', '.join(benches)}")
 
+    # Sheets of the kit's resistor corners, read only where a corner sets one
+    moved = [corner for corner in corners if corner.sheet_params()]
+    if moved:
+        if not isinstance(kit, str) or not kit:
+            raise ReportError(f"{path}: names no kit, so the sheets of corner {moved[0].name} cannot be checked")
+        sheets = read_sheets(resistor_corners(kit))
+        for corner in moved:
+            set_sheets(corner, sheets, kit)
+
     # A crossing at a supply that no specification corner has is printed and binds nothing.
     supplies = {corner.vdd for corner in corners if corner.kind == SPECIFICATION}
     for corner in corners:
         if corner.kind == CROSSING and corner.vdd not in supplies:
             corner.kind = SUPPLY
+        elif corner.kind == CROSSING and corner.sheets:
+            corner.kind = LAYER
     return corners, rows
 
 
@@ -174,7 +277,7 @@ def findings(corners, rows):
         reference = _worst(row, signed)
         for corner in corners:
             value = row.values.get(corner.name)
-            if corner.kind != CROSSING or value is None or reference is None:
+            if corner.kind not in (CROSSING, LAYER) or value is None or reference is None:
                 continue
             if row.margin(value) < row.margin(reference[0]):
                 found.append(f"{row.name} at {corner.name} ({value:.4g}) is worse than every sign-off corner "
@@ -192,6 +295,10 @@ def _listed(names):
     return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
+def _sheets(corner):
+    return ", ".join(f"{name[len(SHEET_PREFIX):]} {value:g}" for name, value in corner.sheets.items())
+
+
 def text(command, corners, rows, found, run, benches):
     lines = [f"<!-- Written by {command}; make crossings writes it again. -->",
              "# Crossings of lna", "",
@@ -202,24 +309,32 @@ def text(command, corners, rows, found, run, benches):
              f"The figures come from `make crossings` on {run}, which ran `signoff sim` with the "
              f"{_listed(benches)} benches on the extracted netlist at every corner.", "",
              "The supply cases are printed and bind nothing, because the specification fixes VCC at "
-             f"{', '.join(sorted({f'{c.vdd:g}' for c in corners if c.kind == SPECIFICATION}))} V.", "",
-             "## Cases", ""]
+             f"{', '.join(sorted({f'{c.vdd:g}' for c in corners if c.kind == SPECIFICATION}))} V.", ""]
+    if any(corner.kind == LAYER for corner in corners):
+        lines += ["The kit's resistor corners move all of its sheets together. A resistor-layer crossing "
+                  "moves them apart. It runs at the res section in its row, and its params set other sheets "
+                  "after that section. The sheets column gives every sheet that such a case ran at, and is "
+                  "empty where a case kept its section's sheets. Resistor-layer crossings bind like the other "
+                  "crossings.", ""]
+    lines += ["## Cases", ""]
 
-    header = ["case", "kind", "MOS", "HBT", "res", "cap", "T (C)", "VCC (V)"] + [row.name for row in rows]
+    header = ["case", "kind", "MOS", "HBT", "res", "cap", "sheets (ohm/sq)", "T (C)", "VCC (V)"]
+    header += [row.name for row in rows]
     lines.append("| " + " | ".join(header) + " |")
     lines.append("|" + "---|" * len(header))
     for corner in corners:
         cells = [corner.name, KINDS[corner.kind], corner.process, corner.hbt, corner.res, corner.cap,
-                 f"{corner.temp:g}", f"{corner.vdd:g}"]
+                 _sheets(corner), f"{corner.temp:g}", f"{corner.vdd:g}"]
         cells += [_cell(row.values.get(corner.name)) for row in rows]
         lines.append("| " + " | ".join(cells) + " |")
 
     lines += ["", "## Worst case of each row", "",
-              "| row | limit | specification | sign-off corners | crossings | supply cases |",
-              "|---|---|---|---|---|---|"]
+              "| row | limit | specification | sign-off corners | crossings | resistor-layer crossings | "
+              "supply cases |",
+              "|---|---|---|---|---|---|---|"]
     for row in rows:
         cells = [row.name + (" (stretch)" if row.stretch else ""), row.limit()]
-        for kinds in ((SPECIFICATION,), (SPECIFICATION, PROJECT), (CROSSING,), (SUPPLY,)):
+        for kinds in ((SPECIFICATION,), (SPECIFICATION, PROJECT), (CROSSING,), (LAYER,), (SUPPLY,)):
             worst = _worst(row, [corner for corner in corners if corner.kind in kinds])
             cells.append("no value" if worst is None else f"{worst[0]:.4g} at {worst[1]}")
         lines.append("| " + " | ".join(cells) + " |")
