@@ -1,4 +1,4 @@
-"""Layout study: DRC, LVS and the tie ring on single layout sizes scaled."""
+"""Layout study: DRC, LVS, the tie ring and the bias on single layout sizes scaled."""
 
 import argparse
 import json
@@ -24,53 +24,69 @@ CHECKS = ("drc", "lvs")
 FACTORS = (0.5, 1.5)
 WORKERS = 4
 
-# Every section that lagtune.layout draws, with the part it is and the sizes that change its
-# drawing, in the order of lagtune.circuit
+# Bias of each point that is clean in DRC and LVS, from the op bench on its extracted netlist
+BENCH = "op"
+CORNER = "tt_27"
+FIGURE = "bias_ma"
+
+# A part whose sizes keep the bias sizes carries no DC current of the bias, so a move of the bias
+# at its points comes from the drawing alone.
+SETS = "sets"
+KEEPS = "keeps"
+
+# Every section that lagtune.layout draws, with the part it is, the sizes that change its drawing
+# and what it does to the bias, in the order of lagtune.circuit
 HBT = ("instances", "nx")
 RESISTOR = ("w", "l")
 CAPACITOR = ("w", "l", "pieces")
 MOS = ("w", "l", "ng")
 SECTIONS = {
-    "q1": ("Q1, the input device", HBT),
-    "re": ("RE, the emitter resistor of each Q1 instance", RESISTOR),
-    "q2": ("Q2, the cascode", HBT),
-    "rl": ("RL, the load", RESISTOR),
-    "rf": ("RF, the feedback resistor", RESISTOR),
-    "cf": ("CF, the feedback capacitor", CAPACITOR),
-    "cin": ("CIN, the DC block at RFIN", CAPACITOR),
-    "cout": ("COUT, the DC block at RFOUT", CAPACITOR),
-    "rstab": ("RSTAB, from RFOUT to ground", RESISTOR),
-    "qr": ("QR, the reference device", HBT),
-    "rer": ("the emitter resistor of QR", RESISTOR),
-    "rbc": ("RBC, the base-current compensation of QR", RESISTOR),
-    "rb": ("RB, the isolation resistor from vref to the base of Q1", RESISTOR),
-    "cref": ("CREF, on the reference node vref", CAPACITOR),
-    "rcas": ("RCAS, from vcas to the qcas stack", RESISTOR),
-    "qcas": ("the two devices of the qcas stack", ("nx",)),
-    "ccas": ("CCAS, on the cascode bias vcas", CAPACITOR),
+    "q1": ("Q1, the input device", HBT, SETS),
+    "re": ("RE, the emitter resistor of each Q1 instance", RESISTOR, SETS),
+    "q2": ("Q2, the cascode", HBT, SETS),
+    "rl": ("RL, the load", RESISTOR, SETS),
+    # CF blocks the DC path of RF, and COUT that of RSTAB.
+    "rf": ("RF, the feedback resistor", RESISTOR, KEEPS),
+    "cf": ("CF, the feedback capacitor", CAPACITOR, KEEPS),
+    "cin": ("CIN, the DC block at RFIN", CAPACITOR, KEEPS),
+    "cout": ("COUT, the DC block at RFOUT", CAPACITOR, KEEPS),
+    "rstab": ("RSTAB, from RFOUT to ground", RESISTOR, KEEPS),
+    "qr": ("QR, the reference device", HBT, SETS),
+    "rer": ("the emitter resistor of QR", RESISTOR, SETS),
+    "rbc": ("RBC, the base-current compensation of QR", RESISTOR, SETS),
+    "rb": ("RB, the isolation resistor from vref to the base of Q1", RESISTOR, SETS),
+    "cref": ("CREF, on the reference node vref", CAPACITOR, KEEPS),
+    "rcas": ("RCAS, from vcas to the qcas stack", RESISTOR, SETS),
+    "qcas": ("the two devices of the qcas stack", ("nx",), SETS),
+    "ccas": ("CCAS, on the cascode bias vcas", CAPACITOR, KEEPS),
     "pmirror": ("the PMOS mirror, with its reference, cascode and sink outputs",
-                MOS + ("ref_units", "cas_units", "sink_units")),
-    "ncascode": ("xn1, the NMOS cascode of the PTAT core", MOS),
-    "qa": ("QA, the side of the PTAT pair with one emitter", HBT),
-    "qb": ("QB, the side of the PTAT pair with eight emitters", HBT),
-    "rptat": ("the rppd part of the PTAT resistor", RESISTOR),
-    "rptat_sil": ("the rsil part of the PTAT resistor", RESISTOR),
-    "sink": ("the NMOS sink that feeds RSET", MOS),
-    "rset": ("RSET, from VCC to the servo's reference input", RESISTOR),
-    "rset_high": ("the rhigh part of RSET", RESISTOR),
-    "rsense": ("RSENSE, from the output to the servo's sensing input", RESISTOR),
-    "servo_tail": ("the tail of the servo pair", MOS),
-    "servo_pair": ("the NMOS pair of the servo", MOS),
-    "servo_load": ("the PMOS load of the servo pair", MOS),
-    "rzero": ("RZERO, in series with CCOMP", RESISTOR),
-    "ccomp": ("CCOMP, the integrating capacitor of the servo", CAPACITOR),
-    "injector": ("the PMOS injector of the servo into vref", MOS),
-    "rinject": ("the source resistor of the injector", RESISTOR),
-    "startup_pullup": ("the pull-up of the start-up sense node", MOS),
-    "qsense": ("the start-up sense device", ("nx",)),
-    "startup_inject": ("the start-up injector into the mirror gate", MOS),
+                MOS + ("ref_units", "cas_units", "sink_units"), SETS),
+    "ncascode": ("xn1, the NMOS cascode of the PTAT core", MOS, SETS),
+    "qa": ("QA, the side of the PTAT pair with one emitter", HBT, SETS),
+    "qb": ("QB, the side of the PTAT pair with eight emitters", HBT, SETS),
+    "rptat": ("the PTAT resistor, one rppd beside each QB instance", RESISTOR, SETS),
+    "sink": ("the NMOS sink that feeds RSET", MOS, SETS),
+    "rset": ("RSET, the rppd from VCC to the VBE multiplier", RESISTOR, SETS),
+    "qvbe": ("the HBT of the VBE multiplier in series with RSET", ("nx",), SETS),
+    "rvbe_top": ("the multiplier's resistor from collector to base", RESISTOR, SETS),
+    "rvbe_bottom": ("the multiplier's resistor from base to emitter", RESISTOR, SETS),
+    # RSENSE drives the gate of the servo pair and carries no DC current.
+    "rsense": ("RSENSE, from the output to the servo's sensing input", RESISTOR, KEEPS),
+    # The servo's amplifier carries none of the bias either, but its gain and offset enter the bias.
+    "servo_tail": ("the tail of the servo pair", MOS, SETS),
+    "servo_pair": ("the NMOS pair of the servo", MOS, SETS),
+    "servo_load": ("the PMOS load of the servo pair", MOS, SETS),
+    "rzero": ("RZERO, in series with CCOMP", RESISTOR, KEEPS),
+    "ccomp": ("CCOMP, the integrating capacitor of the servo", CAPACITOR, KEEPS),
+    "injector": ("the PMOS injector of the servo into vref", MOS, SETS),
+    "rinject": ("the source resistor of the injector", RESISTOR, SETS),
+    "startup_pullup": ("the pull-up of the start-up sense node", MOS, KEEPS),
+    # The sense device runs saturated with its base on the core's node qa, from which it draws
+    # base current while the core runs.
+    "qsense": ("the start-up sense device", ("nx",), SETS),
+    "startup_inject": ("the start-up injector into the mirror gate", MOS, KEEPS),
 }
-SIZES = [f"{section}.{key}" for section, (_, keys) in SECTIONS.items() for key in keys]
+SIZES = [f"{section}.{key}" for section, (_, keys, _) in SECTIONS.items() for key in keys]
 
 # Counts, which are rounded after scaling
 WHOLE = ("instances", "nx", "ng", "pieces", "ref_units", "cas_units", "sink_units")
@@ -80,6 +96,9 @@ LAYOUT_MINUTES = 20
 BUILD_MINUTES = 10
 SIGNOFF_MINUTES = 30
 RING_MINUTES = 10
+
+# signoff gives one ngspice run 30 minutes, so its own limit ends a slow op run before this one.
+OP_MINUTES = 40
 
 # lagtune.layout also exits with these messages when KLayout or the kit fails, which is no
 # judgement of the point's sizes, so they count as a crash and not as a refusal.
@@ -103,6 +122,7 @@ class Outcome:
     refusal: str | None = None
     failures: dict = field(default_factory=dict)
     seconds: dict = field(default_factory=dict)
+    bias: float | None = None
 
     @property
     def verdict(self):
@@ -116,6 +136,10 @@ class Outcome:
 
 
 # Points
+def keeps_bias(size):
+    return SECTIONS[size.split(".")[0]][2] == KEEPS
+
+
 def whole(value):
     """The nearest whole number of at least 1, halves rounded up."""
     return max(1, math.floor(value + 0.5))
@@ -284,6 +308,16 @@ def _timed(outcome, step, folder, processes):
     return status, log.read_text(errors="replace") if log.is_file() else ""
 
 
+def operating_point(folder, processes):
+    """The bias at CORNER from signoff sim of the op bench in the point's copy, and None; or None and the reason."""
+    try:
+        table = runner.simulate(folder, CONFIGURATION, [BENCH], folder, corners=[CORNER], samples=0, jobs=1,
+                                processes=processes, minutes=OP_MINUTES)
+        return table.run(BENCH, CORNER).value(FIGURE)
+    except runner.RunnerError as error:
+        return None, brief(str(error))
+
+
 def check_point(scaled_point, source, out_dir, processes):
     point = scaled_point.point
     outcome = Outcome(point, scaled_point.value)
@@ -327,6 +361,14 @@ def check_point(scaled_point, source, out_dir, processes):
     reason = ring_outcome(status, output)
     if reason is not None:
         outcome.failures["ring"] = reason
+
+    # Bias on the extracted netlist, once DRC and LVS hold
+    if not any(check in outcome.failures for check in CHECKS):
+        started = time.monotonic()
+        outcome.bias, reason = operating_point(folder, processes)
+        outcome.seconds[BENCH] = time.monotonic() - started
+        if reason is not None:
+            outcome.failures[BENCH] = reason
     return outcome
 
 
@@ -346,6 +388,73 @@ def _listed(points):
     return ", ".join(names[:-1]) + " and " + names[-1]
 
 
+# Bias against the design point
+def reference(outcomes):
+    """The design point's bias, and None; or None and the reason that the run has none."""
+    design = next((outcome for outcome in outcomes if outcome.point.size is None), None)
+    if design is None:
+        return None, "the run holds no design point"
+    if design.bias is None:
+        return None, "the design point gave no bias"
+    if design.bias <= 0:
+        return None, f"the design point's bias of {design.bias:g} mA is not above zero"
+    return design.bias, None
+
+
+def change(bias, design_bias):
+    """The move of a bias from the design's, in percent."""
+    return 100 * (bias / design_bias - 1)
+
+
+def largest_move(outcomes, design_bias):
+    """The point that keeps the bias sizes and moves the bias most, with its change; None where none gave a bias.
+
+    Of equal moves the first is taken."""
+    found = None
+    for outcome in outcomes:
+        if outcome.point.size is None or not keeps_bias(outcome.point.size) or outcome.bias is None:
+            continue
+        moved = change(outcome.bias, design_bias)
+        if found is None or abs(moved) > abs(found[1]):
+            found = (outcome.point, moved)
+    return found
+
+
+def bias_cells(outcome, design_bias):
+    """The bias in mA and its change in percent as the table shows them."""
+    if outcome.bias is not None:
+        moved = "no design bias" if design_bias is None else f"{change(outcome.bias, design_bias):+.2f}"
+        return f"{outcome.bias:.3f}", moved
+    if BENCH in outcome.failures:
+        return "no value", "no value"
+    return "not run", "not run"
+
+
+def bias_summary(outcomes):
+    """Sentences on the design's bias and the largest move among the points that keep the bias sizes."""
+    design_bias, reason = reference(outcomes)
+    if design_bias is None:
+        return f"No point has a change of its bias, since {reason}."
+    text = f"The design point carries {design_bias:.3f} mA."
+    keeping = [outcome for outcome in outcomes if outcome.point.size and keeps_bias(outcome.point.size)]
+    if not keeping:
+        return text + " The run holds no point that keeps the bias sizes."
+    given = [outcome for outcome in keeping if outcome.bias is not None]
+    if len(keeping) == 1:
+        text += f" The run holds 1 point that keeps the bias sizes, and it gave {'a bias' if given else 'none'}."
+    else:
+        text += f" The run holds {len(keeping)} points that keep the bias sizes, and {len(given)} of them gave a bias."
+    found = largest_move(outcomes, design_bias)
+    if found is None:
+        return text
+    point, moved = found
+    text += f" The largest move among them is {moved:+.2f}% at `{point.name}`."
+    if len(given) < len(keeping):
+        text += (" The others were refused, failed DRC or LVS, or gave no bias, so the largest move holds only "
+                 "for the points that gave one.")
+    return text
+
+
 def text(command, run_name, workers, cores, design_text, outcomes, every_point):
     all_points, all_left_out = plan(design_text)
     whole_list = {scaled_point.point for scaled_point in all_points}
@@ -361,22 +470,31 @@ def text(command, run_name, workers, cores, design_text, outcomes, every_point):
              f"`signoff run {CONFIGURATION} --only {','.join(CHECKS)}` runs DRC and LVS, and `make ring` checks "
              f"the rings. Counts are rounded to the nearest whole number of at least 1, with halves rounded up.",
              "",
-             "A point is clean when DRC, LVS and the ring check all pass. It is refused when lagtune.layout "
-             "rejects its sizes and exits with its message, and failing otherwise. signoff's verdict with --only "
-             f"is SIGNOFF PARTIAL, so we read each check from `{REPORT}` in the point's copy. A missing or "
-             "unreadable report, a report that does not judge a check, a crash and a time-out all make the point "
-             "failing.", "",
+             f"Each point that is clean in DRC and LVS then runs the {BENCH} bench at {CORNER} on its extracted "
+             f"netlist, `signoff sim {CONFIGURATION} {BENCH} --corner {CORNER} --samples 0` in its copy, and "
+             f"the table gives {FIGURE}, the collector current of Q1, and its change from the design point's.",
+             "",
+             "A point is clean when DRC, LVS and the ring check pass and its op run gives the bias. It is refused "
+             "when lagtune.layout rejects its sizes and exits with its message, and failing otherwise. signoff's "
+             f"verdict with --only is SIGNOFF PARTIAL, so we read each check from `{REPORT}` in the point's copy. "
+             "A missing or unreadable report, a report that does not judge a check, a crash and a time-out all "
+             f"make the point failing, and so does an op run that fails or prints no single number for {FIGURE}. "
+             "The bias of such a point reads no value, and that of a point that was refused or failed DRC or "
+             "LVS reads not run.", "",
              "## Sizes", "",
              f"The list holds the design point and every size below at both factors, {len(whole_list)} points "
-             f"in all. Widths and lengths are in um.", "",
-             "| size | design | at 0.5 | at 1.5 | part |",
-             "|---|---|---|---|---|"]
+             f"in all. Widths and lengths are in um. A size keeps the bias sizes when its part carries no DC "
+             f"current of the bias, as a capacitor, RZERO or the start-up pull-up do, so that the bias at its "
+             f"points moves with the drawing alone. The other sizes set the bias and are expected to move it.", "",
+             "| size | design | at 0.5 | at 1.5 | bias sizes | part |",
+             "|---|---|---|---|---|---|"]
     values = {scaled_point.point: scaled_point.value for scaled_point in all_points}
     for size in SIZES:
         cells = [size, _value(size_value(design_text, size))]
         for factor in FACTORS:
             point = Point(size, factor)
             cells.append(_value(values[point]) if point in values else "left out")
+        cells.append(SECTIONS[size.split(".")[0]][2])
         cells.append(SECTIONS[size.split(".")[0]][0])
         lines.append("| " + " | ".join(cells) + " |")
     lines += ["", "A count that rounds back to the design's own value would only run the design point again, "
@@ -395,23 +513,27 @@ def text(command, run_name, workers, cores, design_text, outcomes, every_point):
                       f"list, {_listed([outcome.point for outcome in outcomes])}.")
     lines[-1] += (f" The run has {counts['clean']} clean point{'s' if counts['clean'] != 1 else ''}, "
                   f"{counts['failing']} failing and {counts['refused']} refused.")
+    lines[-1] += " " + bias_summary(outcomes)
+    design_bias, _ = reference(outcomes)
     lines += ["",
-              "| point | value | outcome | failing checks | build (s) | signoff (s) | ring (s) |",
-              "|---|---|---|---|---|---|---|"]
+              "| point | value | outcome | failing checks | bias (mA) | change (%) | build (s) | signoff (s) "
+              "| ring (s) | op (s) |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
     for outcome in outcomes:
         seconds = [f"{outcome.seconds[step]:.0f}" if step in outcome.seconds else ""
-                   for step in ("build", "signoff", "ring")]
+                   for step in ("build", "signoff", "ring", BENCH)]
         if "layout" in outcome.seconds:
             seconds[0] = f"{outcome.seconds['layout'] + outcome.seconds.get('build', 0.0):.0f}"
         lines.append("| " + " | ".join([outcome.point.name, _value(outcome.value), outcome.verdict,
-                                        ", ".join(outcome.failures)] + seconds) + " |")
+                                        ", ".join(outcome.failures), *bias_cells(outcome, design_bias)]
+                                       + seconds) + " |")
 
     # Time
     timed = [outcome.total_seconds for outcome in outcomes if outcome.verdict != "refused"]
     if timed:
         mean = sum(timed) / len(timed)
         lines += ["", f"The build column holds lagtune.layout and `make all`. A point that was not refused "
-                  f"took {mean:.0f} s on average from its build to the end of its ring check, and "
+                  f"took {mean:.0f} s on average from its build to the end of its last step, and "
                   f"{max(timed):.0f} s at most. At that pace the {len(whole_list)} points of the list would take "
                   f"about {len(whole_list) * mean / WORKERS / 60:.0f} minutes on {WORKERS} workers."]
 
@@ -463,8 +585,9 @@ def main(argv=None):
         outcome = check_point(scaled_point, source, out_dir, processes)
         if not processes.stopped:
             detail = outcome.refusal if outcome.refusal is not None else ", ".join(outcome.failures)
+            bias = "" if outcome.bias is None else f", bias {outcome.bias:.3f} mA"
             print(f"lagtune.studies.layout: {outcome.point.name}: {outcome.verdict}"
-                  + (f" ({detail})" if detail else "") + f", {outcome.total_seconds:.0f} s", flush=True)
+                  + (f" ({detail})" if detail else "") + f"{bias}, {outcome.total_seconds:.0f} s", flush=True)
         return outcome
 
     outcomes = runner.each(one, points, args.workers, processes)
