@@ -2,7 +2,7 @@
 Design review answers
 =====================
 
-The plan's review (``design-review.md`` in the shared folder) found R1 to R18 in a first round, R19 to R24 in a second and R25 to R27 in a third, on the bias servo.
+The plan's review (``design-review.md`` in the shared folder) found R1 to R18 in a first round, R19 to R24 in a second, R25 to R27 in a third, on the bias servo, and R28 to R30 in a fourth, on the cold-corner repair.
 Each row below names the test or run in this repository that answers it, or the row of ``signoff/pending`` that holds it until its part is built.
 Another review of the plan added three cases, C1 to C3, which follow the tables in their own section.
 Two more cases, C4 and C5, came from a random draw of sizes and from a note of the sign-off run.
@@ -182,6 +182,37 @@ Third round, R25 to R27
        The sp, band and noise decks solve their point inside the analysis on Sparse, and ngspice then aborts the analysis with an error of its own.
        ``tests/test_operating_point.py`` runs every deck on a stand-in whose operating point has no solution and requires the error, and checks that a solved point that does not hold the supply fails as well.
        ``tests/test_loop.py::test_an_unsolvable_operating_point_fails_the_command`` does the same for ``lagtune.loop``.
+
+Fourth round, R28 to R30
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 60
+
+   * - id
+     - finding
+     - answered by
+   * - R28
+     - the bias follows the ratio of rhigh to rppd, which no corner can move
+     - The bias repair sets the servo's reference with RSET and a VBE multiplier of rppd alone, and the PTAT resistors and RL are rppd, so the bias follows 1/rsh_rppd and no other sheet, as the README's section on the bias repair explains.
+       ``signoff/crossings.toml`` crosses each of rppd, rhigh and rsil against the other two at fast_slow_m40, ff_125 and slow_fast_125, through the corners' ``params``, and ``tests/test_crossings.py`` holds the override on a real ``signoff sim`` run and refuses an unknown sheet or a garbled value.
+       Since every resistor of the block is now rppd, those crossings equal sign-off corners for its netlist, and an op run on the extracted netlist of 49a6a8e gave each rhigh or rsil crossing the bias of its corner to the last digit.
+       The crossings study as a whole has not been run on the repair, and ``signoff/pending`` holds that.
+       ``lagtune.bias`` is the linear model of the bias per corner, and ``tests/test_bias.py`` holds it to a hand calculation and to that op run.
+       IIP3 is -6.49 dBm at fast_slow_m40 at its worst corner on the design point of 4d7aaf3, and ``make iip3-3sigma`` has not been run whole on that design.
+   * - R29
+     - the servo's injector nearly cuts off at ff_125
+     - The op bench prints the injector's current as ``inject_ua``, which ``tests/test_probes.py`` holds to the drawn resistance of RINJECT.
+       The row ``inject_3sigma`` in ``signoff/lna.toml`` holds it at three sigma of 30 samples at fast_slow_m40, where it is least, to a third of its current at tt_27.
+       On 70c4eed, with the design point of 2195003, the row would fail at ff_125, where the mean less three sigma of 30 samples was 4.1 uA against 52 uA.
+       The mirror now gives QR two fixed units instead of three, so the injector carries about 145 uA at ff_125 instead of 52 uA.
+   * - R30
+     - a change to the layout of an unrelated part moves the bias
+     - Each QB instance has its own PTAT resistor beside it, so the route of net qbe carries little of the unit.
+       On 70c4eed CIN in three pieces lowered the bias at tt_27 by 4.2%, on 49a6a8e it raised it by 0.21%, and on 4d7aaf3 by 1.3%.
+       ``make layout-study`` prints each point's bias at tt_27 from the op bench on its extraction, with its move from the design point, and marks the sizes that keep the bias sizes, but the whole list has not been run with it.
+       The schematic is still 11.6% above the extraction at tt_27, against 22% before, because of the extracted route of net out between RL and Q2, and ``signoff/pending`` holds that with the three attempts of the README.
 
 Review cases C1 to C8
 ---------------------

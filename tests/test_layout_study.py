@@ -87,8 +87,8 @@ def test_count_is_written_as_a_whole_number(size, factor, value):
 
 def test_width_is_scaled_exactly():
     after, value = layout_study.scaled(DESIGN.read_text(), "re.w", 0.5)
-    assert value == 13.0
-    assert "[re]\nw = 13.0\n" in after
+    assert value == 8.0
+    assert "[re]\nw = 8.0\n" in after
 
 
 @pytest.mark.parametrize("name", ["qr.instances:0.5", "pmirror.sink_units:0.5", "ccomp.pieces:0.5"])
@@ -421,7 +421,7 @@ def test_partial_run_report(tmp_path, monkeypatch):
     assert "on commit copied, with 1 worker on " in text
     points, _ = layout_study.plan(DESIGN.read_text())
     assert f"This is a partial run. It holds 1 of the {len(points)} points of the list, `re.w:0.5`." in text
-    assert "| re.w:0.5 | 13 | failing | lvs | not run | not run |" in text
+    assert "| re.w:0.5 | 8 | failing | lvs | not run | not run |" in text
     assert "- `re.w:0.5` fails lvs: lna: 37 nets in the layout, 38 in the schematic;" in text
     assert "| pmirror.cas_units | 5 | 3 | 8 | sets |" in text
     assert "| cin.pieces | 2 | 1 | 3 | keeps |" in text
@@ -448,7 +448,7 @@ def test_report_gives_the_bias_of_each_point(tmp_path, monkeypatch):
             "gave a bias. The largest move among them is +0.21% at `cin.pieces:1.5`.") in text
     assert "| design |  | clean |  | 6.313 | +0.00 |" in text
     assert "| cin.pieces:1.5 | 3 | clean |  | 6.326 | +0.21 |" in text
-    assert "| rset.l:1.5 | 38.7 | clean |  | 9.470 | +50.01 |" in text
+    assert "| rset.l:1.5 | 73.2 | clean |  | 9.470 | +50.01 |" in text
     assert "| ccomp.l:0.5 | 32 | failing | op | no value | no value |" in text
     assert "- `ccomp.l:0.5` fails op: bias_ma = '6.3x' is not a number" in text
 

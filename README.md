@@ -6,11 +6,11 @@ lagtune sizes, draws and signs off HBT low-noise amplifiers on IHP SG13G2, follo
 
 `lna` is a resistive shunt-feedback cascode from a 3.3 V supply. Ten npn13G2 instances of two emitters form the input device Q1, each with its own emitter resistor. Q2 is the cascode, RL the load and RF with CF the feedback. MIM capacitors block DC at both ports, with their bottom plates away from the base of Q1. A resistor of about 4 kohm from RFOUT to ground keeps the block unconditionally stable below the band, where the feedback through CF turns capacitive.
 
-The bias comes from a ΔVBE core of npn13G2 devices closed by an sg13_hv_pmos mirror, with sg13_hv_nmos cascodes that keep every HBT under 1.5 V. The pair is twelve instances a side, of one and of eight emitters, because the kit's mismatch model gives every instance the same area spread whatever its emitter count. Its resistor is an rppd in series with an rsil, whose temperature coefficient of about 3100 ppm/K flattens the current over temperature. The architecture's device table lists the rsil with the other cells of the bias, and a netlist test holds the block to that table. One device departs from it. Part of RSET in the bias servo is an rhigh, for the reasons given under Cold-corner repair, and the test allows that cell for that instance alone.
+The bias comes from a ΔVBE core of npn13G2 devices closed by an sg13_hv_pmos mirror, with sg13_hv_nmos cascodes that keep every HBT under 1.5 V. The pair is twelve instances a side, of one and of eight emitters, because the kit's mismatch model gives every instance the same area spread whatever its emitter count. Each QB instance has its own rppd PTAT resistor beside it, and the twelve share the emitter net qbe. Every resistor that sets the bias is rppd, as the architecture's rules for the bias ask, so the bias spreads with that one sheet.
 
 The mirror feeds a reference device QR, which sets the current of Q1 through an isolation resistor RB with base-current compensation, and a stack of two VBE plus a resistor that biases the base of Q2. A pull-up, a sense device and an injector form the start-up path. The sense device holds the injector off once the core runs.
 
-A servo holds the current of Q1 against the PTAT core, so that neither QR nor Q1 sets it. One PTAT unit flows through RSET, an rppd from VCC, and an NMOS pair compares the drop across it with the drop across RL, which it senses through 20 kohm so that the RF output is not loaded. The pair drives a PMOS injector with a source resistor, which adds current into the reference node beside the mirror's own three units. The bias is then the PTAT unit current times RSET over RL, and the mismatch of QR and Q1 enters only through the loop gain of about 45 dB. The pair's output node is an integrator, CCOMP in series with RZERO, whose zero lies above the pole at the base of Q1. That pole comes from RB against CIN and CF, which the gain of Q1 multiplies, and lies between about 0.2 and 0.5 MHz. The loop crosses over near 0.7 MHz.
+A servo holds the current of Q1 against a reference, so that neither QR nor Q1 sets it. One PTAT unit flows from VCC through RSET and a VBE multiplier QVBE, whose ratio is set by two rppd resistors, and an NMOS pair compares the drop across them with the drop across RL, which it senses through 20 kohm so that the RF output is not loaded. The drop across RSET is ΔVBE times a ratio of rppd resistors and rises with temperature, and the multiplier's drop falls with it, so their sum is a scaled bandgap voltage that moves with no sheet resistance. The bias is that sum over RL. It rises about 12% from -40 to 125 C, which keeps the transconductance of Q1 from spreading as widely as a flat current would, and falls with the rppd sheet. The pair drives a PMOS injector with a source resistor, which adds current into the reference node beside the mirror's own two units. The mismatch of QR and Q1 enters only through the loop gain of about 45 dB. The pair's output node is an integrator, CCOMP in series with RZERO, whose zero lies above the pole at the base of Q1. That pole comes from RB against CIN and CF, which the gain of Q1 multiplies, and lies between about 0.2 and 0.5 MHz. The loop crosses over between 0.7 and 1.1 MHz.
 
 | port | direction | description |
 |---|---|---|
@@ -62,65 +62,63 @@ The specification's nine corners move the MOS, HBT, resistor and MIM models toge
 
 The study runs outside CI. `make crossings` runs `lagtune.studies.crossings`, which calls `signoff sim` with the op, sp, noise, twotone and loop benches at every corner of `signoff/crossings.toml` and writes `doc/crossings.md` from the table that it leaves. That configuration includes `signoff/lna.toml` and adds the crossings and the supply cases. The crossings are slow transistors against fast passives and the reverse, and slow HBT against fast MOS and the reverse, each at -40, 27 and 125 C, and the MOS corners sf and fs at -40 and 125 C. The report lists every miss of a binding row, every missing value, and every crossing that is worse for a binding row than all the sign-off corners, and the target fails on any of them. The run recorded in `doc/crossings.md`, on 67661bf, found two, both small. VCE at slow_fast_m40 is 1.095 V, 5 mV above the 1.090 V of ff_m40 and far inside the 1.5 V limit. The phase margin at fast HBT with slow MOS at -40 C is 69.54 degrees, 0.22 degrees under the 69.76 degrees of ff_m40 and far above 45 degrees. Both are listed in `signoff/pending` rather than kept as corners, since each corner would cost CI about four CPU minutes. No crossing reads IIP3 below fast_slow_m40. The least is -6.65 dBm at fast HBT with slow MOS at -40 C.
 
+The kit's resistor corners move rppd, rhigh and rsil together, while its statistical section draws each sheet on its own (review R28). `signoff/crossings.toml` therefore also holds resistor-layer crossings, each of which moves one sheet to its own slow or fast value with the other two at the opposite one. A crossing takes the res section of the sheet that it moves, and its `params` set the other two sheets, which signoff writes after the section's `.lib` line. `tests/test_crossings.py` holds this on a real run, where one rhigh of 2 by 26 um reads 13.9 kohm with `rsh_rhigh = 1020` over res_wcs and 23.1 kohm without it. The crossings run at the transistor and capacitor corners of fast_slow_m40, where IIP3 is least, of ff_125, where the supply was highest, and of slow_fast_125, where S21 is least and NF highest. Two more cases take the three-sigma points of the statistical section along the bias of the old design at tt_m40 and tt_125. The study reads the kit's sheets from its `cornerRES.lib` and stops before any simulation on an unknown sheet, or on a value that is not a finite number within the kit's corners, and the report lists these cases apart, with the sheets each one ran at.
+
+Since the bias repair below, every resistor of the block is rppd, so a crossing that moves rhigh or rsil changes no device of the netlist, and one that moves rppd against the others is the res corner of the same name. None of them can be worse than the sign-off corner with the same transistors, capacitors and rppd, and none is kept as a corner. An op run on the extracted netlist of 49a6a8e, whose resistors were all rppd as well, bore this out at -40 C, where each crossing that moved rhigh or rsil alone gave the bias of the corner to the last digit. The crossings study as a whole has not been run on the design of the bias repair, and `signoff/pending` says so.
+
 The supply is not a range of the specification, which holds VCC at 3.3 V. The supply cases at 3.0 and 3.6 V, at ss_m40, ss_125 and ff_125, are therefore printed and bind nothing. In the recorded run they held every row. The highest VCE was 1.23 V, at ff_125 with 3.6 V, and the least IIP3 -5.91 dBm, at ss_m40 with 3.0 V. The servo holds the drop across RL when VCC moves, so a low supply comes off the headroom of Q2, as the section on the cold-corner repair shows.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 67661bf, restricted to two cores with `taskset`, on the extracted netlist with `parasitics = "rc"`. The section on simulation time gives the time of the run. After any run the same figures are in `build/signoff/lna/spec/table.md` and `values.csv` beside it.
+The figures below are those of the design point of 4d7aaf3, the bias repair, on the extracted netlist with `parasitics = "rc"`, from `signoff sim signoff/lna.toml op sp noise twotone loop --samples 0` on that design, run on eight cores. CI runs every row again on a clean clone, with the mismatch samples, and after any run the figures are in `build/signoff/lna/spec/table.md` and `values.csv` beside it.
 
 | row | limit | tt_27 | worst | at |
 |---|---|---|---|---|
-| s21 | at least 12 dB | 14.23 | 12.64 | slow_fast_125 |
-| nf | at most 3.5 dB | 2.19 | 3.23 | slow_fast_125 |
-| s11 | at most -10 dB | -16.3 | -12.5 | ss_125 |
-| iip3 | at least -8 dBm | -5.17 | -6.85 | fast_slow_m40 |
-| supply | at most 10 mA | 7.44 | 8.09 | ff_125 |
-| vce | at most 1.5 V | 0.83 | 1.09 | ff_m40 |
+| s21 | at least 12 dB | 13.87 | 12.66 | slow_fast_125 |
+| nf | at most 3.5 dB | 2.25 | 3.26 | slow_fast_125 |
+| s11 | at most -10 dB | -15.5 | -11.4 | ss_125 |
+| iip3 | at least -8 dBm | -4.56 | -6.49 | fast_slow_m40 |
+| supply | at most 10 mA | 7.55 | 9.02 | slow_fast_125 |
+| vce | at most 1.5 V | 0.96 | 1.05 | ss_m40 |
 
-The project's own rows in `signoff/lna.toml` came out as follows in the same run. The three-sigma rows are mean plus or minus three sigma of 30 samples at the corner named. iip3_3sigma runs outside CI, by `make iip3-3sigma`, and its figure is from the target's command, run on a copy of the tree with the design point of 67661bf.
+The project's own rows in `signoff/lna.toml` are as follows. The three-sigma rows are mean plus or minus three sigma of 30 samples at the corner named. The nominal run above gives the figures of the first three. The start-up, supply-step and three-sigma rows were not in that run, so their figures are those of CI's table and are not quoted here. iip3_3sigma runs outside CI, by `make iip3-3sigma`, and has not been run on this design.
 
 | row | limit | worst | at |
 |---|---|---|---|
-| startup, bias after a held state | at most 2% | 0.0003% | tt_m40 |
-| startup_ramp, bias after a 1 us and a 100 us ramp | at most 2% | 0.0004% | tt_m40 |
-| startup_current | at most 1% | 0.61% | fast_slow_m40 |
-| stability_k, K from 10 MHz to 200 GHz | at least 1 | 1.027 | fast_slow_m40 |
+| stability_k, K from 10 MHz to 200 GHz | at least 1 | 1.043 | ff_m40 |
 | stability_delta | at most 1 | 0.976 | fast_slow_m40 |
-| supply_step, bias 5 to 10 us after a supply step | at most 0.5% | 0.0003% | ff_m40 |
-| supply_settling, bias 2 to 4 us after a supply step | at most 0.5% | 0.036% | fast_slow_m40 |
-| phase_margin of the bias servo | at least 45 degrees | 69.8 degrees | ff_m40 |
-| vce_3sigma | at most 1.5 V | 0.90 V | ss_m40 |
-| supply_3sigma | at most 10 mA | 8.57 mA | ff_125 |
-| s21_3sigma | at least 12 dB | 12.32 dB | slow_fast_125 |
-| nf_3sigma | at most 3.5 dB | 3.34 dB | slow_fast_125 |
-| s11_3sigma | at most -10 dB | -11.84 dB | ss_125 |
-| iip3_3sigma, outside CI | at least -8 dBm | -7.45 dBm | fast_slow_m40 |
+| phase_margin of the bias servo | at least 45 degrees | 71.9 degrees | ff_m40 |
+| vce_3sigma | at most 1.5 V | not run here | ss_m40 |
+| supply_3sigma | at most 10 mA | not run here | slow_fast_125 |
+| s21_3sigma | at least 12 dB | not run here | slow_fast_125 |
+| nf_3sigma | at most 3.5 dB | not run here | slow_fast_125 |
+| s11_3sigma | at most -10 dB | not run here | ss_125 |
+| inject_3sigma, the servo's injector | at least 52 uA | not run here | fast_slow_m40 |
+| iip3_3sigma, outside CI | at least -8 dBm | not run here | fast_slow_m40 |
 
-The bias spreads 2.19% (sigma over mean of 30 samples at tt_27), which is the stretch row bias_mismatch, against 5%.
+The stretch row s22 is met, at -10.18 dB at ff_m40, and fom is 1.28 per mW at tt_27 and 0.77 per mW at ss_125, its worst corner, under 1 at the four 125 C corners.
 
-IIP3 is met at every corner since the cold-corner repair, which has its own section below. Its worst corner is still fast_slow_m40, the cold corner with slow passives, at -6.85 dBm, and the 30 samples there spread with a sigma of 0.18 dB. The stretch row fom is 1.28 per mW at tt_27 and 0.69 per mW at slow_fast_125, its worst corner, and it is under 1 at the four 125 C corners. The stretch row s22 is met, at -10.33 dB at ff_m40.
-
-DRC, LVS, extraction and the lock comparison pass, every binding row and every project row in `signoff/lna.toml` is met, and the planted faults bc_short, metal_spacing, tie_ring_removed, rzero_shorted and startup_removed fail their checks. The run ends in SIGNOFF PASS. `signoff/pending` still holds rows of the project's own, which signoff does not judge, so no release is cut. They are a tool row, the IIP3 row at three sigma that runs outside CI, two small crossings, a ramp fault that cannot catch reliably, the stretch rows that miss, and the parts of the plan that are not built yet.
+In the CI run, DRC, LVS, extraction and the lock comparison must pass, every binding row and every project row in `signoff/lna.toml` must be met, and the planted faults bc_short, metal_spacing, tie_ring_removed, rzero_shorted and startup_removed must fail their checks, for the run to end in SIGNOFF PASS. `signoff/pending` still holds rows of the project's own, which signoff does not judge, so no release is cut. They are a tool row, the IIP3 row at three sigma that runs outside CI, the crossings that have not been run on this design, the gap between the schematic's bias and the extraction's, a ramp fault that cannot catch reliably, the stretch rows that miss, and the parts of the plan that are not built yet.
 
 The startup bench also prints vce_q2_peak_v. Q2 sees about 3.3 V for the first microseconds of a ramp, before the cascode bias is up. Its base is then near ground, so the junction that must hold is collector to base (vbc_max of 5.1 V in the model), not the open-base collector-emitter rating.
 
-The schematic and the layout differ in two ways. The emitter strap and ground return of each Q1 instance add about 2.8 ohm in the extracted netlist, so RE is drawn 2.8 ohm short. The PTAT unit reads lower after extraction, as the section on the bias servo explains, and RSET is sized for the layout.
+The schematic and the layout differ in two ways. The emitter strap and ground return of each Q1 instance add about 2.8 ohm in the extracted netlist, so RE is drawn 2.8 ohm short. The bias reads lower after extraction, as the section on the bias repair explains, and RSET is sized for the layout.
 
 
 ## Bias servo
 
-The servo sets the bias as one PTAT unit times RSET over RL. RSET is an rppd of 1 by 46.5 um in series with an rhigh of 2 by 26 um, about 30 kohm at tt_27. RL is an rppd, so the corner of RSET's rppd part cancels in the ratio, and its rhigh part gives the cold corners with slow passives more current, as the section on the cold-corner repair explains. The NMOS pair runs from a tail of about 3 uA, drawn 0.5 by 4 um against the 20 by 8 um of the sink that feeds RSET, so its transconductance is small enough for a 5.3 pF CCOMP. The injector is an sg13_hv_pmos of 32 by 1 um with 1.6 kohm in its source. It adds about 84 uA into vref beside the mirror's three units, from the 136 mV across its source resistor at tt_27 on the extracted netlist of the CI run of 67661bf. Before the cold-corner repair it added about 130 uA, beside 188 uA from the mirror.
+The servo sets the bias as the drop across RSET and QVBE over RL. RSET is an rppd of 1 by 48.8 um, about 12.7 kohm, and QVBE is an npn13G2 of two emitters with an rppd of 0.5 by 30.9 um from its collector to its base and one of 0.5 by 110 um from its base to its emitter, so that its drop is about 1.28 VBE. With one emitter, the device's self-heating kept the operating point at tt_125 from converging. The NMOS pair runs from a tail of about 3 uA, drawn 0.5 by 4 um against the 20 by 8 um of the sink that feeds RSET, so its transconductance is small enough for a 5.3 pF CCOMP. The injector is an sg13_hv_pmos of 32 by 1 um with 1.6 kohm in its source. It adds 157 uA into vref at tt_27 beside the mirror's two units, and 131 uA at fast_slow_m40, its least, in the nominal run of the results. The op bench prints that current as inject_ua, the drop across RINJECT over the resistance of a copy of RINJECT that the bench holds at 0.25 V beside the block, which has the kit's model at the run's corner and temperature. `tests/test_probes.py` holds it to the drawn resistance, 1611.5 ohm at 27 C from the sheet, widths and heads of the kit's rppd.
 
 The loop has its dominant pole at the pair's output and a second pole at the base of Q1, where RB works into CIN and into CF times the gain of Q1. That pole lies between about 0.2 and 0.5 MHz, below the crossover, so RZERO puts a zero near 0.5 MHz in series with CCOMP, and above it the loop falls at 20 dB a decade again. `lagtune.loop` is the bench `loop` in `signoff/lna.toml`. It copies the netlist that signoff gives, moves the gates of the sensing input to a node of their own, puts a voltage source between them and the net `sense`, and runs .ac from 1 kHz. The loop gain is T = -v(sense)/v(sense_break). The row `phase_margin` requires 45 degrees at every corner, and a second crossing of 0 dB under 100 MHz or a loop gain under 0 dB at 1 kHz fails the run. The voltage injection reads the gates' load against the 20 kohm that drives them, so above about 100 MHz it overstates T, and the crossover is sought only below that.
 
 | corner | loop gain at 1 kHz | crossover | phase margin |
 |---|---|---|---|
-| tt_27 | 44.9 dB | 662 kHz | 78.9 degrees |
-| ff_m40 | 43.6 dB | 753 kHz | 71.8 degrees, the least of the nine corners |
-| slow_fast_125 | 44.3 dB | 806 kHz | 92.2 degrees |
-| fast_slow_m40 | 44.8 dB | 542 kHz | 72.1 degrees |
+| tt_27 | 44.8 dB | 888 kHz | 78.6 degrees |
+| ff_m40 | 44.8 dB | 1017 kHz | 71.9 degrees, the least of the eleven corners |
+| slow_fast_125 | 42.7 dB | 1092 kHz | 90.7 degrees |
+| fast_slow_m40 | 46.0 dB | 712 kHz | 72.5 degrees |
 
-These come from a signoff run on eight cores of the design point of 1874d04, and the CI runs of 1874d04 and d65c586 gave the same phase margins.
+These come from the nominal run of the results, on the design point of 4d7aaf3. Before the bias repair, on 1874d04, the least phase margin was 71.8 degrees at ff_m40 with a crossover of 753 kHz.
 
 The row `supply_step` steps VCC from 3.3 to 3.4 V in 10 ns and holds the drop across RL, 5 to 10 us later, within 0.5% of the operating point at 3.4 V. It reads 0.0006% at most. The drop leaps by 5 to 7.5% at the edge itself, because COUT holds the output node, and comes back within a few microseconds.
 
@@ -159,7 +157,7 @@ CCOMP and RZERO are also among the sizes of `make study`, the start-up study. It
 
 The layout holds the servo's devices in the bias rows, except RSENSE, which lies along the out strap beside RL so that the RF node stays inside the block. Each sg13_hv_nmos now gets a p+ substrate tie beside it, as each sg13_hv_pmos has its n-well tie, since LU.b fails on an NMOS more than 20 um from a tie. `lagtune.ring` reads a lone tie more than 10 um from every Q1 and Q2 instance as a tap of the bias rows, and any other piece without a hole as a break. A ring cut twice far from Q1 and Q2 would therefore read as two taps.
 
-The extracted PTAT unit is about 13% lower than the schematic's at tt_27. ΔVBE is the same in both, and the resistor acts about 15% higher, because the extracted net qbe between the QB emitters and the rppd part of the PTAT resistor carries resistances of up to 13.6 kohm in its mesh. RSET is therefore sized on the extracted netlist, and the schematic runs hotter than the layout. Before the cold-corner repair that was 7.51 against 5.94 mA of bias at tt_27, about 26% more, and at the design point of 254b672 it is 8.17 against 6.70 mA, about 22% more.
+Before the bias repair the extracted PTAT unit was about 13% lower than the schematic's at tt_27, because the extracted net qbe between the QB emitters and the one PTAT resistor acted as about 15% more resistance, and the schematic carried 8.17 against 6.70 mA of bias at the design point of 254b672. The section on the bias repair gives the gap since.
 
 `make split` ran on 1874d04 and wrote `doc/bias_split.md`. In the schematic at tt_27 the bias spreads 2.17% with 100 samples. The pair of twelve instances a side spreads 2.08% alone, RL with RSET 0.50%, and QR and Q1 0.03% each, since the loop takes them out.
 
@@ -188,6 +186,38 @@ The rhigh part and the rppd part of the PTAT resistor are 2 um wide in every poi
 The repair costs the hot corners a little. S21 at slow_fast_125 fell from 12.85 to 12.64 dB, and the stretch row fom there from 0.78 to 0.69 per mW. IIP3 at three sigma of 30 samples at fast_slow_m40 reads -7.45 dBm, from `make iip3-3sigma` on the design point of F. The schematic runs hotter than the layout, as the section on the bias servo says. With the sizes of F it carries 8.17 mA of bias at tt_27 and leaves Q2 0.65 V there, and point A left Q2 only 0.25 V in the schematic at tt_27. So headroom must be judged on the extracted netlist, which is the one signed off.
 
 The runs also showed how much the layout sets the bias. With COUT in two pieces the rows moved, the extracted resistance of net qbe from its labelled node to the end of the PTAT resistor grew from 28 to 77 ohm (`python -m lagtune.network` on net qbe), and the bias at tt_27 fell by 4.6%. That wiring is in series with about 900 ohm of PTAT resistor. RSET is therefore sized on the extracted layout, and a change that moves the bias rows must be run again before its RSET is trusted.
+
+## Bias repair
+
+The design review found that the cold-corner repair held only where the kit's corners move every resistor layer together (R28 to R30). RSET was about 60% rhigh and the PTAT resistor partly rsil, so the bias followed the ratio of rhigh to rppd, which the statistical section of the kit draws apart. fast_slow_m40 with rhigh at its fast sheet carried 4.50 mA of bias and read IIP3 -9.10 dBm. The servo's injector nearly cut off at ff_125, and a change to CIN's pieces moved the bias by 4% through the route of net qbe.
+
+The repair sets the bias with one layer. The servo's reference is the drop of one PTAT unit across RSET and a VBE multiplier, all of rppd, so it moves with no sheet and the bias follows 1/rsh_rppd alone. The split between the PTAT drop and the multiplier sets the temperature coefficient. A current flat in temperature spread the transconductance of Q1 too widely, so that S22 at ff_m40 and S11 at ss_125 could not both be met, and we chose about +700 ppm/K, with RE of 16 um instead of 26 um, which lowers the gain and raises the output resistance at the fast corners. The mirror gives QR two fixed units instead of three, so the injector keeps its range when the PTAT unit grows at 125 C. Each QB instance has its own PTAT resistor, and they share net qbe, because with a net for each emitter gmin and source stepping found no operating point at slow_fast_125.
+
+| point | RSET, multiplier's upper resistor | other sizes | least IIP3 (dBm) | least S21 (dB) | highest supply (mA) | least VCE of Q2 (V) | injector at ff_125 (uA) | S22 at ff_m40 (dB) | S11 at ss_125 (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| 70c4eed, before the repair | rppd 46.5 um with rhigh 26 um | PTAT resistor rppd and rsil, three fixed units | -6.85 | 12.64 | 8.09 | 0.68 | 51.9 | -10.33 | -12.5 |
+| A, schematic only | 25.8 um, 61.6 um | a net for each QB emitter | -6.77 | 12.92 | 8.76 | 0.88 | 187 | -8.52 | -15.2 |
+| B | 28.4 um, 78.2 um | RE 26 um | -6.59 | 12.80 | 8.52 | 0.73 | 114.7 | -9.18 | -11.6 |
+| C, the design point | 48.8 um, 30.9 um | RE 16 um | -6.49 | 12.66 | 9.02 | 0.76 | 145.4 | -10.18 | -11.4 |
+
+The first row is the CI run of 70c4eed, whose design point is that of 2195003, with its injector current from the op bench of this change run on that design at ff_125. A is `signoff sim` on the schematic of 49a6a8e with a QVBE of two emitters, at the eleven corners. B and C are `signoff sim signoff/lna.toml op sp twotone` and `op sp noise twotone loop` with `--samples 0` on the extracted netlists of the tree of e4d3ad7 with the sizes given, and C is the design point of 4d7aaf3. B missed the stretch row s22, which the block had met since 1874d04, and we then tried RE and RF on the schematic. RF at 2.6 um mended S22 but took S11 at ss_125 to -12.9 dB on the schematic, which the extraction puts about 4.6 dB higher, so RF stays at 2.2 um.
+
+The injector's row inject_3sigma holds its current at three sigma of 30 samples at fast_slow_m40, where it is least, to at least 52 uA, a third of its 157 uA at tt_27. On 70c4eed the same op bench at ff_125 read 51.9 uA, and the 30 samples there gave a mean of 54.1 uA with a sigma of 16.7 uA, so the mean less three sigma was 4.1 uA, and the row fails there. On the design point its nominal figure is 131 uA at fast_slow_m40, and CI judges the row on the samples.
+
+The schematic and the extraction now agree better, but not within 3% at tt_27. We ran the op bench at tt_27 with and without `--schematic`.
+
+| design | extracted bias (mA) | schematic bias (mA) | schematic over extraction |
+|---|---|---|---|
+| 70c4eed | 6.699 | 8.174 | 22.0% |
+| 70c4eed, CIN in three pieces | 6.420 | 8.186 | 27.5% |
+| 49a6a8e, a net for each QB emitter | 6.313 | 6.873 | 8.9% |
+| 49a6a8e, a net for each QB emitter, CIN in three pieces | 6.326 | 6.873 | 8.6% |
+| 4d7aaf3, the design point | 6.770 | 7.558 | 11.6% |
+| 4d7aaf3, CIN in three pieces | 6.855 | | |
+
+On the design point CIN in three pieces raised the bias by 1.3% and the injector's current from 157 to 225 uA, so the drawing still moves the bias by more than the 1% that the plan asks, less than before. The PTAT resistors no longer carry the gap. Most of what remains lies in the extracted net out, whose node at RL's pin reaches the node that holds both Q2's collector and RSENSE through 2.5 and 26 ohm, which carry the bias. In the extracted op run at tt_27 of the tree of c32351e, RSENSE read 105 mV more than the drop across RL, and RL's end at VCC sat 32 mV under the port against 6.5 mV at RSET's. We made three attempts. A net for each QB emitter gave 8.9% on 49a6a8e and was taken out, since the operating point then failed at slow_fast_125 as above. The shared net qbe gave 9.1% with the sizes of that tree. Joining the sense tap to RL's own pad on Metal1, with no way up to the out strap, moved the extracted bias by 0.5%, since the extraction still put RSENSE on Q2's collector node, and it was taken out. Magic extracts no resistance in the wires to an npn13G2 (`lagtune:pex:hbt_wiring`), which may be why. The gap stays listed in `signoff/pending` with its best figure, and RSET is sized on the extracted netlist.
+
+`lagtune.bias` is the linear model of the bias that the sizing tool will use. It reads the sheet resistances of the sections typ, bcs and wcs from the kit's `cornerRES.lib`, and the width offsets, heads and temperature coefficients of rppd, rhigh and rsil from `resistors_mod.lib`. Each resistor is its sheet times its length over its effective width plus two heads, which agrees with ngspice on the kit within 1e-5. On the design point the bias goes as (s T/T0 RSET/RPTAT + (1 - s)(1 + k (T - 27 C))(1 + RVBE_TOP/RVBE_BOTTOM))/RL, each part relative to tt_27, and on the old topology as RSET/(RPTAT RL) times T/T0. The PTAT share s and the VBE slope k are inputs, and `bias.fit` fits k and the tt_27 current to runs by least squares. `python -m lagtune.bias design/lna.toml` prints the bias at the eleven corners of `signoff/lna.toml` and at six resistor-layer crossings at -40 C. `tests/test_bias.py` holds it to a hand calculation of the old point with rhigh moved at fast_slow_m40 (0.866 and 0.732 of the corner's bias, against 0.868 and 0.735 from the review's runs), and to an op run on the extracted netlist of 49a6a8e at the eleven corners and six crossings, kept in `tests/fixtures/bias/`, which the fit met within 1.7% at every corner. The model does not see the transistor corners, which in that run moved the bias by 1.1% at -40 C and 2.2% at 125 C.
 
 ## Start-up benches
 
@@ -260,9 +290,9 @@ The start-up study on the design point alone, `python -m lagtune.studies.startup
 
 ## Layout study
 
-`make layout-study` draws the layout with one size of `design/lna.toml` scaled by 0.5 or 1.5 and judges each drawing by DRC, LVS and `make ring`. The list in `lagtune.studies.layout` holds every size that the generator draws, 90 of them, and leaves out the 15 counts that round back to the design's value, so it runs the design point and 165 scaled points. Each point is built and judged in its own copy of the tracked files. signoff runs with `--only drc,lvs`, whose verdict is SIGNOFF PARTIAL, so the study reads each check from the point's `report.json`, and a missing report, a crash or a time-out fails the point. The study is not part of CI.
+`make layout-study` draws the layout with one size of `design/lna.toml` scaled by 0.5 or 1.5, and judges each drawing by DRC, LVS and `make ring`. The list in `lagtune.studies.layout` holds every size that the generator draws, 91 of them. It leaves out the 15 counts that round back to the design's value, so it runs the design point and 167 scaled points. Each point is built and judged in its own copy of the tracked files. signoff runs with `--only drc,lvs`, whose verdict is SIGNOFF PARTIAL, so the study reads each check from the point's `report.json`. A missing report, a crash or a time-out fails the point. The study is not part of CI.
 
-A point took about 22 s on its own, with the layout and netlist in 11 s, DRC and LVS in 11 s and the ring check in 1 s, so the whole list runs in about 18 minutes on 4 workers. `doc/layout_study.md` holds the run of 67661bf, which took every point of the list on three workers. It found 142 points clean, 24 refused and none failing. The run of 5c37f3c, before the cold-corner repair, had found 138 clean, 23 refused and none failing. The new refusal is RCAS at half its length of 0.5 um, under the rppd minimum, and both sizes of RSET's rhigh part drew clean at both factors. The refusals name a size under a PCell minimum, an HBT over the model's 10 emitters, a MIM piece over the PCell's 8 pF, or no room for RF over the CF bottom plate, which stops Q1 at 15 instances, CF in 2 pieces and CIN at half width or in one piece.
+Each point that is clean in DRC and LVS then runs the op bench at tt_27 on its extracted netlist, through `lagtune.studies.runner` in its own copy. The report gives the bias beside the checks, with its change from the design point's in percent. A run that fails or prints no single number for bias_ma fails the point, and its bias reads no value. The list marks each size by whether it keeps the bias sizes. A size keeps them when its part carries no DC current of the bias, as the capacitors, RF, RSTAB, RSENSE, RZERO and the start-up pull-up and injector do, and 57 points of the list are of that kind. The report gives the largest bias move among those points, which is how far the drawing alone moves the bias. A point took about a minute with its op run, so the whole list would take about 41 minutes on four workers. `doc/layout_study.md` still holds the run of 67661bf, from before the bias repair and without the bias column, which found 142 points clean, 24 refused and none failing. The section on the bias repair gives the bias of CIN in three pieces before and after it.
 
 The study found four faults of the generator, which are mended. With `[re] w` at 13 um, half of the design's, the mid strap's run to the Q2 emitter column fell onto the landing of RF's out end on Metal2 and Metal3, because the strap follows the top of the Q1 row, which moves with RE, and the landing does not. mid and out were then one net. The strap now keeps 1 um above the landing as well. At 39 um the Metal5 ground plane over the Q1 row stood 34 um tall and needed slits by rule Slt.c.M5, so it is now slotted like Metal4 once it passes 30 um. The TopMetal1 plane cannot be slotted that way without cutting RE grounds off from VSS, so the generator refuses RE wider than 40.67 um, and narrower than 12.31 um, where the plane would be under the least TopMetal1 width. CF or CIN shorter than the other capacitors left their top plates below the base strap, and a second COUT piece was joined to nothing. The capacitors now hang from one top edge, and neighbouring pieces are bridged on both plates.
 
@@ -369,7 +399,7 @@ With today's 74 CPU minutes these would come to about 178, or some 90 minutes of
 |---|---|
 | `design/lna.toml` | the design point |
 | `characterisation/npn13G2.csv` | the npn13G2 sweep at the nine corners, written by `lagtune.device` |
-| `lagtune/` | the design-point reader, circuit, netlist writer, probe lists, tie-ring check, device characterisation and optimum search, wiring estimate, the benches' post-processing in `measure.py`, the two-pole model of the servo in `servo.py`, the servo's loop-break bench in `loop.py`, the size of one extracted net's resistor network in `network.py`, the bench times in `timing.py` and the comparison of two runs in `compare.py` |
+| `lagtune/` | the design-point reader, circuit, netlist writer, probe lists, tie-ring check, device characterisation and optimum search, wiring estimate, the benches' post-processing in `measure.py`, the two-pole model of the servo in `servo.py`, the linear model of the bias per corner in `bias.py`, the servo's loop-break bench in `loop.py`, the size of one extracted net's resistor network in `network.py`, the bench times in `timing.py` and the comparison of two runs in `compare.py` |
 | `lagtune/layout/` | the layout generator, `python -m lagtune.layout`, in the order of its steps: `geometry.py` (grid, layers, boxes), `variants.py` (size checks and the KLayout pin pass), `footprints.py` (how each device is reached), `placement.py` (device order and rows), `routing.py` (via stacks, channels, tracks and spines), `rings.py` (tie rings), `core.py`, `block.py`, `input_stage.py` and `output_stage.py` (the RF block), `floorplan.py` (the bias rows around the block) and `writer.py` (the wiring GDS and the KLayout assembly pass) |
 | `lagtune/klayout/` | the two scripts that KLayout runs, the pin pass and the assembly |
 | `lagtune/studies/` | the studies outside CI and `runner.py`, which runs `signoff sim` for them and reads its table back |
