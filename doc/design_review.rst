@@ -200,19 +200,21 @@ Fourth round, R28 to R30
        Since every resistor of the block is now rppd, those crossings equal sign-off corners for its netlist, and an op run on the extracted netlist of 49a6a8e gave each rhigh or rsil crossing the bias of its corner to the last digit.
        The crossings study as a whole has not been run on the repair, and ``signoff/pending`` holds that.
        ``lagtune.bias`` is the linear model of the bias per corner, and ``tests/test_bias.py`` holds it to a hand calculation and to that op run.
-       IIP3 is -6.49 dBm at fast_slow_m40 at its worst corner on the design point of 4d7aaf3, and ``make iip3-3sigma`` has not been run whole on that design.
+       IIP3 is -6.70 dBm at fast_slow_m40, its worst corner, on the design point of 93faf58, and ``make iip3-3sigma`` has not been run whole on that design.
    * - R29
      - the servo's injector nearly cuts off at ff_125
      - The op bench prints the injector's current as ``inject_ua``, which ``tests/test_probes.py`` holds to the drawn resistance of RINJECT.
        The row ``inject_3sigma`` in ``signoff/lna.toml`` holds it at three sigma of 30 samples at fast_slow_m40, where it is least, to a third of its current at tt_27.
-       On 70c4eed, with the design point of 2195003, the row would fail at ff_125, where the mean less three sigma of 30 samples was 4.1 uA against 52 uA.
-       The mirror now gives QR two fixed units instead of three, so the injector carries about 145 uA at ff_125 instead of 52 uA.
+       On 70c4eed, with the design point of 2195003, the row would fail at ff_125, where the mean less three sigma of 30 samples was 4.1 uA against 50 uA.
+       The mirror now gives QR two fixed units instead of three, so the injector carries about 138 uA at ff_125 instead of 52 uA.
    * - R30
      - a change to the layout of an unrelated part moves the bias
      - Each QB instance has its own PTAT resistor beside it, so the route of net qbe carries little of the unit.
-       On 70c4eed CIN in three pieces lowered the bias at tt_27 by 4.2%, on 49a6a8e it raised it by 0.21%, and on 4d7aaf3 by 1.3%.
+       On 70c4eed CIN in three pieces lowered the bias at tt_27 by 4.2%, on 49a6a8e it raised it by 0.21%, and on 93faf58 by 1.3%.
        ``make layout-study`` prints each point's bias at tt_27 from the op bench on its extraction, with its move from the design point, and marks the sizes that keep the bias sizes, but the whole list has not been run with it.
-       The schematic is still 11.6% above the extraction at tt_27, against 22% before, because of the extracted route of net out between RL and Q2, and ``signoff/pending`` holds that with the three attempts of the README.
+       The schematic is still 11.6% above the extraction at tt_27, against 22% before, mostly because the extraction ties Q2's collector at RSENSE's end of net out.
+       ``lagtune.tie`` moves that tie to RL's end, where the schematic lies 3.6% above, and ``tests/test_tie.py`` holds it to a hand calculation.
+       ``signoff/pending`` holds the gap with the three attempts of the README.
 
 Review cases C1 to C8
 ---------------------

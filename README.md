@@ -70,33 +70,33 @@ The supply is not a range of the specification, which holds VCC at 3.3 V. The su
 
 ## Results
 
-The figures below are those of the design point of 4d7aaf3, the bias repair, on the extracted netlist with `parasitics = "rc"`, from `signoff sim signoff/lna.toml op sp noise twotone loop --samples 0` on that design, run on eight cores. CI runs every row again on a clean clone, with the mismatch samples, and after any run the figures are in `build/signoff/lna/spec/table.md` and `values.csv` beside it.
+The figures below are those of the design point of 93faf58, the bias repair, on the extracted netlist with `parasitics = "rc"`, from `signoff sim signoff/lna.toml op sp noise twotone loop --samples 0` on that design, run on eight cores. CI runs every row again on a clean clone, with the mismatch samples, and after any run the figures are in `build/signoff/lna/spec/table.md` and `values.csv` beside it.
 
 | row | limit | tt_27 | worst | at |
 |---|---|---|---|---|
-| s21 | at least 12 dB | 13.87 | 12.66 | slow_fast_125 |
-| nf | at most 3.5 dB | 2.25 | 3.26 | slow_fast_125 |
-| s11 | at most -10 dB | -15.5 | -11.4 | ss_125 |
-| iip3 | at least -8 dBm | -4.56 | -6.49 | fast_slow_m40 |
-| supply | at most 10 mA | 7.55 | 9.02 | slow_fast_125 |
-| vce | at most 1.5 V | 0.96 | 1.05 | ss_m40 |
+| s21 | at least 12 dB | 13.79 | 12.58 | slow_fast_125 |
+| nf | at most 3.5 dB | 2.26 | 3.27 | slow_fast_125 |
+| s11 | at most -10 dB | -15.4 | -11.3 | ss_125 |
+| iip3 | at least -8 dBm | -4.77 | -6.70 | fast_slow_m40 |
+| supply | at most 10 mA | 7.37 | 8.80 | slow_fast_125 |
+| vce | at most 1.5 V | 0.94 | 1.02 | ss_m40 |
 
 The project's own rows in `signoff/lna.toml` are as follows. The three-sigma rows are mean plus or minus three sigma of 30 samples at the corner named. The nominal run above gives the figures of the first three. The start-up, supply-step and three-sigma rows were not in that run, so their figures are those of CI's table and are not quoted here. iip3_3sigma runs outside CI, by `make iip3-3sigma`, and has not been run on this design.
 
 | row | limit | worst | at |
 |---|---|---|---|
-| stability_k, K from 10 MHz to 200 GHz | at least 1 | 1.043 | ff_m40 |
+| stability_k, K from 10 MHz to 200 GHz | at least 1 | 1.045 | ff_m40 |
 | stability_delta | at most 1 | 0.976 | fast_slow_m40 |
-| phase_margin of the bias servo | at least 45 degrees | 71.9 degrees | ff_m40 |
+| phase_margin of the bias servo | at least 45 degrees | 72.0 degrees | ff_m40 |
 | vce_3sigma | at most 1.5 V | not run here | ss_m40 |
 | supply_3sigma | at most 10 mA | not run here | slow_fast_125 |
 | s21_3sigma | at least 12 dB | not run here | slow_fast_125 |
 | nf_3sigma | at most 3.5 dB | not run here | slow_fast_125 |
 | s11_3sigma | at most -10 dB | not run here | ss_125 |
-| inject_3sigma, the servo's injector | at least 52 uA | not run here | fast_slow_m40 |
+| inject_3sigma, the servo's injector | at least 50 uA | not run here | fast_slow_m40 |
 | iip3_3sigma, outside CI | at least -8 dBm | not run here | fast_slow_m40 |
 
-The stretch row s22 is met, at -10.18 dB at ff_m40, and fom is 1.28 per mW at tt_27 and 0.77 per mW at ss_125, its worst corner, under 1 at the four 125 C corners.
+The stretch row s22 is met, at -10.30 dB at ff_m40, and fom is 1.23 per mW at tt_27 and 0.74 per mW at ss_125, its worst corner, under 1 at the four 125 C corners.
 
 In the CI run, DRC, LVS, extraction and the lock comparison must pass, every binding row and every project row in `signoff/lna.toml` must be met, and the planted faults bc_short, metal_spacing, tie_ring_removed, rzero_shorted and startup_removed must fail their checks, for the run to end in SIGNOFF PASS. `signoff/pending` still holds rows of the project's own, which signoff does not judge, so no release is cut. They are a tool row, the IIP3 row at three sigma that runs outside CI, the crossings that have not been run on this design, the gap between the schematic's bias and the extraction's, a ramp fault that cannot catch reliably, the stretch rows that miss, and the parts of the plan that are not built yet.
 
@@ -107,18 +107,18 @@ The schematic and the layout differ in two ways. The emitter strap and ground re
 
 ## Bias servo
 
-The servo sets the bias as the drop across RSET and QVBE over RL. RSET is an rppd of 1 by 48.8 um, about 12.7 kohm, and QVBE is an npn13G2 of two emitters with an rppd of 0.5 by 30.9 um from its collector to its base and one of 0.5 by 110 um from its base to its emitter, so that its drop is about 1.28 VBE. With one emitter, the device's self-heating kept the operating point at tt_125 from converging. The NMOS pair runs from a tail of about 3 uA, drawn 0.5 by 4 um against the 20 by 8 um of the sink that feeds RSET, so its transconductance is small enough for a 5.3 pF CCOMP. The injector is an sg13_hv_pmos of 32 by 1 um with 1.6 kohm in its source. It adds 157 uA into vref at tt_27 beside the mirror's two units, and 131 uA at fast_slow_m40, its least, in the nominal run of the results. The op bench prints that current as inject_ua, the drop across RINJECT over the resistance of a copy of RINJECT that the bench holds at 0.25 V beside the block, which has the kit's model at the run's corner and temperature. `tests/test_probes.py` holds it to the drawn resistance, 1611.5 ohm at 27 C from the sheet, widths and heads of the kit's rppd.
+The servo sets the bias as the drop across RSET and QVBE over RL. RSET is an rppd of 1 by 47.5 um, about 12.3 kohm, and QVBE is an npn13G2 of two emitters with an rppd of 0.5 by 27.1 um from its collector to its base and one of 0.5 by 110 um from its base to its emitter, so that its drop is about 1.25 VBE. With one emitter, the device's self-heating kept the operating point at tt_125 from converging. The NMOS pair runs from a tail of about 3 uA, drawn 0.5 by 4 um against the 20 by 8 um of the sink that feeds RSET, so its transconductance is small enough for a 5.3 pF CCOMP. The injector is an sg13_hv_pmos of 32 by 1 um with 1.6 kohm in its source. It adds 150 uA into vref at tt_27 beside the mirror's two units, and 126 uA at fast_slow_m40, its least, in the nominal run of the results. The op bench prints that current as inject_ua, the drop across RINJECT over the resistance of a copy of RINJECT that the bench holds at 0.25 V beside the block, which has the kit's model at the run's corner and temperature. `tests/test_probes.py` holds it to the drawn resistance, 1611.5 ohm at 27 C from the sheet, widths and heads of the kit's rppd.
 
 The loop has its dominant pole at the pair's output and a second pole at the base of Q1, where RB works into CIN and into CF times the gain of Q1. That pole lies between about 0.2 and 0.5 MHz, below the crossover, so RZERO puts a zero near 0.5 MHz in series with CCOMP, and above it the loop falls at 20 dB a decade again. `lagtune.loop` is the bench `loop` in `signoff/lna.toml`. It copies the netlist that signoff gives, moves the gates of the sensing input to a node of their own, puts a voltage source between them and the net `sense`, and runs .ac from 1 kHz. The loop gain is T = -v(sense)/v(sense_break). The row `phase_margin` requires 45 degrees at every corner, and a second crossing of 0 dB under 100 MHz or a loop gain under 0 dB at 1 kHz fails the run. The voltage injection reads the gates' load against the 20 kohm that drives them, so above about 100 MHz it overstates T, and the crossover is sought only below that.
 
 | corner | loop gain at 1 kHz | crossover | phase margin |
 |---|---|---|---|
-| tt_27 | 44.8 dB | 888 kHz | 78.6 degrees |
-| ff_m40 | 44.8 dB | 1017 kHz | 71.9 degrees, the least of the eleven corners |
-| slow_fast_125 | 42.7 dB | 1092 kHz | 90.7 degrees |
-| fast_slow_m40 | 46.0 dB | 712 kHz | 72.5 degrees |
+| tt_27 | 44.8 dB | 885 kHz | 78.8 degrees |
+| ff_m40 | 44.9 dB | 1015 kHz | 72.0 degrees, the least of the eleven corners |
+| slow_fast_125 | 42.7 dB | 1091 kHz | 90.7 degrees |
+| fast_slow_m40 | 46.0 dB | 711 kHz | 72.7 degrees |
 
-These come from the nominal run of the results, on the design point of 4d7aaf3. Before the bias repair, on 1874d04, the least phase margin was 71.8 degrees at ff_m40 with a crossover of 753 kHz.
+These come from the nominal run of the results, on the design point of 93faf58. Before the bias repair, on 1874d04, the least phase margin was 71.8 degrees at ff_m40 with a crossover of 753 kHz.
 
 The row `supply_step` steps VCC from 3.3 to 3.4 V in 10 ns and holds the drop across RL, 5 to 10 us later, within 0.5% of the operating point at 3.4 V. It reads 0.0006% at most. The drop leaps by 5 to 7.5% at the edge itself, because COUT holds the output node, and comes back within a few microseconds.
 
@@ -198,24 +198,31 @@ The repair sets the bias with one layer. The servo's reference is the drop of on
 | 70c4eed, before the repair | rppd 46.5 um with rhigh 26 um | PTAT resistor rppd and rsil, three fixed units | -6.85 | 12.64 | 8.09 | 0.68 | 51.9 | -10.33 | -12.5 |
 | A, schematic only | 25.8 um, 61.6 um | a net for each QB emitter | -6.77 | 12.92 | 8.76 | 0.88 | 187 | -8.52 | -15.2 |
 | B | 28.4 um, 78.2 um | RE 26 um | -6.59 | 12.80 | 8.52 | 0.73 | 114.7 | -9.18 | -11.6 |
-| C, the design point | 48.8 um, 30.9 um | RE 16 um | -6.49 | 12.66 | 9.02 | 0.76 | 145.4 | -10.18 | -11.4 |
+| C | 48.8 um, 30.9 um | RE 16 um | -6.49 | 12.66 | 9.02 | 0.76 | 145.4 | -10.18 | -11.4 |
+| D, the design point | 47.5 um, 27.1 um | RE 16 um | -6.70 | 12.58 | 8.80 | 0.81 | 137.9 | -10.30 | -11.3 |
 
-The first row is the CI run of 70c4eed, whose design point is that of 2195003, with its injector current from the op bench of this change run on that design at ff_125. A is `signoff sim` on the schematic of 49a6a8e with a QVBE of two emitters, at the eleven corners. B and C are `signoff sim signoff/lna.toml op sp twotone` and `op sp noise twotone loop` with `--samples 0` on the extracted netlists of the tree of e4d3ad7 with the sizes given, and C is the design point of 4d7aaf3. B missed the stretch row s22, which the block had met since 1874d04, and we then tried RE and RF on the schematic. RF at 2.6 um mended S22 but took S11 at ss_125 to -12.9 dB on the schematic, which the extraction puts about 4.6 dB higher, so RF stays at 2.2 um.
+The first row is the CI run of 70c4eed, whose design point is that of 2195003, with its injector current from the op bench of this change run on that design at ff_125. A is `signoff sim` on the schematic of 49a6a8e with a QVBE of two emitters, at the eleven corners. B, C and D are `signoff sim signoff/lna.toml op sp twotone`, and `op sp noise twotone loop` for C and D, with `--samples 0` on the extracted netlists of the trees of e4d3ad7 with the sizes given and of 93faf58, the design point. B missed the stretch row s22, which the block had met since 1874d04, and we then tried RE and RF on the schematic. RF at 2.6 um mended S22 but took S11 at ss_125 to -12.9 dB on the schematic, which the extraction puts about 4.6 dB higher, so RF stays at 2.2 um. C met every row, but with Q2's collector tied where it belongs, as below, its supply at slow_fast_125 came to 9.71 mA, so D carries 2.7% less bias.
 
-The injector's row inject_3sigma holds its current at three sigma of 30 samples at fast_slow_m40, where it is least, to at least 52 uA, a third of its 157 uA at tt_27. On 70c4eed the same op bench at ff_125 read 51.9 uA, and the 30 samples there gave a mean of 54.1 uA with a sigma of 16.7 uA, so the mean less three sigma was 4.1 uA, and the row fails there. On the design point its nominal figure is 131 uA at fast_slow_m40, and CI judges the row on the samples.
+The injector's row inject_3sigma holds its current at three sigma of 30 samples at fast_slow_m40, where it is least, to at least 50 uA, a third of its 150 uA at tt_27. On 70c4eed the same op bench at ff_125 read 51.9 uA, and the 30 samples there gave a mean of 54.1 uA with a sigma of 16.7 uA, so the mean less three sigma was 4.1 uA, and the row fails there. On the design point its nominal figure is 126 uA at fast_slow_m40.
 
-The schematic and the extraction now agree better, but not within 3% at tt_27. We ran the op bench at tt_27 with and without `--schematic`.
+### The bias against the layout
 
-| design | extracted bias (mA) | schematic bias (mA) | schematic over extraction |
-|---|---|---|---|
-| 70c4eed | 6.699 | 8.174 | 22.0% |
-| 70c4eed, CIN in three pieces | 6.420 | 8.186 | 27.5% |
-| 49a6a8e, a net for each QB emitter | 6.313 | 6.873 | 8.9% |
-| 49a6a8e, a net for each QB emitter, CIN in three pieces | 6.326 | 6.873 | 8.6% |
-| 4d7aaf3, the design point | 6.770 | 7.558 | 11.6% |
-| 4d7aaf3, CIN in three pieces | 6.855 | | |
+We ran the op bench at tt_27 with and without `--schematic`. The last column ties Q2's collector at RL's end, as the next paragraph explains.
 
-On the design point CIN in three pieces raised the bias by 1.3% and the injector's current from 157 to 225 uA, so the drawing still moves the bias by more than the 1% that the plan asks, less than before. The PTAT resistors no longer carry the gap. Most of what remains lies in the extracted net out, whose node at RL's pin reaches the node that holds both Q2's collector and RSENSE through 2.5 and 26 ohm, which carry the bias. In the extracted op run at tt_27 of the tree of c32351e, RSENSE read 105 mV more than the drop across RL, and RL's end at VCC sat 32 mV under the port against 6.5 mV at RSET's. We made three attempts. A net for each QB emitter gave 8.9% on 49a6a8e and was taken out, since the operating point then failed at slow_fast_125 as above. The shared net qbe gave 9.1% with the sizes of that tree. Joining the sense tap to RL's own pad on Metal1, with no way up to the out strap, moved the extracted bias by 0.5%, since the extraction still put RSENSE on Q2's collector node, and it was taken out. Magic extracts no resistance in the wires to an npn13G2 (`lagtune:pex:hbt_wiring`), which may be why. The gap stays listed in `signoff/pending` with its best figure, and RSET is sized on the extracted netlist.
+| design | extracted bias (mA) | schematic bias (mA) | schematic over extraction | extracted, Q2 tied at RL (mA) |
+|---|---|---|---|---|
+| 70c4eed | 6.699 | 8.174 | 22.0% | |
+| 70c4eed, CIN in three pieces | 6.420 | 8.186 | 27.5% | |
+| 49a6a8e, a net for each QB emitter | 6.313 | 6.873 | 8.9% | |
+| 49a6a8e, a net for each QB emitter, CIN in three pieces | 6.326 | 6.873 | 8.6% | |
+| 93faf58, the design point | 6.592 | 7.356 | 11.6% | 7.101 |
+| 93faf58, CIN in three pieces | 6.675 | | | 7.188 |
+
+The PTAT resistors no longer carry the gap. Most of what remains is where the extraction ties Q2's collector. Magic extracts no resistance in the wires to an npn13G2 (`lagtune:pex:hbt_wiring`), so each HBT terminal is a bare net name, which the extracted netlist ties with 0.001 ohm to one node of the net's resistor network. For net out it picks the near end of RSENSE, right of RL, while the layout puts Q2 left of RL. The route from RL to RSENSE, about 17 ohm in the reduced network, then carries the bias, and the servo reads that much more than RL. In the extracted op run at tt_27 of the tree of c32351e RSENSE read 105 mV more than the drop across RL. `python -m lagtune.tie` moves that tie to RL's node, which it finds by RL's size, and runs the op deck of each signoff run folder on both netlists. On the nominal runs of the design point the move raised the bias by 7.0 to 8.5% at the eleven corners, the supply by 6.4 to 8.0%, and the highest supply from 8.80 to 9.47 mA at slow_fast_125, and the schematic then lies 3.6% above the extraction at tt_27. `tests/test_tie.py` holds the tool to a hand calculation on a network of resistors and refuses a missing, doubled or garbled tie. Only the op bench has been run on the moved netlist.
+
+We made three attempts at the gap before we found the tie. A net for each QB emitter gave 8.9% on 49a6a8e and was taken out, since the operating point then failed at slow_fast_125. The shared net qbe gave 9.1% with the sizes of c32351e. Joining the sense tap to RL's own pad on Metal1, with no way up to the out strap, moved the extracted bias by 0.5%, since the extraction still tied Q2 at RSENSE's node, and it was taken out. The gap stays listed in `signoff/pending`, and RSET is sized so that both the extraction and the moved tie meet the nominal supply row with some margin.
+
+CIN in three pieces still raised the bias of the design point by 1.3%, and by 1.2% with the tie moved, against the 1% that the plan asks, and the injector's current from 150 to 216 uA. We have not traced that move. The extracted ties of Q1's and QR's terminals move with the drawing as well, which may be why the injector moves so much more than the bias.
 
 `lagtune.bias` is the linear model of the bias that the sizing tool will use. It reads the sheet resistances of the sections typ, bcs and wcs from the kit's `cornerRES.lib`, and the width offsets, heads and temperature coefficients of rppd, rhigh and rsil from `resistors_mod.lib`. Each resistor is its sheet times its length over its effective width plus two heads, which agrees with ngspice on the kit within 1e-5. On the design point the bias goes as (s T/T0 RSET/RPTAT + (1 - s)(1 + k (T - 27 C))(1 + RVBE_TOP/RVBE_BOTTOM))/RL, each part relative to tt_27, and on the old topology as RSET/(RPTAT RL) times T/T0. The PTAT share s and the VBE slope k are inputs, and `bias.fit` fits k and the tt_27 current to runs by least squares. `python -m lagtune.bias design/lna.toml` prints the bias at the eleven corners of `signoff/lna.toml` and at six resistor-layer crossings at -40 C. `tests/test_bias.py` holds it to a hand calculation of the old point with rhigh moved at fast_slow_m40 (0.866 and 0.732 of the corner's bias, against 0.868 and 0.735 from the review's runs), and to an op run on the extracted netlist of 49a6a8e at the eleven corners and six crossings, kept in `tests/fixtures/bias/`, which the fit met within 1.7% at every corner. The model does not see the transistor corners, which in that run moved the bias by 1.1% at -40 C and 2.2% at 125 C.
 
@@ -399,7 +406,7 @@ With today's 74 CPU minutes these would come to about 178, or some 90 minutes of
 |---|---|
 | `design/lna.toml` | the design point |
 | `characterisation/npn13G2.csv` | the npn13G2 sweep at the nine corners, written by `lagtune.device` |
-| `lagtune/` | the design-point reader, circuit, netlist writer, probe lists, tie-ring check, device characterisation and optimum search, wiring estimate, the benches' post-processing in `measure.py`, the two-pole model of the servo in `servo.py`, the linear model of the bias per corner in `bias.py`, the servo's loop-break bench in `loop.py`, the size of one extracted net's resistor network in `network.py`, the bench times in `timing.py` and the comparison of two runs in `compare.py` |
+| `lagtune/` | the design-point reader, circuit, netlist writer, probe lists, tie-ring check, device characterisation and optimum search, wiring estimate, the benches' post-processing in `measure.py`, the two-pole model of the servo in `servo.py`, the linear model of the bias per corner in `bias.py`, the estimate with Q2's collector tied at RL in `tie.py`, the servo's loop-break bench in `loop.py`, the size of one extracted net's resistor network in `network.py`, the bench times in `timing.py` and the comparison of two runs in `compare.py` |
 | `lagtune/layout/` | the layout generator, `python -m lagtune.layout`, in the order of its steps: `geometry.py` (grid, layers, boxes), `variants.py` (size checks and the KLayout pin pass), `footprints.py` (how each device is reached), `placement.py` (device order and rows), `routing.py` (via stacks, channels, tracks and spines), `rings.py` (tie rings), `core.py`, `block.py`, `input_stage.py` and `output_stage.py` (the RF block), `floorplan.py` (the bias rows around the block) and `writer.py` (the wiring GDS and the KLayout assembly pass) |
 | `lagtune/klayout/` | the two scripts that KLayout runs, the pin pass and the assembly |
 | `lagtune/studies/` | the studies outside CI and `runner.py`, which runs `signoff sim` for them and reads its table back |
