@@ -200,12 +200,12 @@ Fourth round, R28 to R30
        Since every resistor of the block is now rppd, those crossings equal sign-off corners for its netlist, and an op run on the extracted netlist of 49a6a8e gave each rhigh or rsil crossing the bias of its corner to the last digit.
        The crossings study as a whole has not been run on the repair, and ``signoff/pending`` holds that.
        ``lagtune.bias`` is the linear model of the bias per corner, and ``tests/test_bias.py`` holds it to a hand calculation and to that op run.
-       IIP3 is -6.70 dBm at fast_slow_m40, its worst corner, on the design point of 93faf58, and ``make iip3-3sigma`` has not been run whole on that design.
+       IIP3 is -6.70 dBm at fast_slow_m40, its worst corner, on the design point of 93faf58, and the command of ``make iip3-3sigma`` gave -7.06 dBm there at three sigma of 30 samples.
    * - R29
      - the servo's injector nearly cuts off at ff_125
      - The op bench prints the injector's current as ``inject_ua``, which ``tests/test_probes.py`` holds to the drawn resistance of RINJECT.
        The row ``inject_3sigma`` in ``signoff/lna.toml`` holds it at three sigma of 30 samples at fast_slow_m40, where it is least, to a third of its current at tt_27.
-       On 70c4eed, with the design point of 2195003, the row would fail at ff_125, where the mean less three sigma of 30 samples was 4.1 uA against 50 uA.
+       On 70c4eed, with the design point of 2195003, the row would fail at ff_125, where the mean less three sigma of 30 samples was 4.1 uA against 50 uA, and on the design point of 93faf58 it is 87.5 uA at fast_slow_m40.
        The mirror now gives QR two fixed units instead of three, so the injector carries about 138 uA at ff_125 instead of 52 uA.
    * - R30
      - a change to the layout of an unrelated part moves the bias

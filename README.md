@@ -70,7 +70,7 @@ The supply is not a range of the specification, which holds VCC at 3.3 V. The su
 
 ## Results
 
-The figures below are those of the design point of 93faf58, the bias repair, on the extracted netlist with `parasitics = "rc"`, from `signoff sim signoff/lna.toml op sp noise twotone loop --samples 0` on that design, run on eight cores. CI runs every row again on a clean clone, with the mismatch samples, and after any run the figures are in `build/signoff/lna/spec/table.md` and `values.csv` beside it.
+The figures below are those of the design point of 93faf58, the bias repair, on the extracted netlist with `parasitics = "rc"`. The nominal rows come from `signoff sim signoff/lna.toml op sp noise twotone loop --samples 0` on that design, the mismatch rows from `signoff sim signoff/lna.toml op band noise -j 2`, and iip3_3sigma from the command of `make iip3-3sigma` with `-j 3`, each on two or three cores while CI ran on two others. CI runs every row but iip3_3sigma again on a clean clone, and after any run the figures are in `build/signoff/lna/spec/table.md` and `values.csv` beside it.
 
 | row | limit | tt_27 | worst | at |
 |---|---|---|---|---|
@@ -81,22 +81,22 @@ The figures below are those of the design point of 93faf58, the bias repair, on 
 | supply | at most 10 mA | 7.37 | 8.80 | slow_fast_125 |
 | vce | at most 1.5 V | 0.94 | 1.02 | ss_m40 |
 
-The project's own rows in `signoff/lna.toml` are as follows. The three-sigma rows are mean plus or minus three sigma of 30 samples at the corner named. The nominal run above gives the figures of the first three. The start-up, supply-step and three-sigma rows were not in that run, so their figures are those of CI's table and are not quoted here. iip3_3sigma runs outside CI, by `make iip3-3sigma`, and has not been run on this design.
+The project's own rows in `signoff/lna.toml` are as follows. The three-sigma rows are mean plus or minus three sigma of 30 samples at the corner named. The start-up and supply-step rows were in none of these runs, so their figures are those of CI's table and are not quoted here. iip3_3sigma runs outside CI, from `signoff/iip3_3sigma.toml`.
 
 | row | limit | worst | at |
 |---|---|---|---|
 | stability_k, K from 10 MHz to 200 GHz | at least 1 | 1.045 | ff_m40 |
 | stability_delta | at most 1 | 0.976 | fast_slow_m40 |
 | phase_margin of the bias servo | at least 45 degrees | 72.0 degrees | ff_m40 |
-| vce_3sigma | at most 1.5 V | not run here | ss_m40 |
-| supply_3sigma | at most 10 mA | not run here | slow_fast_125 |
-| s21_3sigma | at least 12 dB | not run here | slow_fast_125 |
-| nf_3sigma | at most 3.5 dB | not run here | slow_fast_125 |
-| s11_3sigma | at most -10 dB | not run here | ss_125 |
-| inject_3sigma, the servo's injector | at least 50 uA | not run here | fast_slow_m40 |
-| iip3_3sigma, outside CI | at least -8 dBm | not run here | fast_slow_m40 |
+| vce_3sigma | at most 1.5 V | 1.03 V | ss_m40 |
+| supply_3sigma | at most 10 mA | 9.16 mA | slow_fast_125 |
+| s21_3sigma | at least 12 dB | 12.32 dB | slow_fast_125 |
+| nf_3sigma | at most 3.5 dB | 3.38 dB | slow_fast_125 |
+| s11_3sigma | at most -10 dB | -10.74 dB | ss_125 |
+| inject_3sigma, the servo's injector | at least 50 uA | 87.5 uA | fast_slow_m40 |
+| iip3_3sigma, outside CI | at least -8 dBm | -7.06 dBm | fast_slow_m40 |
 
-The stretch row s22 is met, at -10.30 dB at ff_m40, and fom is 1.23 per mW at tt_27 and 0.74 per mW at ss_125, its worst corner, under 1 at the four 125 C corners.
+The bias spreads 1.25% (sigma over mean of 30 samples at tt_27), which is the stretch row bias_mismatch, against 5%, and 2.19% before the repair. We expect that, since the pair's ΔVBE now sets only the PTAT part of the reference, about a quarter of it, but `make split` has not been run on the repair. IIP3 at fast_slow_m40 spread with a sigma of 0.10 dB over its 30 samples. The stretch row s22 is met, at -10.30 dB at ff_m40, and fom is 1.23 per mW at tt_27 and 0.74 per mW at ss_125, its worst corner, under 1 at the four 125 C corners.
 
 In the CI run, DRC, LVS, extraction and the lock comparison must pass, every binding row and every project row in `signoff/lna.toml` must be met, and the planted faults bc_short, metal_spacing, tie_ring_removed, rzero_shorted and startup_removed must fail their checks, for the run to end in SIGNOFF PASS. `signoff/pending` still holds rows of the project's own, which signoff does not judge, so no release is cut. They are a tool row, the IIP3 row at three sigma that runs outside CI, the crossings that have not been run on this design, the gap between the schematic's bias and the extraction's, a ramp fault that cannot catch reliably, the stretch rows that miss, and the parts of the plan that are not built yet.
 
@@ -163,6 +163,8 @@ Before the bias repair the extracted PTAT unit was about 13% lower than the sche
 
 ## Cold-corner repair
 
+This section records the repair of c3c6618 to 67661bf. The bias repair of the next section has since taken out the rhigh part of RSET and the rsil of the PTAT resistor.
+
 IIP3 missed at fast_slow_m40, at -8.72 dBm in the CI run of c3c6618, against -8 dBm. The stage's output intercept follows its current. Over the eleven corners of that run, IIP3 plus S21 less 20 log10 of the supply current in mA lay between -8.96 and -8.39 dBm, so IIP3 is close to 20 log10(I/1 mA) - 8.7 dBm - G. A corner with little current and much gain loses twice. The servo made the current a PTAT unit times RSET over RL, and the PTAT unit is ΔVBE over an rppd and an rsil. At the slow resistor corner the unit falls with the sheet resistance while RL and RF raise the gain, and at -40 C the HBTs have the most transconductance for their current. fast_slow_m40 has both, with 5.36 mA and 14.73 dB of gain.
 
 The supply, S21 and noise limits leave no room to raise the current everywhere, so the current has to move from the hot corners with fast passives to the cold ones with slow passives. An rhigh in RSET does that. Its sheet resistance spans 1020 to 1700 ohm per square over the resistor corners, about ±25% against ±10% for rppd, and its temperature coefficient is -2300 ppm/K against +170 ppm/K. With a share f of RSET in rhigh, the current scales by about 1 + 0.34f at fast_slow_m40 and 1 - 0.35f at slow_fast_125 and ff_125. A shorter rsil in the PTAT resistor then makes the unit more PTAT again, which gives current back to the hot corners, where S21 and the noise figure are tightest.
@@ -203,7 +205,7 @@ The repair sets the bias with one layer. The servo's reference is the drop of on
 
 The first row is the CI run of 70c4eed, whose design point is that of 2195003, with its injector current from the op bench of this change run on that design at ff_125. A is `signoff sim` on the schematic of 49a6a8e with a QVBE of two emitters, at the eleven corners. B, C and D are `signoff sim signoff/lna.toml op sp twotone`, and `op sp noise twotone loop` for C and D, with `--samples 0` on the extracted netlists of the trees of e4d3ad7 with the sizes given and of 93faf58, the design point. B missed the stretch row s22, which the block had met since 1874d04, and we then tried RE and RF on the schematic. RF at 2.6 um mended S22 but took S11 at ss_125 to -12.9 dB on the schematic, which the extraction puts about 4.6 dB higher, so RF stays at 2.2 um. C met every row, but with Q2's collector tied where it belongs, as below, its supply at slow_fast_125 came to 9.71 mA, so D carries 2.7% less bias.
 
-The injector's row inject_3sigma holds its current at three sigma of 30 samples at fast_slow_m40, where it is least, to at least 50 uA, a third of its 150 uA at tt_27. On 70c4eed the same op bench at ff_125 read 51.9 uA, and the 30 samples there gave a mean of 54.1 uA with a sigma of 16.7 uA, so the mean less three sigma was 4.1 uA, and the row fails there. On the design point its nominal figure is 126 uA at fast_slow_m40.
+The injector's row inject_3sigma holds its current at three sigma of 30 samples at fast_slow_m40, where it is least, to at least 50 uA, a third of its 150 uA at tt_27. On 70c4eed the same op bench at ff_125 read 51.9 uA, and the 30 samples there gave a mean of 54.1 uA with a sigma of 16.7 uA, so the mean less three sigma was 4.1 uA, and the row fails there. On the design point it reads 126 uA at fast_slow_m40, and 87.5 uA at three sigma.
 
 ### The bias against the layout
 
