@@ -343,6 +343,8 @@ The CI run of d84d3dc, which adds the row supply_settling and the fault rzero_sh
 
 The CI run of c3c6618 took 2,982 s on two cores, with 83.3 CPU minutes of benches. That of 67661bf, after the cold-corner repair, took 2,199 s, 2,031 s of them in signoff, with 59.3 CPU minutes of benches, and a twotone run took 92.3 s against 136.3 s. No deck changed between the two. The design point did, and other runs used the other cores of the machine in both, so we have not split how much of the gain each gave, and the next CI run may take longer again. The CI run of 90db6b5, which moved the layout generator into a package and the studies onto one runner and changed no deck or drawn shape, took 2,538 s, 2,371 s of them in signoff, with 68.4 CPU minutes of benches and 112.4 s a twotone run, while a two-tone study used six other cores.
 
+The CI run of 7bc0aa7, with design point C of the bias repair and the row inject_3sigma, took 4,366 s on two cores, with 121.6 CPU minutes of benches, while studies ran on the machine's other six cores. Every bench took 1.3 to 2.2 times as long a run as in the CI run of 90db6b5, twotone 200.6 s against 112.4 s, and op has 30 more runs, the samples of inject_3sigma. No deck changed between the two apart from the op bench's copy of RINJECT, so we take most of the rise to be the load of the other cores, which this run does not split from the design's own share. CI must therefore run on a machine whose other cores are quiet to stay within 60 minutes.
+
 The operating points and the transients take the time. Every operating point first runs 500 plain Newton iterations, which failed in all 268 runs of a sign-off on cde666c, and gmin stepping then found the point at tt_27 in about 2,700 more. The transients of the startup, twotone, restart and supply_step benches take most of the rest. Both run slowly on the extracted netlist, whose VSS network fills in the matrix.
 
 ### Solvers
