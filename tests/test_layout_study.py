@@ -448,7 +448,8 @@ def test_report_gives_the_bias_of_each_point(tmp_path, monkeypatch):
             "gave a bias. The largest move among them is +0.21% at `cin.pieces:1.5`.") in text
     assert "| design |  | clean |  | 6.313 | +0.00 |" in text
     assert "| cin.pieces:1.5 | 3 | clean |  | 6.326 | +0.21 |" in text
-    assert "| rset.l:1.5 | 73.2 | clean |  | 9.470 | +50.01 |" in text
+    rset = layout_study.scaled(DESIGN.read_text(), "rset.l", 1.5)[1]
+    assert f"| rset.l:1.5 | {rset:g} | clean |  | 9.470 | +50.01 |" in text
     assert "| ccomp.l:0.5 | 32 | failing | op | no value | no value |" in text
     assert "- `ccomp.l:0.5` fails op: bias_ma = '6.3x' is not a number" in text
 
