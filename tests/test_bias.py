@@ -87,8 +87,8 @@ def test_an_unknown_sheet_or_section_fails(kit):
 
 def test_the_signoff_corners_and_the_crossings(kit):
     corners = bias.signoff_corners(ROOT / "signoff" / "lna.toml", kit)
-    assert len(corners) == 11
-    assert [item.name for item in corners[-2:]] == ["slow_fast_125", "fast_slow_m40"]
+    assert len(corners) == 12
+    assert [item.name for item in corners[-3:]] == ["slow_fast_125", "fast_slow_m40", "rppd_slow_at_slow_fast_125"]
     assert corners[0].sheets == kit.sections["typ"]
 
     crossed = bias.crossings(corners, kit)
@@ -206,10 +206,13 @@ def test_the_fit_gives_back_the_current_and_slope(kit, new):
 
 def test_the_fit_to_the_op_runs_of_49a6a8e(kit, capsys):
     point = tomllib.loads((RUNS / "lna_49a6a8e.toml").read_text())
-    corners = bias.signoff_corners(RUNS / "resistor_crossings.toml", kit)
     lines = [line for line in (RUNS / "op_49a6a8e.csv").read_text().splitlines() if not line.startswith("#")]
     measured = {row["corner"]: float(row["bias_ma"]) for row in csv.DictReader(lines)}
-    assert sorted(measured) == sorted(item.name for item in corners)
+
+    # The fixture's configuration includes signoff/lna.toml, which has gained corners since that run
+    configured = bias.signoff_corners(RUNS / "resistor_crossings.toml", kit)
+    assert set(measured) <= {item.name for item in configured}
+    corners = [item for item in configured if item.name in measured]
 
     fitted = bias.fit(point, [(item, measured[item.name]) for item in corners], share=0.25, kit=kit)
     errors = {item.name: fitted.current * bias.predict(point, item, fitted, kit) / measured[item.name] - 1
@@ -257,7 +260,7 @@ def test_the_command_prints_every_corner_and_crossing():
     result = run_module("lagtune.bias", "design/lna.toml")
     assert result.returncode == 0, result.stderr
     rows = [line for line in result.stdout.splitlines() if line.startswith("| ") and "bias / tt_27" not in line]
-    assert len(rows) == 17
+    assert len(rows) == 18
     assert rows[0].split("|")[1].strip() == "tt_27"
     assert rows[0].split("|")[-2].strip() == "1.0000"
 

@@ -383,9 +383,9 @@ def test_project_crossings_configuration():
     for corner in corners:
         kinds.setdefault(corner.kind, []).append(corner.name)
     assert len(kinds["specification"]) == 9
-    assert sorted(kinds["project"]) == ["fast_slow_m40", "slow_fast_125"]
+    assert sorted(kinds["project"]) == ["fast_slow_m40", "rppd_slow_at_slow_fast_125", "slow_fast_125"]
     assert len(kinds["crossing"]) == 14
-    assert len(kinds["layer"]) == 20
+    assert len(kinds["layer"]) == 19
     assert sorted(kinds["supply"]) == ["ff_125_3v0", "ff_125_3v6", "ss_125_3v0", "ss_125_3v6",
                                        "ss_m40_3v0", "ss_m40_3v6"]
     assert {"s21", "nf", "s11", "supply", "vce", "stability_k", "stability_delta"} <= {row.name for row in rows}
@@ -396,7 +396,7 @@ def test_project_layer_crossings_move_one_sheet_against_the_others():
     by_name = {corner.name: corner for corner in corners}
     sheets = crossings.read_sheets(crossings.resistor_corners(KIT))
     layers = [corner for corner in corners if corner.kind == "layer" and "_at_" in corner.name]
-    assert len(layers) == 18
+    assert len(layers) == 17
 
     for corner in layers:
         sheet, sense, background = corner.name.split("_", 2)

@@ -53,18 +53,19 @@ These figures come from a forced run of the characterisation, `python -m lagtune
 
 ## Corners
 
-The specification's nine corners move the MOS, HBT, resistor and MIM models together. `signoff/lna.toml` adds two project corners where the models move apart, taken from the crossings study, and CI judges every row at all eleven.
+The specification's nine corners move the MOS, HBT, resistor and MIM models together. `signoff/lna.toml` adds three project corners where the models move apart, taken from the crossings study, and CI judges every row at all twelve.
 
 | corner | MOS | HBT | res, cap | T (C) | kept because |
 |---|---|---|---|---|---|
 | slow_fast_125 | ss | wcs | bcs | 125 | it gives the least S21 and the highest NF of all cases |
 | fast_slow_m40 | ff | bcs | wcs | -40 | it gives the least K and the greatest \|Δ\|, and the most gain at a low current, where IIP3 is expected to be least |
+| rppd_slow_at_slow_fast_125 | ss | wcs | wcs, cap bcs | 125 | since the bias repair it gives the highest S11 of all cases |
 
-The study runs outside CI. `make crossings` runs `lagtune.studies.crossings`, which calls `signoff sim` with the op, sp, noise, twotone and loop benches at every corner of `signoff/crossings.toml` and writes `doc/crossings.md` from the table that it leaves. That configuration includes `signoff/lna.toml` and adds the crossings and the supply cases. The crossings are slow transistors against fast passives and the reverse, and slow HBT against fast MOS and the reverse, each at -40, 27 and 125 C, and the MOS corners sf and fs at -40 and 125 C. The report lists every miss of a binding row, every missing value, and every crossing that is worse for a binding row than all the sign-off corners, and the target fails on any of them. The run recorded in `doc/crossings.md`, on 67661bf, found two, both small. VCE at slow_fast_m40 is 1.095 V, 5 mV above the 1.090 V of ff_m40 and far inside the 1.5 V limit. The phase margin at fast HBT with slow MOS at -40 C is 69.54 degrees, 0.22 degrees under the 69.76 degrees of ff_m40 and far above 45 degrees. Both are listed in `signoff/pending` rather than kept as corners, since each corner would cost CI about four CPU minutes. No crossing reads IIP3 below fast_slow_m40. The least is -6.65 dBm at fast HBT with slow MOS at -40 C.
+The study runs outside CI. `make crossings` runs `lagtune.studies.crossings`, which calls `signoff sim` with the op, sp, noise, twotone and loop benches at every corner of `signoff/crossings.toml` and writes `doc/crossings.md` from the table that it leaves. That configuration includes `signoff/lna.toml` and adds the crossings and the supply cases. The crossings are slow transistors against fast passives and the reverse, and slow HBT against fast MOS and the reverse, each at -40, 27 and 125 C, and the MOS corners sf and fs at -40 and 125 C. The report lists every miss of a binding row, every missing value, and every crossing that is worse for a binding row than all the sign-off corners, and the target fails on any of them. The paragraph after next gives the run of the bias repair.
 
 The kit's resistor corners move rppd, rhigh and rsil together, while its statistical section draws each sheet on its own (review R28). `signoff/crossings.toml` therefore also holds resistor-layer crossings, each of which moves one sheet to its own slow or fast value with the other two at the opposite one. A crossing takes the res section of the sheet that it moves, and its `params` set the other two sheets, which signoff writes after the section's `.lib` line. `tests/test_crossings.py` holds this on a real run, where one rhigh of 2 by 26 um reads 13.9 kohm with `rsh_rhigh = 1020` over res_wcs and 23.1 kohm without it. The crossings run at the transistor and capacitor corners of fast_slow_m40, where IIP3 is least, of ff_125, where the supply was highest, and of slow_fast_125, where S21 is least and NF highest. Two more cases take the three-sigma points of the statistical section along the bias of the old design at tt_m40 and tt_125. The study reads the kit's sheets from its `cornerRES.lib` and stops before any simulation on an unknown sheet, or on a value that is not a finite number within the kit's corners, and the report lists these cases apart, with the sheets each one ran at.
 
-Since the bias repair below, every resistor of the block is rppd, so a crossing that moves rhigh or rsil changes no device of the netlist, and one that moves rppd against the others is the res corner of the same name. None of them can be worse than the sign-off corner with the same transistors, capacitors and rppd, and none is kept as a corner. An op run on the extracted netlist of 49a6a8e, whose resistors were all rppd as well, bore this out at -40 C, where each crossing that moved rhigh or rsil alone gave the bias of the corner to the last digit. The crossings study as a whole has not been run on the design of the bias repair, and `signoff/pending` says so.
+Since the bias repair below, every resistor of the block is rppd, so a crossing that moves rhigh or rsil alone changes no device of the netlist, and each case of the study reads the same as the one that puts rppd at the same value. A crossing that moves rppd still differs from the sign-off corners, since it sets the resistors against transistors and capacitors that no corner pairs them with. `make crossings` on the design point of 93faf58, with the op, sp, noise, twotone and loop benches at all 51 cases, found one resistor-layer crossing worse than every sign-off corner for a binding row. With slow transistors and slow rppd against fast capacitors at 125 C, S11 read -11.22 dB against -11.29 dB at ss_125, so `signoff/lna.toml` keeps that case as the project corner rppd_slow_at_slow_fast_125. Two more resistor-layer crossings were worse for project rows by little, K of 1.044 against 1.045 and |Δ| of 0.9763 against 0.9754, and two transistor crossings for VCE by up to 5 mV, and `signoff/pending` lists those four rather than keeping them as corners, since each would cost CI about eight CPU minutes. No case read IIP3 under the -6.70 dBm of fast_slow_m40 or a supply over the 8.80 mA of slow_fast_125, and the two three-sigma points of the statistical section were inside the sign-off corners for every row.
 
 The supply is not a range of the specification, which holds VCC at 3.3 V. The supply cases at 3.0 and 3.6 V, at ss_m40, ss_125 and ff_125, are therefore printed and bind nothing. In the recorded run they held every row. The highest VCE was 1.23 V, at ff_125 with 3.6 V, and the least IIP3 -5.91 dBm, at ss_m40 with 3.0 V. The servo holds the drop across RL when VCC moves, so a low supply comes off the headroom of Q2, as the section on the cold-corner repair shows.
 
