@@ -211,7 +211,7 @@ Fourth round, R28 to R30
      - a change to the layout of an unrelated part moves the bias
      - Each QB instance has its own PTAT resistor beside it, so the route of net qbe carries little of the unit.
        On 70c4eed CIN in three pieces lowered the bias at tt_27 by 4.2%, on 49a6a8e it raised it by 0.21%, and on 93faf58 by 1.3%.
-       ``make layout-study`` prints each point's bias at tt_27 from the op bench on its extraction, with its move from the design point, and marks the sizes that keep the bias sizes, but the whole list has not been run with it.
+       ``make layout-study`` prints each point's bias at tt_27 from the op bench on its extraction, with its move from the design point, and marks the sizes that keep the bias sizes. Its run on 93faf58 in ``doc/layout_study.md`` moved the bias by up to 3.03% among those points, at RSENSE 1.5 times as wide, against the 1% that the plan asks, and ``signoff/pending`` holds that.
        The schematic is still 11.6% above the extraction at tt_27, against 22% before, mostly because the extraction ties Q2's collector at RSENSE's end of net out.
        ``lagtune.tie`` moves that tie to RL's end, where the schematic lies 3.6% above, and ``tests/test_tie.py`` holds it to a hand calculation.
        ``signoff/pending`` holds the gap with the three attempts of the README.

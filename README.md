@@ -227,7 +227,7 @@ We made three attempts at the gap before we found the tie. A net for each QB emi
 
 CIN in three pieces still raised the bias of the design point by 1.3%, and by 1.2% with the tie moved, against the 1% that the plan asks, and the injector's current from 150 to 216 uA. We have not traced that move. The extracted ties of Q1's and QR's terminals move with the drawing as well, which may be why the injector moves so much more than the bias.
 
-`lagtune.bias` is the linear model of the bias that the sizing tool will use. It reads the sheet resistances of the sections typ, bcs and wcs from the kit's `cornerRES.lib`, and the width offsets, heads and temperature coefficients of rppd, rhigh and rsil from `resistors_mod.lib`. Each resistor is its sheet times its length over its effective width plus two heads, which agrees with ngspice on the kit within 1e-5. On the design point the bias goes as (s T/T0 RSET/RPTAT + (1 - s)(1 + k (T - 27 C))(1 + RVBE_TOP/RVBE_BOTTOM))/RL, each part relative to tt_27, and on the old topology as RSET/(RPTAT RL) times T/T0. The PTAT share s and the VBE slope k are inputs, and `bias.fit` fits k and the tt_27 current to runs by least squares. `python -m lagtune.bias design/lna.toml` prints the bias at the eleven corners of `signoff/lna.toml` and at six resistor-layer crossings at -40 C. `tests/test_bias.py` holds it to a hand calculation of the old point with rhigh moved at fast_slow_m40 (0.866 and 0.732 of the corner's bias, against 0.868 and 0.735 from the review's runs), and to an op run on the extracted netlist of 49a6a8e at the eleven corners and six crossings, kept in `tests/fixtures/bias/`, which the fit met within 1.7% at every corner. The model does not see the transistor corners, which in that run moved the bias by 1.1% at -40 C and 2.2% at 125 C.
+`lagtune.bias` is the linear model of the bias that the sizing tool will use. It reads the sheet resistances of the sections typ, bcs and wcs from the kit's `cornerRES.lib`, and the width offsets, heads and temperature coefficients of rppd, rhigh and rsil from `resistors_mod.lib`. Each resistor is its sheet times its length over its effective width plus two heads, which agrees with ngspice on the kit within 1e-5. On the design point the bias goes as (s T/T0 RSET/RPTAT + (1 - s)(1 + k (T - 27 C))(1 + RVBE_TOP/RVBE_BOTTOM))/RL, each part relative to tt_27, and on the old topology as RSET/(RPTAT RL) times T/T0. The PTAT share s and the VBE slope k are inputs, and `bias.fit` fits k and the tt_27 current to runs by least squares. `python -m lagtune.bias design/lna.toml` prints the bias at the corners of `signoff/lna.toml` and at six resistor-layer crossings at -40 C. `tests/test_bias.py` holds it to a hand calculation of the old point with rhigh moved at fast_slow_m40 (0.866 and 0.732 of the corner's bias, against 0.868 and 0.735 from the review's runs), and to an op run on the extracted netlist of 49a6a8e at the eleven corners and six crossings, kept in `tests/fixtures/bias/`, which the fit met within 1.7% at every corner. The model does not see the transistor corners, which in that run moved the bias by 1.1% at -40 C and 2.2% at 125 C.
 
 ## Start-up benches
 
@@ -302,7 +302,7 @@ The start-up study on the design point alone, `python -m lagtune.studies.startup
 
 `make layout-study` draws the layout with one size of `design/lna.toml` scaled by 0.5 or 1.5, and judges each drawing by DRC, LVS and `make ring`. The list in `lagtune.studies.layout` holds every size that the generator draws, 91 of them. It leaves out the 15 counts that round back to the design's value, so it runs the design point and 167 scaled points. Each point is built and judged in its own copy of the tracked files. signoff runs with `--only drc,lvs`, whose verdict is SIGNOFF PARTIAL, so the study reads each check from the point's `report.json`. A missing report, a crash or a time-out fails the point. The study is not part of CI.
 
-Each point that is clean in DRC and LVS then runs the op bench at tt_27 on its extracted netlist, through `lagtune.studies.runner` in its own copy. The report gives the bias beside the checks, with its change from the design point's in percent. A run that fails or prints no single number for bias_ma fails the point, and its bias reads no value. The list marks each size by whether it keeps the bias sizes. A size keeps them when its part carries no DC current of the bias, as the capacitors, RF, RSTAB, RSENSE, RZERO and the start-up pull-up and injector do, and 57 points of the list are of that kind. The report gives the largest bias move among those points, which is how far the drawing alone moves the bias. A point took about a minute with its op run, so the whole list would take about 41 minutes on four workers. `doc/layout_study.md` still holds the run of 67661bf, from before the bias repair and without the bias column, which found 142 points clean, 24 refused and none failing. The section on the bias repair gives the bias of CIN in three pieces before and after it.
+Each point that is clean in DRC and LVS then runs the op bench at tt_27 on its extracted netlist, through `lagtune.studies.runner` in its own copy. The report gives the bias beside the checks, with its change from the design point's in percent. A run that fails or prints no single number for bias_ma fails the point, and its bias reads no value. The list marks each size by whether it keeps the bias sizes. A size keeps them when its part carries no DC current of the bias, as the capacitors, RF, RSTAB, RSENSE, RZERO and the start-up pull-up and injector do, and 57 points of the list are of that kind. The report gives the largest bias move among those points, which is how far the drawing alone moves the bias. A point took about a minute with its op run, so the whole list would take about 41 minutes on four workers. `doc/layout_study.md` holds the run on the design point of 93faf58, on three workers, which found 140 points clean, 27 refused and one failing. Q2 at two instances fails the op run, because the bench reads the bias at Q2, which extraction renumbers once it is drawn twice, and that point stays a listed miss. Among the 43 points that keep the bias sizes and gave a bias, the largest move is +3.03% at RSENSE 1.5 times as wide, then +1.66% at RZERO 1.5 times as long and +1.26% at CIN in three pieces, all against the 1% that the plan asks. We take them to be the extraction's ties of HBT terminals moving with the drawing, as the section on the bias repair explains, but have not shown it point by point.
 
 The study found four faults of the generator, which are mended. With `[re] w` at 13 um, half of the design's, the mid strap's run to the Q2 emitter column fell onto the landing of RF's out end on Metal2 and Metal3, because the strap follows the top of the Q1 row, which moves with RE, and the landing does not. mid and out were then one net. The strap now keeps 1 um above the landing as well. At 39 um the Metal5 ground plane over the Q1 row stood 34 um tall and needed slits by rule Slt.c.M5, so it is now slotted like Metal4 once it passes 30 um. The TopMetal1 plane cannot be slotted that way without cutting RE grounds off from VSS, so the generator refuses RE wider than 40.67 um, and narrower than 12.31 um, where the plane would be under the least TopMetal1 width. CF or CIN shorter than the other capacitors left their top plates below the base strap, and a second COUT piece was joined to nothing. The capacitors now hang from one top edge, and neighbouring pieces are bridged on both plates.
 
