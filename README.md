@@ -101,7 +101,7 @@ The bias spreads 1.25% (sigma over mean of 30 samples at tt_27), which is the st
 
 In the CI run, DRC, LVS, extraction and the lock comparison must pass, every binding row and every project row in `signoff/lna.toml` must be met, and the planted faults bc_short, metal_spacing, tie_ring_removed, rzero_shorted and startup_removed must fail their checks, for the run to end in SIGNOFF PASS. `signoff/pending` still holds rows of the project's own, which signoff does not judge, so no release is cut. They are a tool row, the IIP3 row at three sigma that runs outside CI, the crossings that have not been run on this design, the gap between the schematic's bias and the extraction's, a ramp fault that cannot catch reliably, the stretch rows that miss, and the parts of the plan that are not built yet.
 
-The startup bench also prints vce_q2_peak_v. Q2 sees about 3.3 V for the first microseconds of a ramp, before the cascode bias is up. Its base is then near ground, so the junction that must hold is collector to base (vbc_max of 5.1 V in the model), not the open-base collector-emitter rating.
+The startup bench also prints vce_q2_peak_v, the highest VCE of Q2 on either ramp, whether Q2 conducts or not. Q2 sees about 3.3 V for the first microseconds of a ramp, before the cascode bias is up. Until the core starts, its base is near ground and the junction that must hold is collector to base (vbc_max of 5.1 V in the model). On the 1 us ramp the cascode bias then comes up before the collector has come down, so Q2 conducts for a short time with its VCE above the model's vce_max of 1.6 V. The specification's vce row is judged at the operating point and does not cover power-up.
 
 The schematic and the layout differ in two ways. The emitter strap and ground return of each Q1 instance add about 2.8 ohm in the extracted netlist, so RE is drawn 2.8 ohm short. The bias reads lower after extraction, as the section on the bias repair explains, and RSET is sized for the layout.
 
